@@ -1,0 +1,74 @@
+from pathlib import Path
+
+import jinja2
+
+from . import spec as specs
+
+# drawn length of a contacted source or drain and of a plain diffusion between two
+# gates of a stack, in um; the layout generators draw exactly these
+CONTACTED_DIFF_UM = 0.29
+STACKED_DIFF_UM = 0.21
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _junction(w, drain, source):
+    return (
+        f"AD={_number(w * drain)} AS={_number(w * source)} "
+        f"PD={_number(2 * (w + drain))} PS={_number(2 * (w + source))}"
+    )
+
+
+def _mos_lines(device, drain, gate, source, body):
+    if device.stack == 1:
+        w = device.w * device.fingers
+        # a folded device shares its inner diffusions, so each finger pair carries one
+        fold = CONTACTED_DIFF_UM * (device.fingers + 1) / (2 * device.fingers)
+        return [
+            f"X{device.name} {drain} {gate} {source} {body} {device.model} "
+            f"W={_number(w)} L={_number(device.l)} nf={device.fingers} "
+            f"{_junction(w, fold, fold)}"
+        ]
+
+    lines = []
+    nodes = [drain] + [f"{device.name.lower()}_{i}" for i in range(1, device.stack)] + [source]
+    for i in range(device.stack):
+        drain_length = CONTACTED_DIFF_UM if i == 0 else STACKED_DIFF_UM
+        source_length = CONTACTED_DIFF_UM if i == device.stack - 1 else STACKED_DIFF_UM
+        lines.append(
+            f"X{device.name}_{i + 1} {nodes[i]} {gate} {nodes[i + 1]} {body} {device.model} "
+            f"W={_number(device.w)} L={_number(device.l)} nf=1 {_junction(device.w, drain_length, source_length)}"
+        )
+    return lines
+
+
+def instance_lines(spec, name, *nets):
+    device = spec.devices[name]
+    if device.is_mos:
+        if len(nets) != 4:
+            raise specs.SpecError(f"{name} needs four nets")
+        return _mos_lines(device, *nets)
+    if len(nets) != 2:
+        raise specs.SpecError(f"{name} needs two nets")
+    return [f"X{name} {nets[0]} {nets[1]} {device.model} W={_number(device.w)} L={_number(device.l)} MF=1"]
+
+
+def render(spec):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template(f"{spec.name}.spice.j2")
+    return template.render(spec=spec, inst=lambda name, *nets: "\n".join(instance_lines(spec, name, *nets)))
+
+
+def write(spec, out_dir="build/netlist"):
+    out = Path(out_dir) / f"{spec.name}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(spec))
+    return out

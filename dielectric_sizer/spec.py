@@ -1,0 +1,164 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+MOS_TYPES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+CAP_TYPES = ("cap_mim_m3_1",)
+
+# smallest and largest drawn sizes, in um, that the kit's models bin
+MOS_W_MIN = 0.42
+MOS_W_MAX = 100.0
+MOS_L_MIN = 0.15
+MOS_L_MAX = 20.0
+LVT_L_MIN = 0.35
+MIM_MIN = 1.0
+MIM_MAX = 30.0
+
+BLOCKS = {
+    "lif_neuron": {
+        "ports": ("vdd", "vss", "mem", "na", "k"),
+        "devices": {
+            "C_mem": ("cap_mim_m3_1",),
+            "M_p1": ("pfet_01v8", "pfet_01v8_lvt"),
+            "M_n1": ("nfet_01v8",),
+            "M_Na": ("pfet_01v8",),
+            "M_p2": ("pfet_01v8",),
+            "M_n2": ("nfet_01v8",),
+            "M_ST": ("nfet_01v8",),
+            "M_K": ("nfet_01v8",),
+            "C_k": ("cap_mim_m3_1", "pfet_01v8"),
+        },
+        "target": ("t_int_1p_ms", "refractory_ms", "leak_min_pa", "leak_max_pa", "area_um2"),
+    },
+}
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+    fingers: int = 1
+    stack: int = 1
+
+    @property
+    def is_mos(self):
+        return self.type in MOS_TYPES
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.type}"
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    ports: tuple
+    vdd: float
+    target: dict
+    devices: dict
+    source: str
+
+
+def _number(table, key, where, integer=False):
+    if key not in table:
+        raise SpecError(f"{where}.{key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where}.{key} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise SpecError(f"{where}.{key} must be finite, not {value!r}")
+    if integer and (not isinstance(value, int) or value < 1):
+        raise SpecError(f"{where}.{key} must be a whole number of 1 or more, not {value!r}")
+    return value
+
+
+def _in_range(value, low, high, key):
+    if not low <= value <= high:
+        raise SpecError(f"{key} = {value} lies outside {low} to {high} um")
+
+
+def _device(name, table, allowed):
+    where = f"devices.{name}"
+    if not isinstance(table, dict):
+        raise SpecError(f"{where} must be a table")
+    unknown = set(table) - {"type", "w", "l", "fingers", "stack"}
+    if unknown:
+        raise SpecError(f"{where}.{sorted(unknown)[0]} is not a known key")
+    if "type" not in table:
+        raise SpecError(f"{where}.type is missing")
+    kind = table["type"]
+    if kind not in allowed:
+        raise SpecError(f"{where}.type = {kind!r} is not allowed here (allowed: {', '.join(allowed)})")
+
+    w = _number(table, "w", where)
+    l = _number(table, "l", where)
+    fingers = _number(table, "fingers", where, integer=True) if "fingers" in table else 1
+    stack = _number(table, "stack", where, integer=True) if "stack" in table else 1
+
+    if kind in CAP_TYPES:
+        _in_range(w, MIM_MIN, MIM_MAX, f"{where}.w")
+        _in_range(l, MIM_MIN, MIM_MAX, f"{where}.l")
+        if fingers != 1 or stack != 1:
+            raise SpecError(f"{where}: a capacitor takes neither fingers nor stack")
+    else:
+        _in_range(w, MOS_W_MIN, MOS_W_MAX, f"{where}.w")
+        _in_range(l, LVT_L_MIN if kind == "pfet_01v8_lvt" else MOS_L_MIN, MOS_L_MAX, f"{where}.l")
+        if fingers > 1 and stack > 1:
+            raise SpecError(f"{where}: fingers and stack can't be combined")
+    return Device(name, kind, float(w), float(l), fingers, stack)
+
+
+def parse(text, source="<text>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{source}: not valid TOML ({error})") from None
+
+    block = data.get("block")
+    if not isinstance(block, dict):
+        raise SpecError(f"{source}: [block] is missing")
+    name = block.get("name")
+    if name not in BLOCKS:
+        raise SpecError(f"block.name = {name!r} is not a known block (known: {', '.join(BLOCKS)})")
+    known = BLOCKS[name]
+
+    ports = block.get("ports")
+    if tuple(ports or ()) != known["ports"]:
+        raise SpecError(f"block.ports must be {list(known['ports'])}, not {ports!r}")
+    vdd = _number(block, "vdd", "block")
+    if not 0 < vdd <= 1.8:
+        raise SpecError(f"block.vdd = {vdd} lies outside 0 to 1.8 V")
+
+    target = data.get("target")
+    if not isinstance(target, dict):
+        raise SpecError(f"{source}: [target] is missing")
+    targets = {key: float(_number(target, key, "target")) for key in known["target"]}
+
+    devices = data.get("devices")
+    if not isinstance(devices, dict):
+        raise SpecError(f"{source}: [devices] is missing")
+    for extra in sorted(set(devices) - set(known["devices"])):
+        raise SpecError(f"devices.{extra} is not a device of {name}")
+    parsed = {}
+    for device, allowed in known["devices"].items():
+        if device not in devices:
+            raise SpecError(f"devices.{device} is missing")
+        parsed[device] = _device(device, devices[device], allowed)
+
+    return Spec(name, known["ports"], float(vdd), targets, parsed, source)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: {error.strerror}") from None
+    return parse(text, str(path))

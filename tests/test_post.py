@@ -1,0 +1,130 @@
+import numpy as np
+import pytest
+
+from dielectric_sizer import post
+
+VDD = 0.4
+
+
+def spike_train(times, stop=0.5, step=5e-5, current=-1e-12):
+    t = np.arange(0, stop + step / 2, step)
+    na = np.full_like(t, VDD)
+    for start in times:
+        na[(t >= start) & (t < start + 1e-3)] = 0.0
+    return t, na, np.full_like(t, current)
+
+
+def write_run(path, times, **kwargs):
+    t, na, current = spike_train(times, **kwargs)
+    rows = ["time v(mem) v(na) v(k) i(vdd)"]
+    rows += [f"{a:.9e} {0.1:.6e} {b:.6e} {0.0:.6e} {c:.6e}" for a, b, c in zip(t, na, current)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run(tmp_path, bench, capsys):
+    code = post.main([bench, "--dir", str(tmp_path), "--vdd", str(VDD)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def test_crossing_is_interpolated():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.4, 0.0, 0.4])
+    assert post.falling_crossings(t, v, 0.2) == [0.5]
+    assert post.falling_crossings(t, v[::-1] * 0 + 0.4, 0.2) == []
+
+
+def test_rate_figures_from_known_spikes(tmp_path, capsys):
+    write_run(tmp_path / "rate_1p.txt", [0.030, 0.200, 0.400])
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.020, 0.040])
+    code, figures, _ = run(tmp_path, "rate", capsys)
+    assert code == 0
+    assert figures["spikes_1p"] == 3
+    assert figures["spikes_10p"] == 3
+    assert figures["t_int_1p_ms"] == pytest.approx(30.0, abs=0.05)
+    assert figures["t_int_10p_ms"] == pytest.approx(3.0, abs=0.05)
+    assert figures["ratio"] == pytest.approx(10.0, rel=0.01)
+    assert figures["refr_ms"] == pytest.approx(20.0 - 3.0 - 3.0, abs=0.1)
+
+
+def test_energy_against_hand_value(tmp_path, capsys):
+    # 1 nA drawn from 0.4 V for the 170 ms between spikes is 68 pJ
+    write_run(tmp_path / "rate_1p.txt", [0.030, 0.200], current=-1e-9)
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.020])
+    _, figures, _ = run(tmp_path, "rate", capsys)
+    assert figures["energy_fj"] == pytest.approx(68000.0, rel=1e-3)
+
+
+def test_one_spike_prints_failing_figures(tmp_path, capsys):
+    write_run(tmp_path / "rate_1p.txt", [0.030])
+    write_run(tmp_path / "rate_10p.txt", [0.003])
+    code, figures, _ = run(tmp_path, "rate", capsys)
+    assert code == 0
+    assert figures["spikes_10p"] == 1
+    assert figures["refr_ms"] == 0.0
+    assert figures["energy_fj"] > 50
+
+
+def test_no_spike_at_one_picoampere_fails_ratio(tmp_path, capsys):
+    write_run(tmp_path / "rate_1p.txt", [])
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.020])
+    _, figures, _ = run(tmp_path, "rate", capsys)
+    assert figures["spikes_1p"] == 0
+    assert figures["ratio"] == 0.0
+    assert figures["t_int_1p_ms"] == pytest.approx(500.0)
+
+
+def test_spike_just_past_window_is_not_counted(tmp_path, capsys):
+    write_run(tmp_path / "rate_1p.txt", [0.030, 0.4999], stop=0.51)
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.5001], stop=0.51)
+    _, figures, _ = run(tmp_path, "rate", capsys)
+    assert figures["spikes_1p"] == 2
+    assert figures["spikes_10p"] == 1
+
+
+def test_idle_counts_spikes_and_peak(tmp_path, capsys):
+    t, na, _ = spike_train([0.05], stop=0.2)
+    mem = np.linspace(0, 0.123, len(t))
+    rows = ["time v(mem) v(na) v(k)"] + [f"{a:.9e} {m:.6e} {b:.6e} 0" for a, m, b in zip(t, mem, na)]
+    (tmp_path / "idle.txt").write_text("\n".join(rows) + "\n")
+    code, figures, _ = run(tmp_path, "idle", capsys)
+    assert code == 0
+    assert figures["spikes"] == 1
+    assert figures["mem_peak_mv"] == pytest.approx(123.0)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    write_run(tmp_path / "rate_1p.txt", [0.030])
+    code, figures, err = run(tmp_path, "rate", capsys)
+    assert code == 1
+    assert figures == {}
+    assert "rate_10p.txt" in err
+
+
+def test_garbled_row_fails(tmp_path, capsys):
+    write_run(tmp_path / "rate_1p.txt", [0.030])
+    write_run(tmp_path / "rate_10p.txt", [0.003])
+    with open(tmp_path / "rate_10p.txt", "a") as handle:
+        handle.write("0.6 0.1 nan-ish 0 0\n")
+    code, _, err = run(tmp_path, "rate", capsys)
+    assert code == 1
+    assert "not a row of numbers" in err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    (tmp_path / "idle.txt").write_text("time v(mem)\n0 0\n1 0\n")
+    code, _, err = run(tmp_path, "idle", capsys)
+    assert code == 1
+    assert "no column v(na)" in err
+
+
+def test_missing_vdd_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write_run(tmp_path / "rate_1p.txt", [0.030])
+    write_run(tmp_path / "rate_10p.txt", [0.003])
+    assert post.main(["rate", "--dir", str(tmp_path)]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err

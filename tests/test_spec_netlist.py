@@ -1,0 +1,100 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from dielectric_sizer import cli, netlist, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+GOOD = (ROOT / "spec" / "lif_neuron.toml").read_text()
+
+
+def parse_with(old, new):
+    assert old in GOOD
+    return spec.parse(GOOD.replace(old, new, 1))
+
+
+def test_good_spec_gives_every_device():
+    design = spec.parse(GOOD)
+    assert design.name == "lif_neuron"
+    assert design.ports == ("vdd", "vss", "mem", "na", "k")
+    assert set(design.devices) == {"C_mem", "M_p1", "M_n1", "M_Na", "M_p2", "M_n2", "M_ST", "M_K", "C_k"}
+
+
+def test_netlist_ports_devices_and_stacks():
+    design = spec.parse(GOOD)
+    text = netlist.render(design)
+    assert ".subckt lif_neuron vdd vss mem na k" in text
+    assert re.search(r"^XC_mem mem vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7", text, re.M)
+    stack = design.devices["M_ST"].stack
+    units = re.findall(r"^XM_ST_\d+ ", text, re.M)
+    assert len(units) == stack
+    assert re.search(rf"^XM_ST_1 k k m_st_1 ", text, re.M)
+    assert re.search(rf"^XM_ST_{stack} m_st_{stack - 1} k kd vss", text, re.M)
+    assert re.search(r"^XM_Na mem na vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=2", text, re.M)
+    assert "{{" not in text and "}}" not in text
+
+
+def test_missing_device_key_is_named():
+    with pytest.raises(spec.SpecError, match=r"devices\.M_K\.l is missing"):
+        parse_with('[devices.M_K]\ntype = "nfet_01v8"\nw = 0.42\nl = 4.0', '[devices.M_K]\ntype = "nfet_01v8"\nw = 0.42')
+
+
+def test_missing_device_is_named():
+    text = GOOD.replace("[devices.C_k]", "[devices.unused]")
+    with pytest.raises(spec.SpecError, match=r"devices\.unused is not a device"):
+        spec.parse(text)
+
+
+def test_garbled_value_is_named():
+    with pytest.raises(spec.SpecError, match=r"devices\.M_n1\.l must be a number"):
+        parse_with('l = 1.0\n', 'l = "one"\n')
+
+
+def test_garbled_toml_is_refused():
+    with pytest.raises(spec.SpecError, match="not valid TOML"):
+        spec.parse(GOOD + "\n[devices.M_K\n")
+
+
+def test_lvt_length_just_below_limit_is_refused():
+    with pytest.raises(spec.SpecError, match=r"devices\.M_p1\.l = 0.345"):
+        parse_with("l = 16.0", "l = 0.345")
+    assert parse_with("l = 16.0", "l = 0.35").devices["M_p1"].l == 0.35
+
+
+def test_width_just_below_limit_is_refused():
+    with pytest.raises(spec.SpecError, match=r"devices\.M_n1\.w = 0.41"):
+        parse_with('w = 0.42\nl = 1.0', 'w = 0.41\nl = 1.0')
+
+
+def test_type_not_allowed_for_device():
+    with pytest.raises(spec.SpecError, match=r"devices\.M_Na\.type = 'pfet_01v8_lvt' is not allowed"):
+        parse_with('type = "pfet_01v8"\nw = 1.0', 'type = "pfet_01v8_lvt"\nw = 1.0')
+
+
+def test_fingers_must_be_whole():
+    with pytest.raises(spec.SpecError, match=r"devices\.M_Na\.fingers must be a whole number"):
+        parse_with("fingers = 2", "fingers = 1.5")
+
+
+def test_missing_target_key_is_named():
+    with pytest.raises(spec.SpecError, match=r"target\.refractory_ms is missing"):
+        parse_with("refractory_ms = 10.0\n", "")
+
+
+def test_cli_refuses_bad_spec_with_message(tmp_path, capsys):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(GOOD.replace('l = 1.0\n', 'l = "one"\n', 1))
+    assert cli.main(["netlist", str(bad), "--out", str(tmp_path)]) == 2
+    assert "devices.M_n1.l must be a number" in capsys.readouterr().err
+    assert not (tmp_path / "lif_neuron.spice").exists()
+
+
+def test_cli_refuses_missing_file(tmp_path, capsys):
+    assert cli.main(["netlist", str(tmp_path / "none.toml"), "--out", str(tmp_path)]) == 2
+    assert "none.toml" in capsys.readouterr().err
+
+
+def test_cli_writes_netlist(tmp_path):
+    assert cli.main(["netlist", str(ROOT / "spec" / "lif_neuron.toml"), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "lif_neuron.spice").read_text().startswith("* lif_neuron")
