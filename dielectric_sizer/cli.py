@@ -16,6 +16,16 @@ def _layout(args):
     print(block.write(design, args.out))
 
 
+def _characterize(args):
+    from . import characterize
+
+    try:
+        for path in characterize.characterize(args.limits, args.out, args.run_dir, args.workers):
+            print(path)
+    except characterize.CharacterizeError as error:
+        raise SystemExit(f"dielectric-sizer: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dielectric-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -29,6 +39,13 @@ def main(argv=None):
     command.add_argument("spec")
     command.add_argument("--out", default="build/gds")
     command.set_defaults(run=_layout)
+
+    command = commands.add_parser("characterize", help="sweep the kit's devices and write the device tables")
+    command.add_argument("--limits", default="signoff/lif_neuron.limits.toml")
+    command.add_argument("--out", default="data/devices")
+    command.add_argument("--run-dir", default="build/characterize")
+    command.add_argument("--workers", type=int, default=6)
+    command.set_defaults(run=_characterize)
 
     args = parser.parse_args(argv)
     try:
