@@ -74,7 +74,7 @@ class Job:
 
 
 class _Ngspice(NGspiceSimulator):
-    # the kit's models count W over all fingers, which needs HSPICE compatibility
+    # spicelib asks for kiltpsa by default; the kit's models need hsa, as the kit's own spinit sets
     _compatibility_mode = "hsa"
 
 
