@@ -1,23 +1,21 @@
 PYTHON ?= python3
 BLOCKS = lif_neuron
 
-NETLISTS = $(BLOCKS:%=build/netlist/%.spice)
-LAYOUTS = $(BLOCKS:%=build/gds/%.gds)
-
-.PHONY: all install build signoff unit test clean
+.PHONY: all install build signoff unit test clean $(BLOCKS:%=build-%)
 
 all: install build signoff
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
-build: $(NETLISTS) $(LAYOUTS)
+build: $(BLOCKS:%=build-%)
 
-build/netlist/%.spice: spec/%.toml dielectric_sizer/*.py dielectric_sizer/templates/*
-	$(PYTHON) -m dielectric_sizer.cli netlist $<
-
-build/gds/%.gds: spec/%.toml dielectric_sizer/*.py dielectric_sizer/layout/*.py
-	$(PYTHON) -m dielectric_sizer.cli layout $<
+# sized netlist, layout, extraction, then the prediction from the extracted netlist
+$(BLOCKS:%=build-%): build-%: spec/%.toml
+	$(PYTHON) -m dielectric_sizer.cli size $<
+	$(PYTHON) -m dielectric_sizer.cli layout build/$*/sized.toml
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m dielectric_sizer.cli predict build/$*/sized.toml --netlist build/extracted/$*.spice
 
 # every block is signed off even after one fails, and the pending list is printed either way
 signoff: build

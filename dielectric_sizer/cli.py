@@ -16,6 +16,38 @@ def _layout(args):
     print(block.write(design, args.out))
 
 
+def _print_misses(found):
+    if found:
+        print("rows expected to miss:")
+        for row in found:
+            print(f"  {row}")
+    else:
+        print("rows expected to miss: none")
+
+
+def _size(args):
+    from . import sizing
+
+    try:
+        sized, _, found = sizing.run(args.spec, args.out, args.limits, args.data)
+    except sizing.SizingError as error:
+        print("dielectric-sizer: the target can't be met:", file=sys.stderr)
+        for reason in error.reasons:
+            print(f"  {reason}", file=sys.stderr)
+        return 3
+    print(f"{args.out}/{sized.name}/sizing.json")
+    _print_misses(found)
+    return 0
+
+
+def _predict(args):
+    from . import sizing
+
+    _, found = sizing.run_predict(args.sized, args.netlist, args.out, args.limits, args.data)
+    _print_misses(found)
+    return 0
+
+
 def _characterize(args):
     from . import characterize
 
@@ -40,6 +72,21 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds")
     command.set_defaults(run=_layout)
 
+    command = commands.add_parser("size", help="size the block from its targets and write the netlist")
+    command.add_argument("spec")
+    command.add_argument("--out", default="build")
+    command.add_argument("--limits", default="signoff/lif_neuron.limits.toml")
+    command.add_argument("--data", default="data/devices")
+    command.set_defaults(run=_size)
+
+    command = commands.add_parser("predict", help="predict t_int and t_ref at every corner from a netlist")
+    command.add_argument("sized")
+    command.add_argument("--netlist", required=True)
+    command.add_argument("--out", default="build")
+    command.add_argument("--limits", default="signoff/lif_neuron.limits.toml")
+    command.add_argument("--data", default="data/devices")
+    command.set_defaults(run=_predict)
+
     command = commands.add_parser("characterize", help="sweep the kit's devices and write the device tables")
     command.add_argument("--limits", default="signoff/lif_neuron.limits.toml")
     command.add_argument("--out", default="data/devices")
@@ -48,12 +95,14 @@ def main(argv=None):
     command.set_defaults(run=_characterize)
 
     args = parser.parse_args(argv)
+    from . import corners, devices, neuron, nodecap
+
     try:
-        args.run(args)
-    except spec.SpecError as error:
+        return args.run(args) or 0
+    except (spec.SpecError, corners.CornerError, devices.DeviceTableError, neuron.ModelError,
+            nodecap.CapacitanceError) as error:
         print(f"dielectric-sizer: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

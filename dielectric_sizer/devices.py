@@ -72,12 +72,27 @@ class Model:
         l = self.l if l is None else l
         if w <= 0 or l <= 0:
             raise ValueError(f"W and L must be positive, got W = {w} um, L = {l} um")
+        if isinstance(vgs, float) and isinstance(vds, float):
+            return self._scalar_current(vgs, vds, w / l)
         vgs = np.asarray(vgs, dtype=float)
         vds = np.asarray(vds, dtype=float)
         if np.any(vds < 0):
             raise ValueError("vds is a magnitude and must not be negative")
         current = channel_current(self.i0, self.vt, self.n, self.sigma, self.ut, w / l, vgs, vds)
         return float(current) if current.ndim == 0 else current
+
+    def _scalar_current(self, vgs, vds, ratio):
+        # the law of channel_current without numpy's overhead, for the neuron's integrations
+        if vds < 0:
+            raise ValueError("vds is a magnitude and must not be negative")
+        forward = (vgs - self.vt + self.sigma * vds) / (self.n * self.ut)
+        reverse = forward - vds / self.ut
+        return self.i0 * ratio * (_scalar_inversion(forward) - _scalar_inversion(reverse))
+
+
+def _scalar_inversion(x):
+    half = x / 2
+    return (max(half, 0.0) + math.log1p(math.exp(-abs(half)))) ** 2
 
 
 @dataclass

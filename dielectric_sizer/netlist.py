@@ -16,22 +16,24 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def _junction(w, drain, source):
+def _junction(w, drain, source, drains=1, sources=1):
+    """AD, AS, PD and PS of drains and sources diffusions of width w and total lengths drain and source."""
     return (
         f"AD={_number(w * drain)} AS={_number(w * source)} "
-        f"PD={_number(2 * (w + drain))} PS={_number(2 * (w + source))}"
+        f"PD={_number(2 * (drains * w + drain))} PS={_number(2 * (sources * w + source))}"
     )
 
 
 def _mos_lines(device, drain, gate, source, body):
     if device.stack == 1:
         w = device.w * device.fingers
-        # a folded device shares its inner diffusions, so each finger pair carries one
-        fold = CONTACTED_DIFF_UM * (device.fingers + 1) / (2 * device.fingers)
+        # diffusions alternate source, drain, source, so sources outnumber drains on odd counts
+        sources = (device.fingers + 2) // 2
+        drains = (device.fingers + 1) // 2
         return [
             f"X{device.name} {drain} {gate} {source} {body} {device.model} "
             f"W={_number(w)} L={_number(device.l)} nf={device.fingers} "
-            f"{_junction(w, fold, fold)}"
+            f"{_junction(device.w, drains * CONTACTED_DIFF_UM, sources * CONTACTED_DIFF_UM, drains, sources)}"
         ]
 
     lines = []

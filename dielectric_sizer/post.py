@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import sys
@@ -8,6 +9,8 @@ import numpy as np
 
 RATE_WINDOW_S = 0.5
 ENERGY_NO_SECOND_SPIKE_FJ = 1000.0
+MISSING_SPIKE_ERROR_PCT = 100.0
+PREDICTION = "build/lif_neuron/sizing.json"
 
 
 class WaveformError(ValueError):
@@ -97,6 +100,38 @@ def rate_figures(run_1p, run_10p, vdd):
     return figures
 
 
+def read_prediction(path, corner):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise WaveformError(f"{path}: not valid JSON ({error})") from None
+    try:
+        entry = data["corners"][corner]
+    except (KeyError, TypeError):
+        raise WaveformError(f"{path}: no prediction for corner {corner!r}") from None
+    prediction = {}
+    for key in ("t_int_1p_ms", "t_int_10p_ms"):
+        value = entry.get(key) if isinstance(entry, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise WaveformError(f"{path}: corners.{corner}.{key} is not a positive number: {value!r}")
+        prediction[key] = float(value)
+    return prediction
+
+
+def prediction_error(figures, prediction):
+    """Largest error of the predicted t_int against the run, in percent; a missing spike reads as 100."""
+    if not figures["spikes_1p"] or not figures["spikes_10p"]:
+        return MISSING_SPIKE_ERROR_PCT
+    errors = [
+        abs(prediction[key] - figures[key]) / figures[key]
+        for key in ("t_int_1p_ms", "t_int_10p_ms")
+    ]
+    return 100 * max(errors)
+
+
 def idle_figures(run, vdd):
     times = falling_crossings(run["time"], run["v(na)"], vdd / 2)
     return {
@@ -121,6 +156,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=("rate", "idle"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--prediction", default=PREDICTION)
     args = parser.parse_args(argv)
 
     try:
@@ -141,6 +178,17 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # the measured figures stand even when the prediction can't be read, but the run fails
+    if args.bench == "rate":
+        try:
+            if not args.corner:
+                raise WaveformError("SIGNOFF_CORNER is not set and no --corner was given")
+            error = prediction_error(figures, read_prediction(args.prediction, args.corner))
+        except WaveformError as error:
+            print(f"post: {error}", file=sys.stderr)
+            return 1
+        print(f"pred_err_pct = {error:.6g}")
     return 0
 
 

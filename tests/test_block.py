@@ -30,7 +30,7 @@ def test_every_port_is_labelled_on_metal(neuron):
 
 def test_every_device_is_named(neuron):
     layout, top = neuron
-    names = {instance.property(1) for instance in top.each_inst()}
+    names = {instance.property(1).split(":")[0] for instance in top.each_inst()}
     assert {"C_mem", "M_p1", "M_n1", "M_Na", "M_p2", "M_n2", "M_ST", "M_K", "C_k"} <= names
 
 
@@ -51,3 +51,18 @@ def test_terminal_without_net_is_refused():
     item = block.Placed("M_x", device, {"d": "a", "g": "b", "s": "c"}, 0, 0)
     with pytest.raises(block.LayoutError, match="M_x has no net for its terminal b"):
         block._route(layout, [item])
+
+
+def test_long_stack_is_folded_into_chained_pieces():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    device = design.devices["M_ST"]
+    width = block._mos(layout, device, 3).keepout.width()
+    pieces = block._chunks(layout, "M_ST", device, "k", "k", "kd", "vss", width)
+    assert [name for name, _, _ in pieces][0] == "M_ST:1"
+    assert all(item.keepout.width() <= width for _, item, _ in pieces)
+    assert pieces[0][2]["d"] == "k" and pieces[-1][2]["s"] == "kd"
+    for (_, _, upper), (_, _, lower) in zip(pieces, pieces[1:]):
+        assert upper["s"] == lower["d"]
+    assert sum(int(name.split(":")[1]) > 0 for name, _, _ in pieces) == len(pieces)

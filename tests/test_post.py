@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -21,8 +23,17 @@ def write_run(path, times, **kwargs):
     path.write_text("\n".join(rows) + "\n")
 
 
-def run(tmp_path, bench, capsys):
-    code = post.main([bench, "--dir", str(tmp_path), "--vdd", str(VDD)])
+def write_prediction(path, t_int_1p_ms=30.0, t_int_10p_ms=3.0, corner="tt"):
+    path.write_text(json.dumps({"corners": {corner: {"t_int_1p_ms": t_int_1p_ms, "t_int_10p_ms": t_int_10p_ms}}}))
+
+
+def run(tmp_path, bench, capsys, prediction=None):
+    if prediction is None:
+        prediction = tmp_path / "sizing.json"
+        if not prediction.exists():
+            write_prediction(prediction)
+    code = post.main([bench, "--dir", str(tmp_path), "--vdd", str(VDD),
+                      "--corner", "tt", "--prediction", str(prediction)])
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
@@ -128,3 +139,53 @@ def test_missing_vdd_fails(tmp_path, monkeypatch, capsys):
     write_run(tmp_path / "rate_10p.txt", [0.003])
     assert post.main(["rate", "--dir", str(tmp_path)]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def prediction_case(tmp_path, capsys, t_int_1p_ms, t_int_10p_ms):
+    write_run(tmp_path / "rate_1p.txt", [0.030, 0.200])
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.020])
+    write_prediction(tmp_path / "sizing.json", t_int_1p_ms, t_int_10p_ms)
+    return run(tmp_path, "rate", capsys)
+
+
+def test_prediction_error_just_past_limit(tmp_path, capsys):
+    # the run gives 29.975 ms at 1 pA (the crossing is interpolated half a step early)
+    code, figures, _ = prediction_case(tmp_path, capsys, 29.975 * 1.252, 2.975)
+    assert code == 0
+    assert 25.0 < figures["pred_err_pct"] < 25.5
+
+
+def test_prediction_error_takes_the_worse_current_in_both_orders(tmp_path, capsys):
+    _, first, _ = prediction_case(tmp_path, capsys, 29.975 * 1.10, 2.975 * 1.20)
+    _, second, _ = prediction_case(tmp_path, capsys, 29.975 * 1.20, 2.975 * 1.10)
+    assert first["pred_err_pct"] == pytest.approx(20.0, abs=0.2)
+    assert second["pred_err_pct"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_prediction_missing_spike_reads_as_full_error(tmp_path, capsys):
+    write_run(tmp_path / "rate_1p.txt", [])
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.020])
+    write_prediction(tmp_path / "sizing.json", 30.0, 3.0)
+    code, figures, _ = run(tmp_path, "rate", capsys)
+    assert code == 0
+    assert figures["pred_err_pct"] == 100.0
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ("{not json", "not valid JSON"),
+    ('{"corners": {"ss_hot": {"t_int_1p_ms": 1, "t_int_10p_ms": 1}}}', "no prediction for corner 'tt'"),
+    ('{"corners": {"tt": {"t_int_1p_ms": "x", "t_int_10p_ms": 1}}}', "t_int_1p_ms is not a positive number"),
+    ('{"corners": {"tt": {"t_int_1p_ms": 30}}}', "t_int_10p_ms is not a positive number"),
+])
+def test_bad_prediction_file_fails_but_keeps_figures(tmp_path, capsys, text, message):
+    write_run(tmp_path / "rate_1p.txt", [0.030, 0.200])
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.020])
+    prediction = tmp_path / "prediction.json"
+    if text is not None:
+        prediction.write_text(text)
+    code, figures, err = run(tmp_path, "rate", capsys, prediction=prediction)
+    assert code == 1
+    assert message in err
+    assert "pred_err_pct" not in figures
+    assert figures["spikes_1p"] == 2

@@ -41,31 +41,58 @@ def _mos(layout, device, stack=None):
                        stack or device.stack, body=True)
 
 
-def _rows(spec, layout):
-    """The block's devices in rows from the bottom up, each as (name, Device, nets)."""
-    d = spec.devices
-    half = d["M_ST"].stack // 2
-    st_low = _mos(layout, d["M_ST"], d["M_ST"].stack - half)
-    st_high = _mos(layout, d["M_ST"], half) if half else None
-    st_mid = f"m_st_{d['M_ST'].stack - half}"
+def _chunks(layout, name, device, drain, gate, source, body, width):
+    """A stack cut into chained pieces no wider than width, named as in the netlist from the drain."""
+    units = device.stack
+    per_piece = units
+    while per_piece > 1 and _mos(layout, device, per_piece).keepout.width() > width:
+        per_piece -= 1
+    pieces = []
+    first = 0
+    while first < units:
+        count = min(per_piece, units - first)
+        last = first + count
+        top = drain if first == 0 else f"{name.lower()}_{first}"
+        bottom = source if last == units else f"{name.lower()}_{last}"
+        label = name if count == units else f"{name}:{len(pieces) + 1}"
+        pieces.append((label, _mos(layout, device, count), {"d": top, "g": gate, "s": bottom, "b": body}))
+        first = last
+    return pieces
 
-    rows = [
-        [
-            ("M_n1", _mos(layout, d["M_n1"]), {"d": "na", "g": "mem", "s": "vss", "b": "vss"}),
-            ("M_n2", _mos(layout, d["M_n2"]), {"d": "kd", "g": "na", "s": "vss", "b": "vss"}),
-            ("M_K", _mos(layout, d["M_K"]), {"d": "mem", "g": "k", "s": "vss", "b": "vss"}),
-            ("M_Na", _mos(layout, d["M_Na"]), {"d": "mem", "g": "na", "s": "vdd", "b": "vdd"}),
-            ("M_p2", _mos(layout, d["M_p2"]), {"d": "k", "g": "na", "s": "vdd", "b": "vdd"}),
-        ],
-        [("M_ST", st_low, {"d": "k" if not half else st_mid, "g": "k", "s": "kd", "b": "vss"})],
+
+def _items(spec, layout):
+    """The block's devices in placement order, each as (name, Device, nets)."""
+    d = spec.devices
+    small = [
+        ("M_n1", _mos(layout, d["M_n1"]), {"d": "na", "g": "mem", "s": "vss", "b": "vss"}),
+        ("M_n2", _mos(layout, d["M_n2"]), {"d": "kd", "g": "na", "s": "vss", "b": "vss"}),
+        ("M_Na", _mos(layout, d["M_Na"]), {"d": "mem", "g": "na", "s": "vdd", "b": "vdd"}),
+        ("M_p2", _mos(layout, d["M_p2"]), {"d": "k", "g": "na", "s": "vdd", "b": "vdd"}),
     ]
-    if half:
-        rows.append([("M_ST_upper", st_high, {"d": "k", "g": "k", "s": st_mid, "b": "vss"})])
-    rows.append([("M_p1", _mos(layout, d["M_p1"]), {"d": "na", "g": "mem", "s": "vdd", "b": "vdd"})])
+    wide = [("M_p1", _mos(layout, d["M_p1"]), {"d": "na", "g": "mem", "s": "vdd", "b": "vdd"})]
     if d["C_k"].is_mos:
-        rows.append([("C_k", _mos(layout, d["C_k"]), {"d": "k", "g": "vdd", "s": "k", "b": "k"})])
+        wide.append(("C_k", _mos(layout, d["C_k"]), {"d": "k", "g": "vdd", "s": "k", "b": "k"}))
     else:
-        rows.append([("C_k", devices.mim(layout, nm(d["C_k"].w), nm(d["C_k"].l)), {"top": "k", "bottom": "vss"})])
+        wide.append(("C_k", devices.mim(layout, nm(d["C_k"].w), nm(d["C_k"].l)), {"top": "k", "bottom": "vss"}))
+
+    # stacks are folded to the width of the widest other device or of the small ones in a row
+    width = max([item[1].keepout.width() for item in wide] + [sum(item[1].keepout.width() for item in small)])
+    stacks = _chunks(layout, "M_K", d["M_K"], "mem", "k", "vss", "vss", width)
+    stacks += _chunks(layout, "M_ST", d["M_ST"], "k", "k", "kd", "vss", width)
+    return small + stacks + wide, width
+
+
+def _shelves(items, width):
+    """Rows filled left to right, a new row where the next device would pass width."""
+    rows = [[]]
+    used = 0
+    for item in items:
+        size = item[1].keepout.width()
+        if rows[-1] and used + size > width:
+            rows.append([])
+            used = 0
+        rows[-1].append(item)
+        used += size
     return rows
 
 
@@ -77,9 +104,7 @@ def _place_rows(rows):
         top = y
         for name, device, nets in row:
             keepout = device.keepout
-            dx = x - keepout.left
-            dy = y - keepout.bottom
-            placed.append(Placed(name, device, nets, dx, dy))
+            placed.append(Placed(name, device, nets, x - keepout.left, y - keepout.bottom))
             x += keepout.width()
             top = max(top, y + keepout.height())
         y = top
@@ -160,7 +185,7 @@ def build(spec):
     layout.dbu = 0.001
     top = layout.create_cell(spec.name)
 
-    placed = _place_rows(_rows(spec, layout))
+    placed = _place_rows(_shelves(*_items(spec, layout)))
     placed.append(_place_mim(layout, spec, placed))
     for item in placed:
         devices.place(top, item.device, item.dx, item.dy, item.name)
@@ -171,6 +196,11 @@ def build(spec):
         raise LayoutError(f"routing failed: {error}") from None
     routes.draw(layout, top)
     _label(layout, top, routes, spec.ports)
+
+    # cells drawn only to try a stack's fold are not part of the block
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() != top.cell_index():
+            layout.delete_cell_rec(cell.cell_index())
     return layout, top
 
 

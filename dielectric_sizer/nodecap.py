@@ -1,0 +1,115 @@
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as corner_files
+
+FREQUENCY = 1e3
+BIASES = {
+    "mem": (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35),
+    "na": (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35),
+    "k": (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35),
+}
+SOURCES = {"mem": "vm", "na": "vn", "k": "vk"}
+PRINTED = re.compile(r"^imag\(i\((v[mnk])\)\)\s*=\s*(\S+)\s*$")
+
+
+class CapacitanceError(RuntimeError):
+    pass
+
+
+@dataclass
+class NodeCaps:
+    """Capacitance to ground of mem, na and k against their own bias, the other two held."""
+
+    corner: str
+    biases: dict
+    farads: dict
+
+    def at(self, node, volts):
+        return float(np.interp(volts, self.biases[node], self.farads[node]))
+
+    def shifted(self, node, farads):
+        """The same capacitances with farads added to node, for a resized capacitor on it."""
+        changed = dict(self.farads)
+        changed[node] = [value + farads for value in self.farads[node]]
+        if min(changed[node]) <= 0:
+            raise CapacitanceError(f"{self.corner}: {node} would have no capacitance left")
+        return NodeCaps(self.corner, self.biases, changed)
+
+    def mean(self, node, low, high):
+        grid = np.linspace(low, high, 41)
+        return float(np.mean(np.interp(grid, self.biases[node], self.farads[node])))
+
+
+def deck(netlist, block, corner):
+    vdd = corner.vdd
+    held = {"mem": 0.0, "na": vdd, "k": 0.0}
+    lines = [f"* node capacitance of {block} at {corner.name}"]
+    lines += corner_files.model_lines(corner)
+    lines += [
+        ".option gmin=1e-15",
+        f".temp {corner.temp:g}",
+        f".include {Path(netlist).resolve()}",
+        f"xdut vdd 0 mem na k {block}",
+        f"vdd vdd 0 {vdd:g}",
+    ]
+    lines += [f"{SOURCES[node]} {node} 0 dc {held[node]:g} ac 0" for node in SOURCES]
+    lines += [".control", "set num_threads=1"]
+    for node, biases in BIASES.items():
+        source = SOURCES[node]
+        # mem sits at a mid-ramp value while na and k are measured
+        lines.append("alter vm dc = 0.2" if node != "mem" else "alter vm dc = 0")
+        lines.append(f"alter {source} ac = 1")
+        for bias in biases:
+            lines.append(f"alter {source} dc = {bias:g}")
+            lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            lines.append(f"print imag(i({source}))")
+        lines.append(f"alter {source} ac = 0")
+        lines.append(f"alter {source} dc = {held[node]:g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(text, corner_name):
+    values = {source: [] for source in SOURCES.values()}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)].append(float(match.group(2)))
+            except ValueError:
+                raise CapacitanceError(f"unreadable line from ngspice: {line.strip()!r}") from None
+
+    biases, farads = {}, {}
+    for node, source in SOURCES.items():
+        found = values[source]
+        if len(found) != len(BIASES[node]):
+            raise CapacitanceError(
+                f"{corner_name}: expected {len(BIASES[node])} values for {node}, ngspice printed {len(found)}")
+        # current into the source's positive terminal is -j w C v
+        capacitance = [-value / (2 * math.pi * FREQUENCY) for value in found]
+        if any(c <= 0 or not math.isfinite(c) for c in capacitance):
+            raise CapacitanceError(f"{corner_name}: capacitance of {node} is not positive: {capacitance}")
+        biases[node] = list(BIASES[node])
+        farads[node] = capacitance
+    return NodeCaps(corner_name, biases, farads)
+
+
+def measure(netlist, corner, run_dir, block="lif_neuron"):
+    if shutil.which("ngspice") is None:
+        raise CapacitanceError("ngspice is not on PATH")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path = run_dir / f"nodecap_{corner.name}.sp"
+    path.write_text(deck(netlist, block, corner))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / f"nodecap_{corner.name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise CapacitanceError(f"{corner.name}: ngspice failed, see {run_dir / f'nodecap_{corner.name}.out'}")
+    return parse(result.stdout, corner.name)

@@ -1,0 +1,254 @@
+import dataclasses
+import json
+import math
+import warnings
+from pathlib import Path
+
+from scipy.integrate import IntegrationWarning
+from scipy.optimize import brentq
+
+from . import corners as corner_files
+from . import devices, netlist, nodecap
+from . import spec as specs
+from .neuron import Neuron, ModelError
+
+LIMITS = "signoff/lif_neuron.limits.toml"
+RATIO = (8.0, 12.0)
+QUIET_S = 0.2
+MIN_SPIKES = 2
+MAX_UNITS = 16
+TYPICAL = "tt"
+T_INT_TOLERANCE = 0.01
+T_INT_STEPS = 8
+
+
+class SizingError(RuntimeError):
+    """A target that no size within the kit's and the layout's ranges can meet."""
+
+    def __init__(self, reasons):
+        self.reasons = list(reasons)
+        super().__init__("; ".join(self.reasons))
+
+
+def resized(design, name, **changes):
+    devices_ = dict(design.devices)
+    devices_[name] = dataclasses.replace(design.devices[name], **changes)
+    return dataclasses.replace(design, devices=devices_)
+
+
+def dump(design):
+    """The design as a spec file that spec.parse reads back."""
+    lines = [
+        "# sized by dielectric-sizer from " + design.source + "; edit that file, not this one",
+        "",
+        "[block]",
+        f'name = "{design.name}"',
+        "ports = [" + ", ".join(f'"{port}"' for port in design.ports) + "]",
+        f"vdd = {design.vdd!r}",
+        "",
+        "[target]",
+    ]
+    lines += [f"{key} = {value!r}" for key, value in design.target.items()]
+    for name, device in design.devices.items():
+        lines += ["", f"[devices.{name}]", f'type = "{device.type}"', f"w = {device.w!r}", f"l = {device.l!r}"]
+        if device.fingers != 1:
+            lines.append(f"fingers = {device.fingers}")
+        if device.stack != 1:
+            lines.append(f"stack = {device.stack}")
+    return "\n".join(lines) + "\n"
+
+
+class Sizer:
+    def __init__(self, design, library, corners, run_dir):
+        self.design = design
+        self.library = library
+        self.corners = corners
+        self.run_dir = Path(run_dir)
+        self.typical = next((c for c in corners if c.name == TYPICAL), None)
+        if self.typical is None:
+            raise SizingError([f"the corners hold no {TYPICAL} corner"])
+        self.caps = {}
+        self.netlist_text = ""
+
+    def measure(self, design, netlist_path=None):
+        """Node capacitances of the design's netlist, or of a given (extracted) netlist, at every corner."""
+        if netlist_path is None:
+            netlist_path = netlist.write(design, self.run_dir)
+        self.netlist_text = Path(netlist_path).read_text()
+        self.caps = {corner.name: nodecap.measure(netlist_path, corner, self.run_dir) for corner in self.corners}
+
+    def neuron(self, design, corner, extra_mem_farads=0.0):
+        caps = self.caps[corner.name]
+        if extra_mem_farads:
+            caps = caps.shifted("mem", extra_mem_farads)
+        return Neuron(design, self.library, corner, caps, self.netlist_text)
+
+    # first inverter
+    def size_inverter(self, design):
+        device = design.devices["M_p1"]
+        lengths = self.library.lengths(device.type, self.typical.name)
+        target = design.target["v_sw_v"]
+
+        def error(log_length):
+            trial = resized(design, "M_p1", l=_grid(math.exp(log_length)))
+            return self.neuron(trial, self.typical).v_sw() - target
+        low, high = math.log(lengths[0]), math.log(lengths[-1])
+        if error(low) * error(high) > 0:
+            raise SizingError([f"no M_p1 length from {lengths[0]} to {lengths[-1]} um puts V_sw at {target} V at {TYPICAL}"])
+        return resized(design, "M_p1", l=_grid(math.exp(brentq(error, low, high, xtol=1e-3))))
+
+    # reset stack against the leakage budget
+    def size_reset(self, design):
+        low, high = design.target["leak_min_pa"], design.target["leak_max_pa"]
+        for units in range(1, MAX_UNITS + 1):
+            trial = resized(design, "M_K", stack=units)
+            leaks = [1e12 * self.neuron(trial, corner).leakage() for corner in self.corners]
+            if all(low <= leak <= high for leak in leaks):
+                return trial
+        return design
+
+    # membrane capacitor for the integration gain
+    def size_membrane(self, design):
+        target = design.target["t_int_1p_ms"] * 1e-3
+        corner = self.typical
+        device = design.devices["C_mem"]
+        present = corner_files.mim_capacitance(corner, device.w, device.l)
+        side = device.w
+        for _ in range(T_INT_STEPS):
+            trial = resized(design, "C_mem", w=side, l=side)
+            change = corner_files.mim_capacitance(corner, side, side) - present
+            t_int = self.neuron(trial, corner, change).t_int(1e-12)
+            if t_int is None:
+                raise SizingError([f"no spike at 1 pA at {corner.name} with a {side} um MIM"])
+            if abs(t_int / target - 1) < T_INT_TOLERANCE:
+                return trial
+            total = self.caps[corner.name].mean("mem", 0.0, design.vdd / 2) + change
+            wanted = total * target / t_int - (total - corner_files.mim_capacitance(corner, side, side))
+            ca, dw = corner_files.mim_parameters(corner)
+            if wanted <= ca * (specs.MIM_MIN + dw) ** 2 or wanted >= ca * (specs.MIM_MAX + dw) ** 2:
+                raise SizingError([f"t_int at 1 pA of {target * 1e3:g} ms needs {wanted * 1e15:.0f} fF of MIM, "
+                                   f"outside {specs.MIM_MIN} to {specs.MIM_MAX} um sides"])
+            side = _grid(math.sqrt(wanted / ca) - dw)
+        return resized(design, "C_mem", w=side, l=side)
+
+    # replica stack for the refractory period
+    def size_replica(self, design):
+        target = design.target["refractory_ms"]
+        for units in range(1, MAX_UNITS + 1):
+            trial = resized(design, "M_ST", stack=units)
+            if all(self._refractory(trial, corner) >= target for corner in self.corners):
+                return trial
+        raise SizingError([f"no M_ST stack of up to {MAX_UNITS} units gives {target} ms of refractory period"])
+
+    def _refractory(self, design, corner):
+        times = self.neuron(design, corner).spikes(10e-12)
+        return 1e3 * (times[1] - 2 * times[0]) if len(times) > 1 else 0.0
+
+    def predict(self, design):
+        return {corner.name: self.neuron(design, corner).predict() for corner in self.corners}
+
+
+def layout_area(design):
+    from .layout import block
+
+    _, top = block.build(design)
+    box = top.dbbox()
+    return box.width() * box.height()
+
+
+def misses(design, predictions, area=None):
+    """Rows of the specification that the predictions say will be missed."""
+    found = []
+    if area is not None and area > design.target["area_um2"]:
+        found.append(f"area: {area:.0f} um2 drawn")
+    low, high = design.target["leak_min_pa"], design.target["leak_max_pa"]
+    for corner, figures in predictions.items():
+        ratio = figures["ratio"]
+        if ratio is None or not RATIO[0] <= ratio <= RATIO[1]:
+            found.append(f"integration_ratio at {corner}: {_show(ratio)}")
+        for label in ("1p", "10p"):
+            if figures[f"spikes_{label}"] < MIN_SPIKES:
+                found.append(f"fires_{label} at {corner}: {figures[f'spikes_{label}']} spikes")
+        refractory = figures["refr_10p_ms"]
+        if refractory is None or refractory < design.target["refractory_ms"]:
+            found.append(f"refractory at {corner}: {_show(refractory)} ms")
+        leak = figures["leak_pa"]
+        if not low <= leak <= high:
+            found.append(f"leakage budget at {corner}: {leak:.3f} pA")
+        if leak > 0 and figures["c_mem_ff"] * 1e-15 * figures["v_sw"] / (leak * 1e-12) < QUIET_S:
+            found.append(f"quiet at {corner}: fires from leakage alone")
+    return found
+
+
+def _show(value):
+    return "none" if value is None else f"{value:.4g}"
+
+
+def _grid(value, step=0.005):
+    return round(round(value / step) * step, 3)
+
+
+def solve(design, corners, library, run_dir):
+    sizer = Sizer(design, library, corners, run_dir)
+    sizer.measure(design)
+    design = sizer.size_inverter(design)
+    design = sizer.size_reset(design)
+    design = sizer.size_membrane(design)
+    sizer.measure(design)
+    design = sizer.size_replica(design)
+    sizer.measure(design)
+    predictions = sizer.predict(design)
+    return design, predictions, misses(design, predictions)
+
+
+def report(design, predictions, found, netlist_source, area):
+    return {
+        "block": design.name,
+        "area_um2": area,
+        "netlist": str(netlist_source),
+        "sizes": {name: dataclasses.asdict(device) for name, device in design.devices.items()},
+        "corners": predictions,
+        "expected_misses": found,
+    }
+
+
+def write_report(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
+    return path
+
+
+def quietly(function, *args):
+    # scipy warns on the round-off of quad near the release level, which the figures tolerate
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", IntegrationWarning)
+        return function(*args)
+
+
+def run(spec_path, out_dir="build", limits=LIMITS, data_dir="data/devices"):
+    design = specs.load(spec_path)
+    corners = corner_files.load(limits)
+    library = devices.load(data_dir)
+    block_dir = Path(out_dir) / design.name
+    sized, predictions, _ = quietly(solve, design, corners, library, block_dir / "work")
+    area = layout_area(sized)
+    found = misses(sized, predictions, area)
+    (block_dir / "sized.toml").write_text(dump(sized))
+    netlist_path = netlist.write(sized, Path(out_dir) / "netlist")
+    write_report(block_dir / "sizing.json", report(sized, predictions, found, netlist_path, area))
+    return sized, predictions, found
+
+
+def run_predict(sized_path, netlist_path, out_dir="build", limits=LIMITS, data_dir="data/devices"):
+    design = specs.load(sized_path)
+    corners = corner_files.load(limits)
+    library = devices.load(data_dir)
+    block_dir = Path(out_dir) / design.name
+    sizer = Sizer(design, library, corners, block_dir / "work")
+    sizer.measure(design, netlist_path)
+    predictions = quietly(sizer.predict, design)
+    area = layout_area(design)
+    found = misses(design, predictions, area)
+    write_report(block_dir / "sizing.json", report(design, predictions, found, netlist_path, area))
+    return predictions, found
