@@ -1,0 +1,126 @@
+import re
+import shutil
+import subprocess
+import warnings
+from pathlib import Path
+
+import pytest
+
+from dielectric_sizer import corners, devices, netlist, nodecap, post, spec
+from dielectric_sizer.neuron import Neuron
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lif_neuron.limits.toml"
+
+
+def corner(name):
+    return next(c for c in corners.load(LIMITS) if c.name == name)
+
+
+@pytest.fixture(scope="module")
+def library():
+    return devices.load(ROOT / "data" / "devices")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return spec.load(ROOT / "spec" / "lif_neuron.toml")
+
+
+@pytest.fixture(scope="module")
+def schematic(design, tmp_path_factory):
+    return netlist.write(design, tmp_path_factory.mktemp("netlist"))
+
+
+def ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def header(at, netlist_path):
+    return "\n".join(["* neuron check"] + corners.model_lines(at) + [
+        ".option gmin=1e-15", f".temp {at.temp:g}", f".include {netlist_path}",
+        "xdut vdd 0 mem na k lif_neuron", f"vdd vdd 0 {at.vdd:g}",
+    ])
+
+
+@pytest.mark.parametrize("name", ["ss_hot", "ff_hot"])
+def test_leakage_on_mem_against_operating_point(name, design, library, schematic, tmp_path):
+    at = corner(name)
+    volts = 0.1
+    deck = header(at, schematic) + f"\nvm mem 0 dc {volts}\nvk k 0 dc 0\n.control\nop\nprint i(vm)\n.endc\n.end\n"
+    match = re.search(r"^i\(vm\)\s*=\s*(\S+)", ngspice(deck, tmp_path), re.M)
+    assert match, "ngspice printed no current"
+    simulated = float(match.group(1))
+
+    caps = nodecap.NodeCaps(name, {n: [0.0, 0.4] for n in "mem na k".split()},
+                            {n: [1e-13, 1e-13] for n in "mem na k".split()})
+    model = Neuron(design, library, at, caps, Path(schematic).read_text())
+    predicted = model.leakage(volts)
+    assert predicted == pytest.approx(simulated, rel=0.25, abs=0.01e-12)
+
+
+def test_refractory_against_ff_hot_transient(design, library, schematic, tmp_path):
+    at = corner("ff_hot")
+    deck = header(at, schematic) + (
+        "\niin 0 mem pwl(0 0 1u 10p)\n.ic v(mem)=0 v(k)=0\n.control\nset wr_singlescale\nset wr_vecnames\n"
+        "tran 20u 60m 0 20u\nwrdata run.txt v(mem) v(na) v(k)\n.endc\n.end\n"
+    )
+    ngspice(deck, tmp_path)
+    run = post.read_wrdata(tmp_path / "run.txt", ("v(na)", "v(k)"))
+    spikes = post.falling_crossings(run["time"], run["v(na)"], at.vdd / 2)
+    assert len(spikes) >= 2, "the transient gave fewer than two spikes"
+    simulated = spikes[1] - 2 * spikes[0]
+    peak = float(max(run["v(k)"][run["time"] < spikes[1]]))
+
+    caps = nodecap.measure(schematic, at, tmp_path)
+    model = Neuron(design, library, at, caps, Path(schematic).read_text())
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        times = model.spikes(10e-12)
+        predicted_peak = model.v_k_peak(10e-12)
+    assert len(times) == 2
+    assert times[1] - 2 * times[0] == pytest.approx(simulated, rel=0.2)
+    # k peaks well below VDD, which is what the refractory equation has to carry
+    assert predicted_peak == pytest.approx(peak, rel=0.25)
+    assert peak < 0.9 * at.vdd
+
+
+def test_node_capacitance_against_known_capacitors(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(
+        ".subckt lif_neuron vdd vss mem na k\n"
+        "c1 mem vss 100f\nc2 na vss 5f\nc3 k vss 300f\nc4 mem k 20f\nr1 na vdd 1g\n"
+        ".ends lif_neuron\n"
+    )
+    caps = nodecap.measure(cell, corner("tt"), tmp_path)
+    # the other two nodes are held, so a coupling capacitor counts on both of its nodes
+    assert caps.at("mem", 0.1) == pytest.approx(120e-15, rel=0.01)
+    assert caps.at("na", 0.2) == pytest.approx(5e-15, rel=0.01)
+    assert caps.at("k", 0.3) == pytest.approx(320e-15, rel=0.01)
+
+
+def test_node_capacitance_refuses_garbled_output():
+    with pytest.raises(nodecap.CapacitanceError, match="expected 8 values for mem"):
+        nodecap.parse("imag(i(vm)) = -1e-12\n", "tt")
+
+
+def test_impossible_target_ends_with_the_list(tmp_path, capsys):
+    from dielectric_sizer import cli
+
+    text = (ROOT / "spec" / "lif_neuron.toml").read_text().replace("t_int_1p_ms = 25.0", "t_int_1p_ms = 5000.0")
+    assert "t_int_1p_ms = 5000.0" in text
+    target = tmp_path / "slow.toml"
+    target.write_text(text)
+    code = cli.main(["size", str(target), "--out", str(tmp_path / "build"), "--limits", str(LIMITS),
+                     "--data", str(ROOT / "data" / "devices")])
+    err = capsys.readouterr().err
+    assert code == 3
+    assert "the target can't be met" in err
+    assert "fF of MIM, outside 1.0 to 30.0 um sides" in err
+    assert not (tmp_path / "build" / "lif_neuron" / "sizing.json").exists()

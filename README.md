@@ -21,16 +21,35 @@ The project needs the `signoff` command of the machine. It judges each block fro
 
 | Command | Output |
 |---|---|
-| `dielectric-sizer netlist spec/lif_neuron.toml` | `build/netlist/lif_neuron.spice` |
-| `dielectric-sizer layout spec/lif_neuron.toml` | `build/gds/lif_neuron.gds` |
+| `dielectric-sizer characterize` | `data/devices/*.csv`: ngspice sweeps of nfet_01v8, pfet_01v8 and pfet_01v8_lvt and their drain junctions at every locked corner (committed; rerun only when the kit changes) |
+| `dielectric-sizer size spec/lif_neuron.toml` | `build/lif_neuron/sized.toml`, `build/lif_neuron/sizing.json` and `build/netlist/lif_neuron.spice` |
+| `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
+| `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist |
+| `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
 
-A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key, and the command exits with status 2.
+`make` runs size, layout, `signoff extract` and predict in that order for every block. A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+
+## Sizing
+
+The device model is fitted to the tables: I = I_0 (W/L) [F(x_f) - F(x_f - V_DS/U_T)] with F(x) = ln^2(1 + exp(x/2)) and x_f = (V_GS - V_T + sigma V_DS)/(n U_T), which is the subthreshold law I_0 (W/L) exp((V_GS - V_T)/(n U_T)) (1 - exp(-V_DS/U_T)) in weak inversion. Junction leakage is tabulated per um2 of drain area and per um of sidewall beyond the gate edge, because the kit's models leave the gate edge out of PD. A series stack of n equal units is taken as one unit with n times the length.
+
+The capacitances of mem, na and k are measured with an ngspice AC analysis of the block's netlist at each corner, the other two nodes held. The sizer integrates mem, na and k with these capacitances and the fitted currents, so t_int includes the leakage on mem, the onset of M_Na near V_sw and the lag of the current-starved first inverter, and the interval to the second spike includes the release of k through the replica M_ST. The solver sets, in this order:
+
+| Size | From |
+|---|---|
+| length of M_p1 | V_sw at tt equal to `v_sw_v` |
+| units of M_K | the smallest stack whose net leakage on mem lies within `leak_min_pa` to `leak_max_pa` at every corner |
+| side of C_mem | t_int at 1 pA at tt equal to `t_int_1p_ms` |
+| units of M_ST | the smallest stack that gives `refractory_ms` at 10 pA at every corner |
+
+The solver sizes on the schematic's capacitances. After extraction the wiring adds about 14 fF to mem, so t_int at 1 pA lands about 13% above `t_int_1p_ms`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `dielectric_sizer/` | the package: spec reader, netlist writer, layout generators, router, post scripts |
+| `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, neuron equations and solver, layout generators, router, post scripts |
+| `data/devices/` | device tables written by `dielectric-sizer characterize` |
 | `dielectric_sizer/templates/` | jinja2 netlist templates |
 | `spec/` | the sizes and targets of each block |
 | `benches/` | ngspice testbenches run by signoff |
