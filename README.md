@@ -42,7 +42,7 @@ The capacitances of mem, na and k are measured with an ngspice AC analysis of th
 | side of C_mem | t_int at 1 pA at tt equal to `t_int_1p_ms` |
 | units of M_ST | the smallest stack that gives `refractory_ms` at 10 pA at every corner |
 
-The solver sizes on the schematic's capacitances. After extraction the wiring adds about 14 fF to mem, so t_int at 1 pA lands about 13% above `t_int_1p_ms`.
+The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run` of this version, t_int at 1 pA at tt came out at 28.7 ms against the 25 ms target.
 
 ## Repository
 
