@@ -10,6 +10,8 @@ import numpy as np
 RATE_WINDOW_S = 0.5
 ENERGY_NO_SECOND_SPIKE_FJ = 1000.0
 MISSING_SPIKE_ERROR_PCT = 100.0
+LINEARITY_RUNS = (("0p1", 0.1e-12), ("0p3", 0.3e-12), ("1p", 1e-12), ("3p", 3e-12), ("10p", 10e-12))
+REFERENCE_RUN = "1p"
 PREDICTION = "build/lif_neuron/sizing.json"
 
 
@@ -132,6 +134,20 @@ def prediction_error(figures, prediction):
     return 100 * max(errors)
 
 
+def linearity_figures(runs, vdd):
+    """Largest deviation of I t_int(I) from its value at 1 pA, in percent; a missing spike reads as 100."""
+    charge = {}
+    for label, current in LINEARITY_RUNS:
+        run = runs[label]
+        times = falling_crossings(run["time"], run["v(na)"], vdd / 2)
+        if not times:
+            return {"err_pct": MISSING_SPIKE_ERROR_PCT}
+        charge[label] = current * times[0]
+    reference = charge[REFERENCE_RUN]
+    worst = max(abs(value / reference - 1) for value in charge.values())
+    return {"err_pct": min(100 * worst, MISSING_SPIKE_ERROR_PCT)}
+
+
 def idle_figures(run, vdd):
     times = falling_crossings(run["time"], run["v(na)"], vdd / 2)
     return {
@@ -153,7 +169,7 @@ def _vdd(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dielectric_sizer.post")
-    parser.add_argument("bench", choices=("rate", "idle"))
+    parser.add_argument("bench", choices=("rate", "idle", "lin"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
@@ -170,6 +186,9 @@ def main(argv=None):
                 read_wrdata(run_dir / "rate_10p.txt", columns),
                 vdd,
             )
+        elif args.bench == "lin":
+            runs = {label: read_wrdata(run_dir / f"lin_{label}.txt", ("v(na)",)) for label, _ in LINEARITY_RUNS}
+            figures = linearity_figures(runs, vdd)
         else:
             figures = idle_figures(read_wrdata(run_dir / "idle.txt", ("v(mem)", "v(na)")), vdd)
     except WaveformError as error:

@@ -189,3 +189,45 @@ def test_bad_prediction_file_fails_but_keeps_figures(tmp_path, capsys, text, mes
     assert message in err
     assert "pred_err_pct" not in figures
     assert figures["spikes_1p"] == 2
+
+
+def write_linearity(tmp_path, charges):
+    """One run per current whose first spike comes after charge / current seconds."""
+    for (label, current), charge in zip(post.LINEARITY_RUNS, charges):
+        stop = 0.6
+        first = [] if charge is None else [charge / current]
+        t, na, _ = spike_train(first, stop=stop, step=2e-5)
+        rows = ["time v(na)"] + [f"{a:.9e} {b:.6e}" for a, b in zip(t, na)]
+        (tmp_path / f"lin_{label}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_linearity_of_equal_charges_is_zero(tmp_path, capsys):
+    write_linearity(tmp_path, [30e-15] * 5)
+    code, figures, _ = run(tmp_path, "lin", capsys)
+    assert code == 0
+    assert figures["err_pct"] < 0.7
+
+
+def test_linearity_just_past_limit_in_both_orders(tmp_path, capsys):
+    write_linearity(tmp_path, [30e-15 * 1.105, 30e-15, 30e-15, 30e-15, 30e-15 * 1.02])
+    _, low, _ = run(tmp_path, "lin", capsys)
+    write_linearity(tmp_path, [30e-15 * 1.02, 30e-15, 30e-15, 30e-15, 30e-15 * 1.105])
+    _, high, _ = run(tmp_path, "lin", capsys)
+    assert 10.0 < low["err_pct"] < 11.5
+    assert 10.0 < high["err_pct"] < 11.5
+
+
+def test_linearity_missing_spike_reads_as_full_error(tmp_path, capsys):
+    write_linearity(tmp_path, [None, 30e-15, 30e-15, 30e-15, 30e-15])
+    code, figures, _ = run(tmp_path, "lin", capsys)
+    assert code == 0
+    assert figures["err_pct"] == 100.0
+
+
+def test_linearity_missing_run_fails(tmp_path, capsys):
+    write_linearity(tmp_path, [30e-15] * 5)
+    (tmp_path / "lin_3p.txt").unlink()
+    code, figures, err = run(tmp_path, "lin", capsys)
+    assert code == 1
+    assert "lin_3p.txt" in err
+    assert figures == {}
