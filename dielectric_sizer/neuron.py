@@ -77,16 +77,19 @@ class Neuron:
                 self.models[name] = library.model(device.type, device.l, min(device.w, 5.0), corner.name)
         self.mem_junctions = junctions_on(netlist_text, "mem")
 
-    def current(self, name, vgs, vds):
-        """Drain current of a device from its gate-source and drain-source voltages (magnitudes, pfet as nfet).
+    def current(self, name, vgs, vds, vsb=0.0):
+        """Drain current of a device from its gate-source, drain-source and source-body voltages.
 
-        A negative vds swaps source and drain, so the current turns round.
+        pfet voltages are taken as for an nfet. A negative vds swaps source and drain, so the current
+        turns round. The source's rise above the body raises the threshold by (n - 1) vsb, as in the
+        body-referenced form of the weak-inversion law.
         """
         if vds < 0:
-            return -self.current(name, vgs - vds, -vds)
+            return -self.current(name, vgs - vds, -vds, vsb + vds)
         device = self.design.devices[name]
+        model = self.models[name]
         w = device.w * device.fingers
-        return stack_current(self.models[name], device.stack, vgs, vds, w, device.l)
+        return stack_current(model, device.stack, vgs - (model.n - 1) * vsb, vds, w, device.l)
 
     def junction_leak(self, vmem):
         """Net junction current into mem: p+ drains in the vdd well feed it, n+ drains drain it."""
@@ -102,7 +105,8 @@ class Neuron:
     def into_mem(self, vmem, vna, vk=0.0):
         sodium = self.current("M_Na", self.vdd - vna, self.vdd - vmem)
         reset = self.current("M_K", vk, vmem)
-        return sodium - reset + self.junction_leak(vmem)
+        held_off = self.current("M_J", 0.0, self.vdd - vmem)
+        return sodium - reset + held_off + self.junction_leak(vmem)
 
     def inverter(self, vmem, vna):
         pull_up = self.current("M_p1", self.vdd - vmem, self.vdd - vna)

@@ -17,6 +17,12 @@ RATIO = (8.0, 12.0)
 QUIET_S = 0.2
 MIN_SPIKES = 2
 MAX_UNITS = 16
+MAX_RESET_UNITS = 6
+WINDOW_S = 0.5
+FIRES_MARGIN = 0.6
+DRIVER_STEPS = (1, 1.5, 2, 3, 4, 6)
+JUNCTION_WIDTHS = tuple(round(0.42 * step, 2) for step in range(1, 17))
+RAMP_POINTS = (0.25, 0.5, 0.75, 0.95)
 TYPICAL = "tt"
 T_INT_TOLERANCE = 0.01
 T_INT_STEPS = 8
@@ -68,20 +74,27 @@ class Sizer:
         if self.typical is None:
             raise SizingError([f"the corners hold no {TYPICAL} corner"])
         self.caps = {}
-        self.netlist_text = ""
+        self.extracted_text = None
 
     def measure(self, design, netlist_path=None):
-        """Node capacitances of the design's netlist, or of a given (extracted) netlist, at every corner."""
+        """Node capacitances of the design's netlist, or of a given (extracted) netlist, at every corner.
+
+        Junctions on mem come from the extracted netlist when one is given, and otherwise from the
+        schematic of each trial design, so that resized drains count at once.
+        """
         if netlist_path is None:
             netlist_path = netlist.write(design, self.run_dir)
-        self.netlist_text = Path(netlist_path).read_text()
+            self.extracted_text = None
+        else:
+            self.extracted_text = Path(netlist_path).read_text()
         self.caps = {corner.name: nodecap.measure(netlist_path, corner, self.run_dir) for corner in self.corners}
 
     def neuron(self, design, corner, extra_mem_farads=0.0):
         caps = self.caps[corner.name]
         if extra_mem_farads:
             caps = caps.shifted("mem", extra_mem_farads)
-        return Neuron(design, self.library, corner, caps, self.netlist_text)
+        text = self.extracted_text if self.extracted_text is not None else netlist.render(design)
+        return Neuron(design, self.library, corner, caps, text)
 
     # first inverter
     def size_inverter(self, design):
@@ -99,13 +112,29 @@ class Sizer:
 
     # reset stack against the leakage budget
     def size_reset(self, design):
-        low, high = design.target["leak_min_pa"], design.target["leak_max_pa"]
-        for units in range(1, MAX_UNITS + 1):
-            trial = resized(design, "M_K", stack=units)
-            leaks = [1e12 * self.neuron(trial, corner).leakage() for corner in self.corners]
-            if all(low <= leak <= high for leak in leaks):
+        """The fewest M_K units, with the width of M_J that centres the leakage on mem in its budget.
+
+        M_K's off current grows with the process corner and M_J's drain junction only with temperature,
+        so M_J can take back part of M_K's leakage at ff_hot without pushing mem up at ss_hot.
+        """
+        best = None
+        for reset in range(1, MAX_RESET_UNITS + 1):
+            trials = [resized(resized(design, "M_K", stack=reset), "M_J", w=width) for width in JUNCTION_WIDTHS]
+            margin, trial = max(((min(self.leak_margin(t, c) for c in self.corners), t) for t in trials),
+                                key=lambda pair: pair[0])
+            if margin >= 0:
                 return trial
-        return design
+            if best is None or margin > best[0]:
+                best = (margin, trial)
+        return best[1]
+
+    def leak_margin(self, design, corner):
+        """Distance in pA of the leakage on mem from the nearer edge of its budget, over the ramp."""
+        low, high = design.target["leak_min_pa"], design.target["leak_max_pa"]
+        model = self.neuron(design, corner)
+        v_sw = model.v_sw()
+        leaks = [1e12 * model.leakage(share * v_sw) for share in RAMP_POINTS]
+        return min(min(leak - low, high - leak) for leak in leaks)
 
     # membrane capacitor for the integration gain
     def size_membrane(self, design):
@@ -130,6 +159,20 @@ class Sizer:
                                    f"outside {specs.MIM_MIN} to {specs.MIM_MAX} um sides"])
             side = _grid(math.sqrt(wanted / ca) - dw)
         return resized(design, "C_mem", w=side, l=side)
+
+    # k's pull-up for the width of the spike
+    def size_driver(self, design):
+        """The narrowest M_p2 that brings the second spike at 1 pA inside the window, with margin, everywhere."""
+        base = design.devices["M_p2"].w
+        for factor in DRIVER_STEPS:
+            trial = resized(design, "M_p2", w=_grid(base * factor))
+            if all(self._second_spike(trial, corner, 1e-12) <= FIRES_MARGIN * WINDOW_S for corner in self.corners):
+                return trial
+        return trial
+
+    def _second_spike(self, design, corner, current):
+        times = self.neuron(design, corner).spikes(current)
+        return times[1] if len(times) > 1 else math.inf
 
     # replica stack for the refractory period
     def size_replica(self, design):
@@ -195,6 +238,7 @@ def solve(design, corners, library, run_dir):
     design = sizer.size_reset(design)
     design = sizer.size_membrane(design)
     sizer.measure(design)
+    design = sizer.size_driver(design)
     design = sizer.size_replica(design)
     sizer.measure(design)
     predictions = sizer.predict(design)

@@ -27,6 +27,7 @@ BLOCKS = {
             "M_n2": ("nfet_01v8",),
             "M_ST": ("nfet_01v8",),
             "M_K": ("nfet_01v8",),
+            "M_J": ("pfet_01v8",),
             "C_k": ("cap_mim_m3_1", "pfet_01v8"),
         },
         "target": ("t_int_1p_ms", "v_sw_v", "refractory_ms", "leak_min_pa", "leak_max_pa", "area_um2"),

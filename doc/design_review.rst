@@ -31,7 +31,7 @@ The plan was reviewed once before design work began, against the requirements, t
      - Benches fail at their own edges (B). With the net of M_K open the neuron latches after one spike, interval measures fail, the run is voided, and a voided run catches no fault. The clean design can reach the same state at ss_cold.
      - medium
      - Spikes are counted from the waveform with no measure that can fail, and a missing crossing prints a failing figure. Each fault patch is run once before it is entered.
-     - Unit tests of the post scripts on runs with one spike and with none (tests/test_post.py). The faults mk_reset_open and mst_widened come with the neuron closure (step 3).
+     - Unit tests of the post scripts on runs with one spike and with none (tests/test_post.py), and the faults mk_reset_open and mst_widened, which signoff plants and catches.
    * - 5
      - A wildcard pending row hides regressions (B). While lif_neuron:* stands, a row that was met and is missed again still gives SIGNOFF OPEN.
      - medium
@@ -41,12 +41,12 @@ The plan was reviewed once before design work began, against the requirements, t
      - The refractory equation assumes that k charges to V_DD (A). At ff_hot and 10 pA k peaks near 0.25 V, and the formula gives 15.1 ms where the transient shows 6.9 ms.
      - high
      - t_ref uses V_k,peak and the release tail, with C_k fitted against bias.
-     - To come with the sizing tool (step 2): a unit test of the t_ref model against a ff_hot transient.
+     - tests/test_neuron_sim.py compares the tool's interval between the first two spikes and its V_k,peak with a ff_hot transient at 10 pA.
    * - 7
      - The tool predicted the time to V_sw while the bench timed the VDD/2 crossing of mem (A, C). V_sw moves from 0.16 V to 0.27 V over the corners, so the prediction was off by up to 32% at ff_hot.
      - high
      - A spike is the falling edge of na through VDD/2 in the locked rows, in the benches and in the tool, and t_int ends at the first spike. The tool models the onset of M_Na near V_sw.
-     - The rate bench counts spikes on na (benches/rate.sp, tests/test_post.py). The locked row prediction at every corner comes with the sizing tool (step 2).
+     - The rate bench counts spikes on na (benches/rate.sp, tests/test_post.py), and the locked row prediction is measured at every corner after extraction.
    * - 8
      - C_mem cannot be connected (A). The MIM top plate is reached only through via3 from met4, and the router uses li1 to met2.
      - medium
@@ -61,13 +61,13 @@ The plan was reviewed once before design work began, against the requirements, t
      - Junction leakage on mem breaks the quiet row at 70 C (C). A single-finger M_Na 4.2 um wide leaks 0.32 pA at ss_hot, a net +0.17 pA against a +0.1 pA budget, so the neuron fires after 104 ms. A survey with zero junction areas hid this.
      - high
      - Devices are characterised with the junction areas and perimeters that Magic extracts. M_Na and M_K are folded around a shared drain on mem, and junction leakage is budgeted at every corner.
-     - The locked row quiet at ss_hot and ff_hot. Device tables with junction areas come with the sizing tool (step 2).
+     - The locked row quiet at every corner, the device tables with drain junctions per area and sidewall, and tests/test_neuron_sim.py, which compares the leakage on mem with an ngspice operating point at ss_hot and ff_hot. The ss_hot case is a listed miss (see the neuron manual).
    * - 11
      - Both stretch budgets close only at tt (C). The crossover current of the first inverter costs about 70 fJ at tt and 2 pJ at ff_hot per spike. The 0.5 uA of the monitor reaches 0.72 uA at ff_hot with res low.
      - medium
      - The first inverter is current-starved (peak crossover current at most 10 pA at tt). The monitor's current is split at ff_hot with res low, about 0.36 uA at nominal, with a divider of at least 17 MOhm.
-     - The stretch rows energy_per_spike (rate bench) and supply_current (trip bench, step 4).
+     - The stretch row energy_per_spike of the rate bench, measured at every corner and still missed; supply_current comes with the trip bench of the monitor.
 
-Two limits were found after the review in a trial of the replica of finding 9, and the plan states both. A replica built from a unit length other than that of M_K does not track it (0.42/20 units against 0.42/4 units spread 80 times over the corners). A diode-connected M_ST leaves k at rest where its current equals the leakage of M_p2, so M_K then sinks 1/a times that leakage from mem, and with an lvt M_p2 the neuron never fired. Both become test cases of the sizing tool (step 2).
+Two limits were found after the review in a trial of the replica of finding 9, and the plan states both. A replica built from a unit length other than that of M_K does not track it (0.42/20 units against 0.42/4 units spread 80 times over the corners). A diode-connected M_ST leaves k at rest where its current equals the leakage of M_p2, so M_K then sinks 1/a times that leakage from mem, and with an lvt M_p2 the neuron never fired. Neither trial is a test case of the sizing tool yet. The tool uses one unit for M_K and M_ST by construction, and the leakage of M_p2 at rest enters only through the integrated neuron model.
 
 The CI time, the mismatch of the divider and the offset of the bandgap core were recomputed in the review and close. About 200 ngspice runs of about 9 s each fit into 15 minutes on 2 cores, the divider mismatch moves the trip by about 1.5 mV, and the core offset fits the trip window with mirror and pair devices of at least 10 um2.

@@ -59,10 +59,27 @@ def test_long_stack_is_folded_into_chained_pieces():
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     device = design.devices["M_ST"]
     width = block._mos(layout, device, 3).keepout.width()
-    pieces = block._chunks(layout, "M_ST", device, "k", "k", "kd", "vss", width)
-    assert [name for name, _, _ in pieces][0] == "M_ST:1"
-    assert all(item.keepout.width() <= width for _, item, _ in pieces)
+    shelves = block._Shelves(width)
+    pieces = shelves.put_stack(layout, "M_ST", device, "k", "k", "kd", "vss")
+    assert [name for name, _, _ in pieces] == [f"M_ST:{n}" for n in range(1, len(pieces) + 1)]
+    assert all(row_width(row) <= width for row in shelves.rows)
     assert pieces[0][2]["d"] == "k" and pieces[-1][2]["s"] == "kd"
     for (_, _, upper), (_, _, lower) in zip(pieces, pieces[1:]):
         assert upper["s"] == lower["d"]
-    assert sum(int(name.split(":")[1]) > 0 for name, _, _ in pieces) == len(pieces)
+
+
+def test_stack_fills_the_rest_of_a_row_first():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    device = design.devices["M_ST"]
+    unit = block._mos(layout, device, 1).keepout.width()
+    shelves = block._Shelves(block._mos(layout, device, 4).keepout.width())
+    shelves.used = shelves.width - unit
+    pieces = shelves.put_stack(layout, "M_ST", device, "k", "k", "kd", "vss")
+    assert pieces[0][1].keepout.width() == unit
+    assert len(shelves.rows[0]) == 1
+
+
+def row_width(row):
+    return sum(item[1].keepout.width() for item in row)

@@ -18,7 +18,7 @@ def test_good_spec_gives_every_device():
     design = spec.parse(GOOD)
     assert design.name == "lif_neuron"
     assert design.ports == ("vdd", "vss", "mem", "na", "k")
-    assert set(design.devices) == {"C_mem", "M_p1", "M_n1", "M_Na", "M_p2", "M_n2", "M_ST", "M_K", "C_k"}
+    assert set(design.devices) == {"C_mem", "M_p1", "M_n1", "M_Na", "M_p2", "M_n2", "M_ST", "M_K", "M_J", "C_k"}
 
 
 def test_netlist_ports_devices_and_stacks():

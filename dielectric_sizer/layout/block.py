@@ -41,33 +41,62 @@ def _mos(layout, device, stack=None):
                        stack or device.stack, body=True)
 
 
-def _chunks(layout, name, device, drain, gate, source, body, width):
-    """A stack cut into chained pieces no wider than width, named as in the netlist from the drain."""
-    units = device.stack
-    per_piece = units
-    while per_piece > 1 and _mos(layout, device, per_piece).keepout.width() > width:
-        per_piece -= 1
-    pieces = []
-    first = 0
-    while first < units:
-        count = min(per_piece, units - first)
-        last = first + count
-        top = drain if first == 0 else f"{name.lower()}_{first}"
-        bottom = source if last == units else f"{name.lower()}_{last}"
-        label = name if count == units else f"{name}:{len(pieces) + 1}"
-        pieces.append((label, _mos(layout, device, count), {"d": top, "g": gate, "s": bottom, "b": body}))
-        first = last
-    return pieces
+class _Shelves:
+    """Rows filled left to right up to a width, a new row where the next device would pass it."""
+
+    def __init__(self, width):
+        self.width = width
+        self.rows = [[]]
+        self.used = 0
+
+    @property
+    def room(self):
+        return self.width - self.used
+
+    def new_row(self):
+        self.rows.append([])
+        self.used = 0
+
+    def put(self, item):
+        size = item[1].keepout.width()
+        if self.rows[-1] and size > self.room:
+            self.new_row()
+        self.rows[-1].append(item)
+        self.used += size
+
+    def put_stack(self, layout, name, device, drain, gate, source, body):
+        """A stack cut into chained pieces that fill each row, named as in the netlist from the drain."""
+        pieces = []
+        first = 0
+        while first < device.stack:
+            left = device.stack - first
+            count = next((n for n in range(left, 0, -1)
+                          if _mos(layout, device, n).keepout.width() <= self.room), 0)
+            if count == 0 and self.rows[-1]:
+                self.new_row()
+                continue
+            count = max(count, 1)
+            last = first + count
+            top = drain if first == 0 else f"{name.lower()}_{first}"
+            bottom = source if last == device.stack else f"{name.lower()}_{last}"
+            pieces.append([name, _mos(layout, device, count), {"d": top, "g": gate, "s": bottom, "b": body}])
+            self.put(pieces[-1])
+            first = last
+        if len(pieces) > 1:
+            for number, piece in enumerate(pieces, start=1):
+                piece[0] = f"{name}:{number}"
+        return pieces
 
 
-def _items(spec, layout):
-    """The block's devices in placement order, each as (name, Device, nets)."""
+def _rows(spec, layout):
+    """The block's devices in rows from the bottom up, each as (name, Device, nets)."""
     d = spec.devices
     small = [
         ("M_n1", _mos(layout, d["M_n1"]), {"d": "na", "g": "mem", "s": "vss", "b": "vss"}),
         ("M_n2", _mos(layout, d["M_n2"]), {"d": "kd", "g": "na", "s": "vss", "b": "vss"}),
         ("M_Na", _mos(layout, d["M_Na"]), {"d": "mem", "g": "na", "s": "vdd", "b": "vdd"}),
         ("M_p2", _mos(layout, d["M_p2"]), {"d": "k", "g": "na", "s": "vdd", "b": "vdd"}),
+        ("M_J", _mos(layout, d["M_J"]), {"d": "mem", "g": "vdd", "s": "vdd", "b": "vdd"}),
     ]
     wide = [("M_p1", _mos(layout, d["M_p1"]), {"d": "na", "g": "mem", "s": "vdd", "b": "vdd"})]
     if d["C_k"].is_mos:
@@ -75,25 +104,17 @@ def _items(spec, layout):
     else:
         wide.append(("C_k", devices.mim(layout, nm(d["C_k"].w), nm(d["C_k"].l)), {"top": "k", "bottom": "vss"}))
 
-    # stacks are folded to the width of the widest other device or of the small ones in a row
+    # stacks fill the rows up to the width of the widest other device or of the small ones side by side
     width = max([item[1].keepout.width() for item in wide] + [sum(item[1].keepout.width() for item in small)])
-    stacks = _chunks(layout, "M_K", d["M_K"], "mem", "k", "vss", "vss", width)
-    stacks += _chunks(layout, "M_ST", d["M_ST"], "k", "k", "kd", "vss", width)
-    return small + stacks + wide, width
-
-
-def _shelves(items, width):
-    """Rows filled left to right, a new row where the next device would pass width."""
-    rows = [[]]
-    used = 0
-    for item in items:
-        size = item[1].keepout.width()
-        if rows[-1] and used + size > width:
-            rows.append([])
-            used = 0
-        rows[-1].append(item)
-        used += size
-    return rows
+    shelves = _Shelves(width)
+    for item in small:
+        shelves.put(item)
+    shelves.put_stack(layout, "M_K", d["M_K"], "mem", "k", "vss", "vss")
+    shelves.put_stack(layout, "M_ST", d["M_ST"], "k", "k", "kd", "vss")
+    for item in wide:
+        shelves.new_row()
+        shelves.put(item)
+    return [[tuple(item) for item in row] for row in shelves.rows if row]
 
 
 def _place_rows(rows):
@@ -185,7 +206,7 @@ def build(spec):
     layout.dbu = 0.001
     top = layout.create_cell(spec.name)
 
-    placed = _place_rows(_shelves(*_items(spec, layout)))
+    placed = _place_rows(_rows(spec, layout))
     placed.append(_place_mim(layout, spec, placed))
     for item in placed:
         devices.place(top, item.device, item.dx, item.dy, item.name)

@@ -21,6 +21,9 @@
 * potassium reset
 {{ inst('M_K', 'mem', 'k', 'vss', 'vss') }}
 
+* junction leak into mem, the pfet held off
+{{ inst('M_J', 'mem', 'vdd', 'vdd', 'vdd') }}
+
 * capacitance of k
 {% if spec.devices.C_k.is_mos -%}
 {{ inst('C_k', 'k', 'vdd', 'k', 'k') }}
