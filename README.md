@@ -38,11 +38,12 @@ The capacitances of mem, na and k are measured with an ngspice AC analysis of th
 | Size | From |
 |---|---|
 | length of M_p1 | V_sw at tt equal to `v_sw_v` |
-| units of M_K | the smallest stack whose net leakage on mem lies within `leak_min_pa` to `leak_max_pa` at every corner |
+| units of M_K, width of M_J | the fewest M_K units, and the M_J width that centres the net leakage on mem in `leak_min_pa` to `leak_max_pa` over the ramp at every corner |
 | side of C_mem | t_int at 1 pA at tt equal to `t_int_1p_ms` |
-| units of M_ST | the smallest stack that gives `refractory_ms` at 10 pA at every corner |
+| width of M_p2 | the second spike at 1 pA within 0.3 s at every corner |
+| units of M_ST | the fewest units that give `refractory_ms` at 10 pA at every corner |
 
-The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run` of this version, t_int at 1 pA at tt came out at 28.7 ms against the 25 ms target.
+The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run` of this version, t_int at 1 pA at tt came out at 49.4 ms against the 45 ms target. The design, its equations, the measured figures at every corner and the recorded attempts are in `doc/neuron.rst`.
 
 ## Repository
 
