@@ -43,7 +43,7 @@ The capacitances of mem, na and k are measured with an ngspice AC analysis of th
 | width of M_p2 | the second spike at 1 pA within 0.3 s at every corner |
 | units of M_ST | the fewest units that give `refractory_ms` at 10 pA at every corner |
 
-The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run` of this version, t_int at 1 pA at tt came out at 49.4 ms against the 45 ms target. The design, its equations, the measured figures at every corner and the recorded attempts are in `doc/neuron.rst`.
+The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run` of this version, t_int at 1 pA at tt came out at 49.4 ms against the 45 ms target. The design, its equations, the measured figures at every corner and the recorded attempts are in the chapter "Leaky integrate-and-fire neuron" of the manual.
 
 ## Repository
 
