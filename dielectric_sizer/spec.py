@@ -31,6 +31,7 @@ BLOCKS = {
             "C_k": ("cap_mim_m3_1", "pfet_01v8"),
         },
         "target": ("t_int_1p_ms", "v_sw_v", "refractory_ms", "leak_min_pa", "leak_max_pa", "area_um2"),
+        "replicas": (("M_ST", "M_K"),),
     },
 }
 
@@ -152,6 +153,13 @@ def parse(text, source="<text>"):
         if device not in devices:
             raise SpecError(f"devices.{device} is missing")
         parsed[device] = _device(device, devices[device], allowed)
+
+    # the replica tracks the reset device over the corners only when both use one unit device
+    for replica, original in known.get("replicas", ()):
+        a, b = parsed[replica], parsed[original]
+        if (a.type, a.w, a.l, a.fingers) != (b.type, b.w, b.l, b.fingers):
+            raise SpecError(f"devices.{replica} must use the unit of devices.{original} "
+                            f"({b.type} {b.w}/{b.l}), not {a.type} {a.w}/{a.l}")
 
     return Spec(name, known["ports"], float(vdd), targets, parsed, source)
 

@@ -106,7 +106,7 @@ The replica discharges k with a current a I_K(k), where a is the ratio of M_K's 
 Sizing
 ------
 
-The tool sets the length of M_p1 for V_sw of 0.21 V at tt, the fewest M_K units and the width of M_J for the leakage budget, the side of C_mem for t_int of 45 ms at 1 pA at tt, the width of M_p2 for a second spike at 1 pA within 0.3 s at every corner, and the fewest M_ST units for 10 ms of refractory period at every corner. It lays the block out to find its area, and prints each row it predicts to miss.
+M_ST must use the unit device of M_K (type, W and L), and the spec reader refuses any other. A replica built from 0.42/20 units against 0.42/4 units spread 80 times over the corners, because the two lengths have different thresholds and temperature slopes. The tool sets the length of M_p1 for V_sw of 0.21 V at tt, the fewest M_K units and the width of M_J for the leakage budget, the side of C_mem for t_int of 45 ms at 1 pA at tt, the width of M_p2 for a second spike at 1 pA within 0.3 s at every corner, and the fewest M_ST units for 10 ms of refractory period at every corner. It lays the block out to find its area, and prints each row it predicts to miss.
 
 Measured figures
 ----------------
@@ -220,6 +220,9 @@ Attempts on the leakage, area and refractory rows
    * - 5
      - M_p2 widened (and, in a second trial, made 0.5 um long and widened) for a second spike at 1 pA by 250 ms at ss_cold.
      - No M_ST of up to 16 units then gave 10 ms at the hot corners, so the tool refused the target and M_p2 stayed at 0.84 / 0.35.
+   * - 6
+     - t_int at 1 pA raised to 60 ms, for more margin on the ratio at ss_cold, where the lag of na is a fixed 1.1 ms.
+     - The longer integration moved the second spike at 1 pA past 0.3 s at ss_cold, the tool widened M_p2, and again no M_ST of up to 16 units gave 10 ms. The target went back to 45 ms.
 
 Known limits
 ------------

@@ -98,3 +98,22 @@ def test_cli_refuses_missing_file(tmp_path, capsys):
 def test_cli_writes_netlist(tmp_path):
     assert cli.main(["netlist", str(ROOT / "spec" / "lif_neuron.toml"), "--out", str(tmp_path)]) == 0
     assert (tmp_path / "lif_neuron.spice").read_text().startswith("* lif_neuron")
+
+
+def test_replica_of_another_unit_length_is_refused():
+    # a replica of 0.42/20 units against a reset of 0.42/4 units spread 80 times over the corners
+    text = GOOD.replace('[devices.M_ST]\ntype = "nfet_01v8"\nw = 0.42\nl = 4.0', '[devices.M_ST]\ntype = "nfet_01v8"\nw = 0.42\nl = 20.0')
+    with pytest.raises(spec.SpecError, match=r"devices\.M_ST must use the unit of devices\.M_K"):
+        spec.parse(text)
+
+
+def test_replica_of_another_unit_width_is_refused():
+    text = GOOD.replace('[devices.M_ST]\ntype = "nfet_01v8"\nw = 0.42', '[devices.M_ST]\ntype = "nfet_01v8"\nw = 0.84')
+    with pytest.raises(spec.SpecError, match=r"devices\.M_ST must use the unit of devices\.M_K"):
+        spec.parse(text)
+
+
+def test_lvt_second_inverter_pull_up_is_refused():
+    # an lvt M_p2 held k at 0.4 V through its leakage and the neuron never fired
+    with pytest.raises(spec.SpecError, match=r"devices\.M_p2\.type = 'pfet_01v8_lvt' is not allowed"):
+        parse_with('[devices.M_p2]\ntype = "pfet_01v8"', '[devices.M_p2]\ntype = "pfet_01v8_lvt"')
