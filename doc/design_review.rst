@@ -68,6 +68,6 @@ The plan was reviewed once before design work began, against the requirements, t
      - The first inverter is current-starved (peak crossover current at most 10 pA at tt). The monitor's current is split at ff_hot with res low, about 0.36 uA at nominal, with a divider of at least 17 MOhm.
      - The stretch row energy_per_spike of the rate bench, measured at every corner and still missed; supply_current comes with the trip bench of the monitor.
 
-Two limits were found after the review in a trial of the replica of finding 9, and the plan states both. A replica built from a unit length other than that of M_K does not track it (0.42/20 units against 0.42/4 units spread 80 times over the corners). A diode-connected M_ST leaves k at rest where its current equals the leakage of M_p2, so M_K then sinks 1/a times that leakage from mem, and with an lvt M_p2 the neuron never fired. Neither trial is a test case of the sizing tool yet. The tool uses one unit for M_K and M_ST by construction, and the leakage of M_p2 at rest enters only through the integrated neuron model.
+Two limits were found after the review in a trial of the replica of finding 9, and the plan states both. A replica built from a unit length other than that of M_K does not track it (0.42/20 units against 0.42/4 units spread 80 times over the corners). A diode-connected M_ST leaves k at rest where its current equals the leakage of M_p2, so M_K then sinks 1/a times that leakage from mem, and with an lvt M_p2 the neuron never fired. The spec reader refuses a replica whose unit differs from that of M_K and an lvt M_p2, and tests/test_spec_netlist.py holds both cases. The leakage of a regular M_p2 at rest enters the tool only through its integrated neuron model.
 
 The CI time, the mismatch of the divider and the offset of the bandgap core were recomputed in the review and close. About 200 ngspice runs of about 9 s each fit into 15 minutes on 2 cores, the divider mismatch moves the trip by about 1.5 mV, and the core offset fits the trip window with mirror and pair devices of at least 10 um2.
