@@ -35,8 +35,7 @@ def test_every_device_is_named(neuron):
 
 
 def test_device_metal_outside_its_pins_is_refused():
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = empty_layout()
     device = devices.mos(layout, "nfet_01v8", 420, 1000)
     device.cell.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(0, 0, 500, 500))
     item = block.Placed("M_x", device, {"d": "a", "g": "b", "s": "c", "b": "c"}, 0, 0)
@@ -45,19 +44,26 @@ def test_device_metal_outside_its_pins_is_refused():
 
 
 def test_terminal_without_net_is_refused():
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = empty_layout()
     device = devices.mos(layout, "nfet_01v8", 420, 1000)
     item = block.Placed("M_x", device, {"d": "a", "g": "b", "s": "c"}, 0, 0)
     with pytest.raises(block.LayoutError, match="M_x has no net for its terminal b"):
         block._route(layout, [item])
 
 
-def test_long_stack_is_folded_into_chained_pieces():
+def empty_layout():
     layout = db.Layout()
     layout.dbu = 0.001
-    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
-    device = design.devices["M_ST"]
+    return layout
+
+
+def replica():
+    return spec.load(ROOT / "spec" / "lif_neuron.toml").devices["M_ST"]
+
+
+def test_long_stack_is_folded_into_chained_pieces():
+    layout = empty_layout()
+    device = replica()
     width = block._mos(layout, device, 3).keepout.width()
     shelves = block._Shelves(width)
     pieces = shelves.put_stack(layout, "M_ST", device, "k", "k", "kd", "vss")
@@ -69,10 +75,8 @@ def test_long_stack_is_folded_into_chained_pieces():
 
 
 def test_stack_fills_the_rest_of_a_row_first():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
-    device = design.devices["M_ST"]
+    layout = empty_layout()
+    device = replica()
     unit = block._mos(layout, device, 1).keepout.width()
     shelves = block._Shelves(block._mos(layout, device, 4).keepout.width())
     shelves.used = shelves.width - unit
