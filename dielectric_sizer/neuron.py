@@ -3,15 +3,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 from scipy.integrate import quad, solve_ivp
 from scipy.optimize import brentq
-
-from .devices import thermal_voltage
 
 WINDOW_S = 0.5
 MAX_STEP_S = 2e-4
 MAX_EVALUATIONS = 400_000
+# the device tables stop at 5 um, so a wider device scales that width's fit by W/L
+TABLE_WIDTH_MAX = 5.0
 MOS_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+(.*)$", re.I)
 PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
 
@@ -70,11 +69,10 @@ class Neuron:
         self.corner = corner
         self.caps = caps
         self.vdd = corner.vdd
-        self.ut = thermal_voltage(corner.temp)
         self.models = {}
         for name, device in design.devices.items():
             if device.is_mos:
-                self.models[name] = library.model(device.type, device.l, min(device.w, 5.0), corner.name)
+                self.models[name] = library.model(device.type, device.l, min(device.w, TABLE_WIDTH_MAX), corner.name)
         self.mem_junctions = junctions_on(netlist_text, "mem")
 
     def current(self, name, vgs, vds, vsb=0.0):
@@ -151,12 +149,12 @@ class Neuron:
         def spike(_, state):
             return state[1] - self.vdd / 2
         spike.direction = -1
+        spike.terminal = True
 
         times = []
         start = [0.0, self.na_at_rest(0.0), 0.0]
         begin = 0.0
         while len(times) < count and begin < WINDOW_S:
-            spike.terminal = True
             result = solve_ivp(slope, (begin, WINDOW_S), start, method="LSODA", events=spike,
                                max_step=MAX_STEP_S, rtol=1e-6, atol=[1e-7, 1e-7, 1e-7])
             if not result.success:
@@ -208,20 +206,12 @@ class Neuron:
         seconds, _ = quad(lambda vk: self.caps.at("k", vk) / self.replica_current(vk), release, peak, limit=200)
         return seconds
 
-    def t_spike(self, i_in):
-        """Time for M_p2 to charge k from 0 V to its peak while na is low."""
-        peak = self.v_k_peak(i_in)
-        if peak is None:
-            return None
-        seconds, _ = quad(lambda vk: self.caps.at("k", vk) / self.current("M_p2", self.vdd, self.vdd - vk),
-                          0.0, peak, limit=200)
-        return seconds
-
     def predict(self):
+        v_sw = self.v_sw()
         figures = {
-            "v_sw": self.v_sw(),
-            "leak_pa": 1e12 * self.leakage(),
-            "c_mem_ff": 1e15 * self.caps.mean("mem", 0.0, self.v_sw()),
+            "v_sw": v_sw,
+            "leak_pa": 1e12 * self.leakage(v_sw / 2),
+            "c_mem_ff": 1e15 * self.caps.mean("mem", 0.0, v_sw),
         }
         for label, current in (("1p", 1e-12), ("10p", 10e-12)):
             times = self.spikes(current)
@@ -235,10 +225,3 @@ class Neuron:
         figures["ratio"] = one / ten if one and ten else None
         return figures
 
-
-def read_netlist(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from . import corners as corner_files
 from . import devices, netlist, nodecap
 from . import spec as specs
-from .neuron import Neuron, ModelError
+from .neuron import WINDOW_S, Neuron
 
 LIMITS = "signoff/lif_neuron.limits.toml"
 RATIO = (8.0, 12.0)
@@ -18,7 +18,6 @@ QUIET_S = 0.2
 MIN_SPIKES = 2
 MAX_UNITS = 16
 MAX_RESET_UNITS = 6
-WINDOW_S = 0.5
 FIRES_MARGIN = 0.6
 DRIVER_STEPS = (1, 1.5, 2, 3, 4, 6)
 JUNCTION_WIDTHS = tuple(round(0.42 * step, 2) for step in range(1, 17))
@@ -66,7 +65,6 @@ def dump(design):
 
 class Sizer:
     def __init__(self, design, library, corners, run_dir):
-        self.design = design
         self.library = library
         self.corners = corners
         self.run_dir = Path(run_dir)
@@ -241,8 +239,7 @@ def solve(design, corners, library, run_dir):
     design = sizer.size_driver(design)
     design = sizer.size_replica(design)
     sizer.measure(design)
-    predictions = sizer.predict(design)
-    return design, predictions, misses(design, predictions)
+    return design, sizer.predict(design)
 
 
 def report(design, predictions, found, netlist_source, area):
@@ -275,7 +272,7 @@ def run(spec_path, out_dir="build", limits=LIMITS, data_dir="data/devices"):
     corners = corner_files.load(limits)
     library = devices.load(data_dir)
     block_dir = Path(out_dir) / design.name
-    sized, predictions, _ = quietly(solve, design, corners, library, block_dir / "work")
+    sized, predictions = quietly(solve, design, corners, library, block_dir / "work")
     area = layout_area(sized)
     found = misses(sized, predictions, area)
     (block_dir / "sized.toml").write_text(dump(sized))

@@ -132,15 +132,18 @@ def _place_rows(rows):
     return placed
 
 
+def _outline(items):
+    box = db.Box()
+    for item in items:
+        box += item.keepout
+    return box
+
+
 def _place_mim(layout, spec, placed):
     """Centre C_mem over the transistor rows below C_k, inside the block's outline."""
     device = devices.mim(layout, nm(spec.devices["C_mem"].w), nm(spec.devices["C_mem"].l))
-    area = db.Box()
-    under = db.Box()
-    for item in placed:
-        area += item.keepout
-        if item.name != "C_k":
-            under += item.keepout
+    area = _outline(placed)
+    under = _outline(item for item in placed if item.name != "C_k")
     keepout = device.keepout
     if keepout.width() > area.width() or keepout.height() > area.height():
         raise LayoutError("C_mem is larger than the block")
@@ -151,11 +154,7 @@ def _place_mim(layout, spec, placed):
 
 
 def _route(layout, placed):
-    area = db.Box()
-    for item in placed:
-        area += item.keepout
-    area = area.enlarged(MARGIN, MARGIN)
-    router = Router(area)
+    router = Router(_outline(placed).enlarged(MARGIN, MARGIN))
 
     for item in placed:
         for terminal, shapes in item.device.pins.items():
@@ -167,7 +166,7 @@ def _route(layout, placed):
                     router.pin(net, layer, item.moved(box))
         _check_all_pins(layout, item)
 
-    return router.route(), area
+    return router.route()
 
 
 def _check_all_pins(layout, item):
@@ -212,7 +211,7 @@ def build(spec):
         devices.place(top, item.device, item.dx, item.dy, item.name)
 
     try:
-        routes, area = _route(layout, placed)
+        routes = _route(layout, placed)
     except RoutingError as error:
         raise LayoutError(f"routing failed: {error}") from None
     routes.draw(layout, top)
