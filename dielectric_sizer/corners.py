@@ -22,8 +22,11 @@ class Corner:
     cap: str | None = None
 
 
-def load(limits_path):
-    path = Path(limits_path)
+def load(path, _seen=()):
+    """Corners of a limits file or a signoff configuration, those of its include first."""
+    path = Path(path)
+    if path.resolve() in _seen:
+        raise CornerError(f"{path}: includes itself")
     try:
         data = tomllib.loads(path.read_text())
     except OSError as error:
@@ -32,9 +35,21 @@ def load(limits_path):
         raise CornerError(f"{path}: not valid TOML ({error})") from None
 
     corners = []
-    for number, table in enumerate(data.get("corner", []), start=1):
+    include = data.get("include")
+    if include is not None:
+        if not isinstance(include, str):
+            raise CornerError(f"{path}: include is not a path")
+        corners += load(Path(include), _seen + (path.resolve(),))
+
+    tables = data.get("corner", [])
+    if not isinstance(tables, list):
+        raise CornerError(f"{path}: corner is not a list of [[corner]] tables")
+    for number, table in enumerate(tables, start=1):
         try:
-            corner = Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]),
+            temp = table["temp"]
+            if isinstance(temp, bool) or not isinstance(temp, (int, float)):
+                raise ValueError("temp is not a number")
+            corner = Corner(str(table["name"]), str(table["process"]), float(table["vdd"]), float(temp),
                             table.get("res"), table.get("cap"))
         except (KeyError, TypeError, ValueError) as error:
             raise CornerError(f"{path}: corner {number} is incomplete or garbled ({error})") from None
@@ -45,7 +60,26 @@ def load(limits_path):
         corners.append(corner)
     if not corners:
         raise CornerError(f"{path}: no [[corner]] tables")
+
+    names = [corner.name for corner in corners]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CornerError(f"{path}: corner {twice[0]} is given twice")
     return corners
+
+
+def table_name(corner):
+    """Name of the device tables that serve a corner: transistors and junctions see process and temperature only."""
+    return f"{corner.process}_{corner.temp:g}C"
+
+
+def device_corners(corners):
+    """One corner for each process and temperature, named as its device tables, in first-seen order."""
+    found = {}
+    for corner in corners:
+        name = table_name(corner)
+        found.setdefault(name, Corner(name, corner.process, corner.vdd, corner.temp))
+    return list(found.values())
 
 
 def model_lines(corner):

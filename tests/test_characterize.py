@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dielectric_sizer import characterize, cli, devices
+from dielectric_sizer import characterize, cli, corners, devices
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lif_neuron.limits.toml"
@@ -50,20 +50,35 @@ def write(tmp_path, text, name="limits.toml"):
     return path
 
 
+def corner(name, process, temp):
+    return corners.Corner(name, process, 0.4, temp)
+
+
 def test_corners_come_from_the_locked_limits():
     with LIMITS.open("rb") as handle:
         tables = tomllib.load(handle)["corner"]
-    corners = characterize.read_corners(LIMITS)
-    assert [corner.name for corner in corners] == [table["name"] for table in tables]
-    assert [corner.temp for corner in corners] == [table["temp"] for table in tables]
+    found = characterize.read_corners(LIMITS)
+    assert [(c.process, c.temp) for c in found] == [(t["process"], t["temp"]) for t in tables]
+    assert [c.name for c in found] == ["tt_27C", "ss_0C", "ss_70C", "ff_0C", "ff_70C"]
 
 
 def test_corners_are_read_in_file_order(tmp_path):
-    corners = characterize.read_corners(write(tmp_path, CORNERS))
-    assert corners == [
-        characterize.Corner("warm", "tt", 45.0),
-        characterize.Corner("slow", "ss", -10.0),
+    assert characterize.read_corners(write(tmp_path, CORNERS)) == [
+        corner("tt_45C", "tt", 45.0),
+        corner("ss_-10C", "ss", -10.0),
     ]
+
+
+def test_corners_of_one_process_and_temperature_share_their_tables(tmp_path):
+    text = CORNERS + '[[corner]]\nname = "slow_low"\nprocess = "ss"\nvdd = 0.38\ntemp = -10\nres = "low"\ncap = "low"\n'
+    assert [c.name for c in characterize.read_corners(write(tmp_path, text))] == ["tt_45C", "ss_-10C"]
+
+
+def test_corners_of_an_included_file_come_first(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path, CORNERS, "base.toml")
+    extra = 'include = "base.toml"\n[[corner]]\nname = "skew"\nprocess = "sf"\nvdd = 0.4\ntemp = 0\n'
+    assert [c.name for c in characterize.read_corners(write(tmp_path, extra))] == ["tt_45C", "ss_-10C", "sf_0C"]
 
 
 @pytest.mark.parametrize(
@@ -71,13 +86,15 @@ def test_corners_are_read_in_file_order(tmp_path):
     [
         ('kind = "analog"\n', r"no \[\[corner\]\] tables"),
         ("corner = []\n", r"no \[\[corner\]\] tables"),
-        ('[[corner]]\nname = "tt"\ntemp = 27\n', "corner 1 has no process"),
-        ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = "hot"\n', "temp that is not a number"),
-        ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n' * 2, "corner tt is given twice"),
+        ('[[corner]]\nname = "tt"\nvdd = 0.4\ntemp = 27\n', "corner 1 is incomplete or garbled"),
+        ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.4\ntemp = "hot"\n', "temp is not a number"),
+        ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.4\ntemp = 27\n' * 2, "corner tt is given twice"),
+        ('include = "limits.toml"\n', "includes itself"),
         ("[[corner]\n", "limits.toml"),
     ],
 )
-def test_corner_file_without_usable_corners_is_refused(tmp_path, text, message):
+def test_corner_file_without_usable_corners_is_refused(tmp_path, monkeypatch, text, message):
+    monkeypatch.chdir(tmp_path)
     with pytest.raises(characterize.CharacterizeError, match=message):
         characterize.read_corners(write(tmp_path, text))
 
@@ -92,7 +109,7 @@ def test_missing_pdk_root_is_refused(tmp_path, monkeypatch):
     with pytest.raises(characterize.CharacterizeError, match="PDK_ROOT is not set"):
         characterize.characterize(LIMITS, tmp_path / "out", tmp_path / "run", 1)
     with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
-        cli.main(["characterize", "--limits", str(LIMITS), "--out", str(tmp_path / "out")])
+        cli.main(["characterize", "--corners", str(LIMITS), "--out", str(tmp_path / "out")])
     assert not (tmp_path / "out").exists()
 
 
@@ -109,8 +126,8 @@ def test_corner_file_without_corners_stops_characterize(tmp_path):
 
 
 def test_unknown_process_is_refused(tmp_path):
-    limits = write(tmp_path, '[[corner]]\nname = "odd"\nprocess = "nokit"\ntemp = 27\n')
-    with pytest.raises(characterize.CharacterizeError, match="has no section nokit"):
+    limits = write(tmp_path, '[[corner]]\nname = "odd"\nprocess = "nokit"\nvdd = 0.4\ntemp = 27\n')
+    with pytest.raises(characterize.CharacterizeError, match="unknown process 'nokit'"):
         characterize.characterize(limits, tmp_path / "out", tmp_path / "run", 1)
 
 
@@ -120,8 +137,7 @@ def test_library_holds_the_locked_processes():
 
 
 def test_mos_deck_sweeps_every_length_and_width(tmp_path):
-    corner = characterize.Corner("warm", "ff", 45.0)
-    job = characterize.mos_job("nfet_01v8", corner, "kit.lib")
+    job = characterize.mos_job("nfet_01v8", corner("warm", "ff", 45.0), "kit.lib")
     lines = job.netlist.splitlines()
     assert ".lib kit.lib ff" in lines
     assert ".temp 45" in lines
@@ -133,14 +149,14 @@ def test_mos_deck_sweeps_every_length_and_width(tmp_path):
 
 
 def test_pmos_deck_holds_source_and_body_on_the_rail():
-    job = characterize.mos_job("pfet_01v8_lvt", characterize.Corner("tt", "tt", 27.0), "kit.lib")
+    job = characterize.mos_job("pfet_01v8_lvt", corner("tt", "tt", 27.0), "kit.lib")
     lines = job.netlist.splitlines()
     assert "Vgs rail g 0" in lines
     assert "X20 d20 g rail rail sky130_fd_pr__pfet_01v8_lvt W=5 L=16 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58" in lines
 
 
 def test_junction_deck_differs_only_in_drain_area_and_sidewall():
-    job = characterize.junction_job("pfet_01v8", characterize.Corner("tt", "tt", 27.0), "kit.lib")
+    job = characterize.junction_job("pfet_01v8", corner("tt", "tt", 27.0), "kit.lib")
     instances = [line for line in job.netlist.splitlines() if line.startswith("X")]
     assert instances == [
         "X0 j0 j0 j0 rail sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 AD=1 AS=1 PD=2 PS=2",
@@ -239,16 +255,16 @@ def test_workers_must_be_positive(tmp_path):
 
 
 def test_written_tables_load_back(tmp_path):
-    corners = [characterize.Corner("tt", "tt", 27.0), characterize.Corner("hot", "ff", 70.0)]
+    written = [corner("tt", "tt", 27.0), corner("hot", "ff", 70.0)]
     results = {}
-    for corner in corners:
+    for each in written:
         for kind in characterize.LENGTHS:
-            results[f"{kind}_{corner.name}"] = [
+            results[f"{kind}_{each.name}"] = [
                 (1.0, 2, vgs, vds, 1.23456e-12 * np.exp(vgs / 0.04) * (1 + vds))
                 for vds in (0.05, 0.4) for vgs in np.arange(6) * 0.01
             ]
-            results[f"junction_{kind}_{corner.name}"] = [(0.1, 1.5e-15, 2.5e-16), (0.4, 1.6e-15, 2.6e-16)]
-    paths = characterize.write_tables(corners, results, tmp_path)
+            results[f"junction_{kind}_{each.name}"] = [(0.1, 1.5e-15, 2.5e-16), (0.4, 1.6e-15, 2.6e-16)]
+    paths = characterize.write_tables(written, results, tmp_path)
 
     for path in paths:
         assert path.read_text().splitlines()[0] == "# generated by dielectric-sizer characterize; do not edit"

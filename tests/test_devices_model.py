@@ -64,11 +64,11 @@ def _operating_point(kind, corner, lib):
 def test_model_matches_a_fresh_operating_point(library, tmp_path):
     corners = {corner.name: corner for corner in characterize.read_corners(LIMITS)}
     lib = characterize.model_library()
-    jobs = [_operating_point(kind, corners[name], lib) for kind, _, _ in DEVICES for name in ("tt", "ff_hot")]
+    jobs = [_operating_point(kind, corners[name], lib) for kind, _, _ in DEVICES for name in ("tt_27C", "ff_70C")]
     results = characterize.run_jobs(jobs, tmp_path, workers=len(jobs))
 
     for kind, l, w in DEVICES:
-        for name in ("tt", "ff_hot"):
+        for name in ("tt_27C", "ff_70C"):
             model = library.model(kind, l, w, name)
             for (vgs, vds), measured in zip(BIASES, results[f"op_{kind}_{name}"]):
                 predicted = model.current(vgs, vds) + library.floor(kind, w, vds, name)
@@ -78,15 +78,15 @@ def test_model_matches_a_fresh_operating_point(library, tmp_path):
 
 
 def test_exact_table_point_is_the_fit(library):
-    model = library.model("nfet_01v8", 1, 1.0, "tt")
+    model = library.model("nfet_01v8", 1, 1.0, "tt_27C")
     assert not model.interpolated
-    assert (model.l, model.w, model.corner) == (1.0, 1.0, "tt")
+    assert (model.l, model.w, model.corner) == (1.0, 1.0, "tt_27C")
     assert model.rms < 0.05
     assert 1.0 <= model.n <= 2.0
 
 
 def test_current_scales_with_geometry(library):
-    model = library.model("nfet_01v8", 2, 0.42, "tt")
+    model = library.model("nfet_01v8", 2, 0.42, "tt_27C")
     base = model.current(0.2, 0.2)
     assert isinstance(base, float)
     assert model.current(0.2, 0.2, w=0.84) == pytest.approx(2 * base)
@@ -98,16 +98,16 @@ def test_current_scales_with_geometry(library):
 
 
 def test_current_refuses_a_negative_drain_voltage(library):
-    model = library.model("nfet_01v8", 2, 0.42, "tt")
+    model = library.model("nfet_01v8", 2, 0.42, "tt_27C")
     with pytest.raises(ValueError, match="magnitude"):
         model.current(0.2, -0.1)
 
 
 @pytest.mark.parametrize("l", [1.05, 1.95])
 def test_length_between_table_points_interpolates_towards_the_nearer(library, l):
-    low = library.model("pfet_01v8_lvt", 1, 1.0, "tt")
-    high = library.model("pfet_01v8_lvt", 2, 1.0, "tt")
-    between = library.model("pfet_01v8_lvt", l, 1.0, "tt")
+    low = library.model("pfet_01v8_lvt", 1, 1.0, "tt_27C")
+    high = library.model("pfet_01v8_lvt", 2, 1.0, "tt_27C")
+    between = library.model("pfet_01v8_lvt", l, 1.0, "tt_27C")
     assert between.interpolated
     assert min(low.vt, high.vt) <= between.vt <= max(low.vt, high.vt)
     nearer, farther = (low, high) if l < 1.5 else (high, low)
@@ -117,9 +117,9 @@ def test_length_between_table_points_interpolates_towards_the_nearer(library, l)
 
 @pytest.mark.parametrize("w", [1.2, 4.8])
 def test_width_between_table_points_interpolates_towards_the_nearer(library, w):
-    low = library.model("nfet_01v8", 1, 1.0, "ss_hot")
-    high = library.model("nfet_01v8", 1, 5.0, "ss_hot")
-    between = library.model("nfet_01v8", 1, w, "ss_hot")
+    low = library.model("nfet_01v8", 1, 1.0, "ss_70C")
+    high = library.model("nfet_01v8", 1, 5.0, "ss_70C")
+    between = library.model("nfet_01v8", 1, w, "ss_70C")
     nearer, farther = (low, high) if w < 3 else (high, low)
     assert abs(between.vt - nearer.vt) < abs(between.vt - farther.vt)
 
@@ -131,8 +131,8 @@ def test_bracket_ignores_the_order_of_the_table():
 
 
 def test_worst_fit_is_the_largest_in_either_order():
-    small = devices.Model("nfet_01v8", "tt", 1, 1, 27, 1e-7, 0.5, 1.4, 0.0, 0.01, 0.02)
-    large = devices.Model("nfet_01v8", "tt", 2, 1, 27, 1e-7, 0.5, 1.4, 0.0, 0.03, 0.09)
+    small = devices.Model("nfet_01v8", "tt_27C", 1, 1, 27, 1e-7, 0.5, 1.4, 0.0, 0.01, 0.02)
+    large = devices.Model("nfet_01v8", "tt_27C", 2, 1, 27, 1e-7, 0.5, 1.4, 0.0, 0.03, 0.09)
     assert devices.worst([small, large]) is large
     assert devices.worst([large, small]) is large
     rms, _ = devices.summary([small, large])
@@ -146,58 +146,58 @@ def test_unknown_corner_is_refused(library):
 
 def test_unknown_kind_is_refused(library):
     with pytest.raises(devices.DeviceTableError, match="unknown device kind 'nfet_03v3'"):
-        library.model("nfet_03v3", 1, 1.0, "tt")
+        library.model("nfet_03v3", 1, 1.0, "tt_27C")
 
 
 @pytest.mark.parametrize("l", [0.1, 8.5])
 def test_length_outside_the_table_is_refused(library, l):
     with pytest.raises(devices.DeviceTableError, match="length .* outside the nfet_01v8 table"):
-        library.model("nfet_01v8", l, 1.0, "tt")
+        library.model("nfet_01v8", l, 1.0, "tt_27C")
 
 
 @pytest.mark.parametrize("w", [0.3, 5.5])
 def test_width_outside_the_table_is_refused(library, w):
     with pytest.raises(devices.DeviceTableError, match="width .* outside"):
-        library.model("nfet_01v8", 1, w, "tt")
+        library.model("nfet_01v8", 1, w, "tt_27C")
 
 
 def test_lvt_table_starts_at_its_own_minimum_length(library):
     with pytest.raises(devices.DeviceTableError, match="outside the pfet_01v8_lvt table"):
-        library.model("pfet_01v8_lvt", 0.15, 1.0, "tt")
+        library.model("pfet_01v8_lvt", 0.15, 1.0, "tt_27C")
 
 
 def test_junction_leak_follows_the_table(library):
     rows = [
         line.split(",")
         for line in (TABLES / "junctions.csv").read_text().splitlines()
-        if line.startswith("ss_hot,") and ",pfet_01v8," in line
+        if line.startswith("ss_70C,") and ",pfet_01v8," in line
     ]
     v, area, perimeter = (float(field) for field in rows[19][3:])
     expected = 2.0 * area + 3.0 * perimeter
-    assert library.junction_leak(2.0, 3.0, v, "ss_hot", kind="p") == pytest.approx(expected)
-    assert library.junction_leak(2.0, 3.0, v, "ss_hot", kind="pfet_01v8") == pytest.approx(expected)
-    assert library.junction_leak(2.0, 3.0, 0.0, "ss_hot", kind="p") == 0.0
+    assert library.junction_leak(2.0, 3.0, v, "ss_70C", kind="p") == pytest.approx(expected)
+    assert library.junction_leak(2.0, 3.0, v, "ss_70C", kind="pfet_01v8") == pytest.approx(expected)
+    assert library.junction_leak(2.0, 3.0, 0.0, "ss_70C", kind="p") == 0.0
 
 
 def test_junction_leak_grows_with_temperature(library):
-    cold = library.junction_leak(1.0, 1.0, 0.2, "ss_cold")
-    hot = library.junction_leak(1.0, 1.0, 0.2, "ss_hot")
+    cold = library.junction_leak(1.0, 1.0, 0.2, "ss_0C")
+    hot = library.junction_leak(1.0, 1.0, 0.2, "ss_70C")
     assert 0 < cold < hot
 
 
-@pytest.mark.parametrize("v", [-0.01, 0.45])
+@pytest.mark.parametrize("v", [-0.01, 0.46])
 def test_junction_bias_outside_the_table_is_refused(library, v):
     with pytest.raises(devices.DeviceTableError, match="outside the junction table"):
-        library.junction_leak(1.0, 1.0, v, "tt")
+        library.junction_leak(1.0, 1.0, v, "tt_27C")
 
 
 def test_junction_refuses_unknown_kind_corner_and_negative_size(library):
     with pytest.raises(devices.DeviceTableError, match="unknown junction kind"):
-        library.junction_leak(1.0, 1.0, 0.2, "tt", kind="q")
+        library.junction_leak(1.0, 1.0, 0.2, "tt_27C", kind="q")
     with pytest.raises(devices.DeviceTableError, match="unknown corner"):
         library.junction_leak(1.0, 1.0, 0.2, "nokit")
     with pytest.raises(devices.DeviceTableError, match="must not be negative"):
-        library.junction_leak(-1.0, 1.0, 0.2, "tt")
+        library.junction_leak(-1.0, 1.0, 0.2, "tt_27C")
 
 
 def _synthetic_tables(folder, params):
@@ -260,7 +260,7 @@ def test_missing_folder_is_refused(tmp_path):
         ("tt,27,1,1,0.1,0.05,lots", "not a number"),
         ("tt,27,1,1,0.1,0.05,nan", "not a finite number"),
         ("tt,27,1,1,0.1,0.05,-1e-12", "w, l, vds and id must be positive"),
-        ("tt,30,1,1,0.1,0.05,1e-12", "corner tt has two temperatures"),
+        ("tt_27C,30,1,1,0.1,0.05,1e-12", "corner tt_27C has two temperatures"),
         (",27,1,1,0.1,0.05,1e-12", "no corner name"),
     ],
 )
@@ -298,15 +298,15 @@ def test_wrong_header_is_refused(copied):
 
 def test_junction_rows_missing_for_a_corner_are_refused(copied):
     path = copied / "junctions.csv"
-    kept = [line for line in path.read_text().splitlines() if not line.startswith("ff_hot,70,pfet_01v8_lvt,")]
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("ff_70C,70,pfet_01v8_lvt,")]
     path.write_text("\n".join(kept) + "\n")
-    with pytest.raises(devices.DeviceTableError, match="no rows for pfet_01v8_lvt at ff_hot"):
+    with pytest.raises(devices.DeviceTableError, match="no rows for pfet_01v8_lvt at ff_70C"):
         devices.load(copied)
 
 
 def test_report_names_every_table(library, capsys):
     library = devices.Library(
-        {"nfet_01v8": {key: group for key, group in library.tables["nfet_01v8"].items() if key[0] == "tt"}},
+        {"nfet_01v8": {key: group for key, group in library.tables["nfet_01v8"].items() if key[0] == "tt_27C"}},
         library.junctions,
     )
     devices.report(library)
