@@ -1,7 +1,14 @@
 PYTHON ?= python3
 BLOCKS = lif_neuron
 
-.PHONY: all install build signoff unit test clean $(BLOCKS:%=build-%)
+# corners of the neuron's crossings study, beyond the five locked ones
+CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh \
+	ss_cold_038 ss_cold_042 ff_hot_038 ff_hot_042 sf_cold_038 sf_cold_rclow
+comma = ,
+empty =
+space = $(empty) $(empty)
+
+.PHONY: all install build signoff unit test clean crossings $(BLOCKS:%=build-%)
 
 all: install build signoff
 
@@ -15,7 +22,7 @@ $(BLOCKS:%=build-%): build-%: spec/%.toml
 	$(PYTHON) -m dielectric_sizer.cli size $<
 	$(PYTHON) -m dielectric_sizer.cli layout build/$*/sized.toml
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) -m dielectric_sizer.cli predict build/$*/sized.toml --netlist build/extracted/$*.spice
+	$(PYTHON) -m dielectric_sizer.cli predict build/$*/sized.toml --netlist build/extracted/$*.spice --corners signoff/$*_crossings.toml
 
 # every block is signed off even after one fails, and the pending list is printed either way
 signoff: build
@@ -23,6 +30,11 @@ signoff: build
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
 	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 	exit $$status
+
+# the crossings study, outside CI: every row at each crossing, the mismatch rows with 30 samples there
+crossings: build-lif_neuron
+	signoff sim signoff/lif_neuron_crossings.toml idle rate --samples 30 --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+		--out build/crossings
 
 unit:
 	$(PYTHON) -m pytest -q

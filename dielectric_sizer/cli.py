@@ -3,6 +3,10 @@ import sys
 
 from . import netlist, spec
 
+CORNERS = "signoff/lif_neuron.toml"
+DEVICE_CORNERS = "signoff/lif_neuron_crossings.toml"
+CORNERS_HELP = "limits file or signoff configuration whose [[corner]] tables, and its include's, are used"
+
 
 def _netlist(args):
     design = spec.load(args.spec)
@@ -29,7 +33,7 @@ def _size(args):
     from . import sizing
 
     try:
-        sized, _, found = sizing.run(args.spec, args.out, args.limits, args.data)
+        sized, _, found = sizing.run(args.spec, args.out, args.corners, args.data)
     except sizing.SizingError as error:
         print("dielectric-sizer: the target can't be met:", file=sys.stderr)
         for reason in error.reasons:
@@ -43,7 +47,7 @@ def _size(args):
 def _predict(args):
     from . import sizing
 
-    _, found = sizing.run_predict(args.sized, args.netlist, args.out, args.limits, args.data)
+    _, found = sizing.run_predict(args.sized, args.netlist, args.out, args.corners, args.data)
     _print_misses(found)
     return 0
 
@@ -52,7 +56,7 @@ def _characterize(args):
     from . import characterize
 
     try:
-        for path in characterize.characterize(args.limits, args.out, args.run_dir, args.workers):
+        for path in characterize.characterize(args.corners, args.out, args.run_dir, args.workers):
             print(path)
     except characterize.CharacterizeError as error:
         raise SystemExit(f"dielectric-sizer: {error}") from None
@@ -75,7 +79,7 @@ def main(argv=None):
     command = commands.add_parser("size", help="size the block from its targets and write the netlist")
     command.add_argument("spec")
     command.add_argument("--out", default="build")
-    command.add_argument("--limits", default="signoff/lif_neuron.limits.toml")
+    command.add_argument("--corners", default=CORNERS, help=CORNERS_HELP)
     command.add_argument("--data", default="data/devices")
     command.set_defaults(run=_size)
 
@@ -83,12 +87,12 @@ def main(argv=None):
     command.add_argument("sized")
     command.add_argument("--netlist", required=True)
     command.add_argument("--out", default="build")
-    command.add_argument("--limits", default="signoff/lif_neuron.limits.toml")
+    command.add_argument("--corners", default=CORNERS, help=CORNERS_HELP)
     command.add_argument("--data", default="data/devices")
     command.set_defaults(run=_predict)
 
     command = commands.add_parser("characterize", help="sweep the kit's devices and write the device tables")
-    command.add_argument("--limits", default="signoff/lif_neuron.limits.toml")
+    command.add_argument("--corners", default=DEVICE_CORNERS, help=CORNERS_HELP)
     command.add_argument("--out", default="data/devices")
     command.add_argument("--run-dir", default="build/characterize")
     command.add_argument("--workers", type=int, default=6)

@@ -6,6 +6,8 @@ from pathlib import Path
 from scipy.integrate import quad, solve_ivp
 from scipy.optimize import brentq
 
+from .corners import table_name
+
 WINDOW_S = 0.5
 MAX_STEP_S = 2e-4
 MAX_EVALUATIONS = 400_000
@@ -69,10 +71,11 @@ class Neuron:
         self.corner = corner
         self.caps = caps
         self.vdd = corner.vdd
+        self.table = table_name(corner)
         self.models = {}
         for name, device in design.devices.items():
             if device.is_mos:
-                self.models[name] = library.model(device.type, device.l, min(device.w, TABLE_WIDTH_MAX), corner.name)
+                self.models[name] = library.model(device.type, device.l, min(device.w, TABLE_WIDTH_MAX), self.table)
         self.mem_junctions = junctions_on(netlist_text, "mem")
 
     def current(self, name, vgs, vds, vsb=0.0):
@@ -96,7 +99,7 @@ class Neuron:
             reverse = self.vdd - vmem if junction.kind == "p" else vmem
             reverse = min(max(reverse, 0.0), self.vdd)
             leak = self.library.junction_leak(junction.area, junction.perimeter, reverse,
-                                              self.corner.name, junction.kind)
+                                              self.table, junction.kind)
             total += leak if junction.kind == "p" else -leak
         return total
 
@@ -210,6 +213,7 @@ class Neuron:
         v_sw = self.v_sw()
         figures = {
             "v_sw": v_sw,
+            "drive_pa": 1e12 * self.current("M_n1", v_sw, self.vdd / 2),
             "leak_pa": 1e12 * self.leakage(v_sw / 2),
             "c_mem_ff": 1e15 * self.caps.mean("mem", 0.0, v_sw),
         }

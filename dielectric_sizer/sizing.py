@@ -12,14 +12,16 @@ from . import devices, netlist, nodecap
 from . import spec as specs
 from .neuron import WINDOW_S, Neuron
 
-LIMITS = "signoff/lif_neuron.limits.toml"
+CORNERS = "signoff/lif_neuron.toml"
+DRIVE_CORNERS = "signoff/lif_neuron_crossings.toml"
 RATIO = (8.0, 12.0)
 QUIET_S = 0.2
 MIN_SPIKES = 2
 MAX_UNITS = 16
 MAX_RESET_UNITS = 6
-FIRES_MARGIN = 0.6
+FIRES_MARGIN = 0.8
 DRIVER_STEPS = (1, 1.5, 2, 3, 4, 6)
+DRIVE_SCALES = (1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6)
 JUNCTION_WIDTHS = tuple(round(0.42 * step, 2) for step in range(1, 17))
 RAMP_POINTS = (0.25, 0.5, 0.75, 0.95)
 TYPICAL = "tt"
@@ -53,7 +55,7 @@ def dump(design):
         "",
         "[target]",
     ]
-    lines += [f"{key} = {value!r}" for key, value in design.target.items()]
+    lines += [f"{key} = {_toml(value)}" for key, value in design.target.items()]
     for name, device in design.devices.items():
         lines += ["", f"[devices.{name}]", f'type = "{device.type}"', f"w = {device.w!r}", f"l = {device.l!r}"]
         if device.fingers != 1:
@@ -64,9 +66,10 @@ def dump(design):
 
 
 class Sizer:
-    def __init__(self, design, library, corners, run_dir):
+    def __init__(self, design, library, corners, run_dir, drive_corners=()):
         self.library = library
         self.corners = corners
+        self.drive_corners = list(drive_corners)
         self.run_dir = Path(run_dir)
         self.typical = next((c for c in corners if c.name == TYPICAL), None)
         if self.typical is None:
@@ -96,17 +99,57 @@ class Sizer:
 
     # first inverter
     def size_inverter(self, design):
+        """Both widths of the first inverter, scaled together, and the length of M_p1 for V_sw at tt.
+
+        The smallest scale whose current at V_sw reaches drive_pa at every drive corner is taken; where
+        none does, the strongest that reaches drive_min_pa.
+        """
+        wanted, least = design.target["drive_pa"], design.target["drive_min_pa"]
+        best = None
+        for scale in DRIVE_SCALES:
+            trial = design
+            for name in ("M_n1", "M_p1"):
+                trial = resized(trial, name, w=_grid(design.devices[name].w * scale))
+            try:
+                trial = self._threshold(trial)
+            except SizingError:
+                continue
+            drive = self.drive(trial)
+            if drive >= wanted:
+                return trial
+            if best is None or drive > best[0]:
+                best = (drive, trial)
+        if best is None or best[0] < least:
+            shown = "no scale" if best is None else f"at most {best[0]:.2f} pA"
+            raise SizingError([f"the first inverter carries {shown} at V_sw at "
+                               f"{', '.join(c.name for c in self.drive_corners)}, short of {least} pA"])
+        return best[1]
+
+    def _threshold(self, design):
         device = design.devices["M_p1"]
-        lengths = self.library.lengths(device.type, self.typical.name)
+        lengths = self.library.lengths(device.type, corner_files.table_name(self.typical))
         target = design.target["v_sw_v"]
 
         def error(log_length):
             trial = resized(design, "M_p1", l=_grid(math.exp(log_length)))
             return self.neuron(trial, self.typical).v_sw() - target
         low, high = math.log(lengths[0]), math.log(lengths[-1])
-        if error(low) * error(high) > 0:
-            raise SizingError([f"no M_p1 length from {lengths[0]} to {lengths[-1]} um puts V_sw at {target} V at {TYPICAL}"])
+        try:
+            if error(low) * error(high) > 0:
+                raise ValueError
+        except ValueError:
+            raise SizingError([f"no M_p1 length from {lengths[0]} to {lengths[-1]} um puts V_sw at {target} V "
+                               f"at {TYPICAL}"]) from None
         return resized(design, "M_p1", l=_grid(math.exp(brentq(error, low, high, xtol=1e-3))))
+
+    def drive(self, design):
+        """Least current of the first inverter at V_sw over the drive corners, in pA."""
+        text = netlist.render(design)
+        currents = []
+        for corner in self.drive_corners:
+            model = Neuron(design, self.library, corner, None, text)
+            currents.append(1e12 * model.current("M_n1", model.v_sw(), model.vdd / 2))
+        return min(currents)
 
     # reset stack against the leakage budget
     def size_reset(self, design):
@@ -204,6 +247,8 @@ def misses(design, predictions, area=None):
         found.append(f"area: {area:.0f} um2 drawn")
     low, high = design.target["leak_min_pa"], design.target["leak_max_pa"]
     for corner, figures in predictions.items():
+        if corner in design.target["drive_corners"] and figures["drive_pa"] < design.target["drive_min_pa"]:
+            found.append(f"first inverter drive at {corner}: {figures['drive_pa']:.3g} pA at V_sw")
         ratio = figures["ratio"]
         if ratio is None or not RATIO[0] <= ratio <= RATIO[1]:
             found.append(f"integration_ratio at {corner}: {_show(ratio)}")
@@ -221,6 +266,12 @@ def misses(design, predictions, area=None):
     return found
 
 
+def _toml(value):
+    if isinstance(value, tuple):
+        return "[" + ", ".join(json.dumps(item) for item in value) + "]"
+    return repr(value)
+
+
 def _show(value):
     return "none" if value is None else f"{value:.4g}"
 
@@ -229,8 +280,8 @@ def _grid(value, step=0.005):
     return round(round(value / step) * step, 3)
 
 
-def solve(design, corners, library, run_dir):
-    sizer = Sizer(design, library, corners, run_dir)
+def solve(design, corners, library, run_dir, drive_corners=()):
+    sizer = Sizer(design, library, corners, run_dir, drive_corners)
     sizer.measure(design)
     design = sizer.size_inverter(design)
     design = sizer.size_reset(design)
@@ -267,12 +318,21 @@ def quietly(function, *args):
         return function(*args)
 
 
-def run(spec_path, out_dir="build", limits=LIMITS, data_dir="data/devices"):
+def named_corners(path, names):
+    found = {corner.name: corner for corner in corner_files.load(path)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise corner_files.CornerError(f"{path}: no corner {missing[0]}")
+    return [found[name] for name in names]
+
+
+def run(spec_path, out_dir="build", corners_path=CORNERS, data_dir="data/devices", drive_path=DRIVE_CORNERS):
     design = specs.load(spec_path)
-    corners = corner_files.load(limits)
+    corners = corner_files.load(corners_path)
+    drive_corners = named_corners(drive_path, design.target["drive_corners"])
     library = devices.load(data_dir)
     block_dir = Path(out_dir) / design.name
-    sized, predictions = quietly(solve, design, corners, library, block_dir / "work")
+    sized, predictions = quietly(solve, design, corners, library, block_dir / "work", drive_corners)
     area = layout_area(sized)
     found = misses(sized, predictions, area)
     (block_dir / "sized.toml").write_text(dump(sized))
@@ -281,9 +341,9 @@ def run(spec_path, out_dir="build", limits=LIMITS, data_dir="data/devices"):
     return sized, predictions, found
 
 
-def run_predict(sized_path, netlist_path, out_dir="build", limits=LIMITS, data_dir="data/devices"):
+def run_predict(sized_path, netlist_path, out_dir="build", corners_path=CORNERS, data_dir="data/devices"):
     design = specs.load(sized_path)
-    corners = corner_files.load(limits)
+    corners = corner_files.load(corners_path)
     library = devices.load(data_dir)
     block_dir = Path(out_dir) / design.name
     sizer = Sizer(design, library, corners, block_dir / "work")

@@ -30,7 +30,9 @@ BLOCKS = {
             "M_J": ("pfet_01v8",),
             "C_k": ("cap_mim_m3_1", "pfet_01v8"),
         },
-        "target": ("t_int_1p_ms", "v_sw_v", "refractory_ms", "leak_min_pa", "leak_max_pa", "area_um2"),
+        "target": ("t_int_1p_ms", "v_sw_v", "drive_pa", "drive_min_pa", "refractory_ms", "leak_min_pa",
+                   "leak_max_pa", "area_um2"),
+        "target_names": ("drive_corners",),
         "replicas": (("M_ST", "M_K"),),
     },
 }
@@ -79,6 +81,15 @@ def _number(table, key, where, integer=False):
     if integer and (not isinstance(value, int) or value < 1):
         raise SpecError(f"{where}.{key} must be a whole number of 1 or more, not {value!r}")
     return value
+
+
+def _names(table, key, where):
+    if key not in table:
+        raise SpecError(f"{where}.{key} is missing")
+    value = table[key]
+    if not isinstance(value, list) or not value or not all(isinstance(item, str) and item for item in value):
+        raise SpecError(f"{where}.{key} must be a list of names, not {value!r}")
+    return tuple(value)
 
 
 def _in_range(value, low, high, key):
@@ -142,6 +153,8 @@ def parse(text, source="<text>"):
     if not isinstance(target, dict):
         raise SpecError(f"{source}: [target] is missing")
     targets = {key: float(_number(target, key, "target")) for key in known["target"]}
+    for key in known.get("target_names", ()):
+        targets[key] = _names(target, key, "target")
 
     devices = data.get("devices")
     if not isinstance(devices, dict):

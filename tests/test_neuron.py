@@ -20,7 +20,7 @@ PARAMETERS = {
     "pfet_01v8": dict(i0=1e-9, vt=0.9, n=1.4, sigma=0.0),
     "nfet_01v8": dict(i0=1e-6, vt=0.4, n=1.4, sigma=0.0),
 }
-FIRST_INVERTER_L = 1.0
+FIRST_INVERTER_L = 0.5
 OFF = dict(i0=1e-9, vt=0.9, n=1.4, sigma=0.0)
 
 
@@ -87,7 +87,7 @@ def test_junction_without_areas_is_refused():
 
 def figures(**changes):
     base = {"ratio": 10.0, "spikes_1p": 3, "spikes_10p": 30, "refr_10p_ms": 15.0,
-            "leak_pa": 0.0, "c_mem_ff": 120.0, "v_sw": 0.2}
+            "leak_pa": 0.0, "c_mem_ff": 120.0, "v_sw": 0.2, "drive_pa": 5.0}
     base.update(changes)
     return base
 
@@ -123,3 +123,34 @@ def test_quiet_row_from_positive_leakage():
     assert not any("quiet" in item for item in sizing.misses(design, {"tt": figures(leak_pa=0.1)}))
     found = sizing.misses(design, {"tt": figures(leak_pa=0.13)})
     assert any(item.startswith("quiet at tt") for item in found)
+
+
+def test_drive_miss_just_past_its_limit():
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    assert design.target["drive_min_pa"] == 1.5
+    assert sizing.misses(design, {"ss_cold": figures(drive_pa=1.5)}) == []
+    found = sizing.misses(design, {"ss_cold": figures(drive_pa=1.49)})
+    assert found == ["first inverter drive at ss_cold: 1.49 pA at V_sw"]
+    # tt is no drive corner, so a weak inverter there is no miss of this row
+    assert sizing.misses(design, {"tt": figures(drive_pa=0.1)}) == []
+
+
+class SkewedLibrary(Library):
+    """The nfet threshold moves with the corner's tables: 50 mV up at ss_0C."""
+
+    def model(self, kind, l, w, corner):
+        model = super().model(kind, l, w, corner)
+        if kind == "nfet_01v8" and corner == "ss_0C":
+            return Model(kind, corner, l, w, 27.0, rms=0.0, max_error=0.0,
+                         **dict(PARAMETERS[kind], vt=PARAMETERS[kind]["vt"] + 0.05))
+        return model
+
+
+def test_drive_is_the_least_over_the_drive_corners_in_both_orders(tmp_path):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    slow = Corner("ss_cold", "ss", 0.4, 0.0)
+    library = SkewedLibrary()
+    each = [sizing.Sizer(design, library, [CORNER], tmp_path, [corner]).drive(design) for corner in (CORNER, slow)]
+    assert each[1] < each[0]
+    for order in ([CORNER, slow], [slow, CORNER]):
+        assert sizing.Sizer(design, library, [CORNER], tmp_path, order).drive(design) == pytest.approx(each[1])

@@ -122,10 +122,43 @@ def test_impossible_target_ends_with_the_list(tmp_path, capsys):
     assert "t_int_1p_ms = 5000.0" in text
     target = tmp_path / "slow.toml"
     target.write_text(text)
-    code = cli.main(["size", str(target), "--out", str(tmp_path / "build"), "--limits", str(LIMITS),
+    code = cli.main(["size", str(target), "--out", str(tmp_path / "build"), "--corners", str(LIMITS),
                      "--data", str(ROOT / "data" / "devices")])
     err = capsys.readouterr().err
     assert code == 3
     assert "the target can't be met" in err
     assert "fF of MIM, outside 1.0 to 30.0 um sides" in err
     assert not (tmp_path / "build" / "lif_neuron" / "sizing.json").exists()
+
+
+CROSSINGS = ROOT / "signoff" / "lif_neuron_crossings.toml"
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "sf_cold"])
+def test_first_inverter_drive_against_operating_point(name, design, library, schematic, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    at = next(c for c in corners.load(CROSSINGS) if c.name == name)
+    model = Neuron(design, library, at, None, Path(schematic).read_text())
+    v_sw = model.v_sw()
+    drive = model.current("M_n1", v_sw, at.vdd / 2)
+
+    # each device of the first inverter on its own drain source, mem at the predicted V_sw
+    lines = {line.split()[0]: line.split() for line in Path(schematic).read_text().splitlines()
+             if line.startswith(("XM_p1", "XM_n1"))}
+    pull_up = " ".join(["XM_p1", "up", "mem", "vdd", "vdd"] + lines["XM_p1"][5:])
+    pull_down = " ".join(["XM_n1", "down", "mem", "0", "0"] + lines["XM_n1"][5:])
+    deck = "\n".join(["* first inverter at V_sw"] + corners.model_lines(at) + [
+        ".option gmin=1e-15", f".temp {at.temp:g}", f"vdd vdd 0 {at.vdd:g}", f"vmem mem 0 {v_sw:.6f}",
+        f"vup up 0 {at.vdd / 2:g}", f"vdown down 0 {at.vdd / 2:g}", pull_up, pull_down,
+        ".control", "op", "print i(vup) i(vdown)", ".endc", ".end", ""])
+    printed = ngspice(deck, tmp_path)
+    up = re.search(r"^i\(vup\)\s*=\s*(\S+)", printed, re.M)
+    down = re.search(r"^i\(vdown\)\s*=\s*(\S+)", printed, re.M)
+    assert up and down, "ngspice printed no current"
+    # ngspice counts a source's current from its positive node through it: the nfet draws current out of
+    # vdown's positive node and the pfet drives current into vup's
+    sunk, sourced = -float(down.group(1)), float(up.group(1))
+    assert sunk > 0 and sourced > 0
+    assert drive == pytest.approx(sunk, rel=0.3)
+    # at the predicted V_sw the two currents balance, within what 10 mV of threshold moves them
+    assert sourced == pytest.approx(sunk, rel=0.3)

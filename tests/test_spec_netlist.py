@@ -48,7 +48,7 @@ def test_missing_device_is_named():
 
 def test_garbled_value_is_named():
     with pytest.raises(spec.SpecError, match=r"devices\.M_n1\.l must be a number"):
-        parse_with('l = 1.0\n', 'l = "one"\n')
+        parse_with('l = 0.5\n', 'l = "one"\n')
 
 
 def test_garbled_toml_is_refused():
@@ -64,7 +64,7 @@ def test_lvt_length_just_below_limit_is_refused():
 
 def test_width_just_below_limit_is_refused():
     with pytest.raises(spec.SpecError, match=r"devices\.M_n1\.w = 0.41"):
-        parse_with('w = 0.42\nl = 1.0', 'w = 0.41\nl = 1.0')
+        parse_with('w = 0.42\nl = 0.5', 'w = 0.41\nl = 0.5')
 
 
 def test_type_not_allowed_for_device():
@@ -77,14 +77,28 @@ def test_fingers_must_be_whole():
         parse_with("fingers = 2", "fingers = 1.5")
 
 
+GOOD_DRIVE = 'drive_corners = ["ss_cold", "ss_cold_038", "sf_cold", "sf_cold_038"]\n'
+
+
 def test_missing_target_key_is_named():
     with pytest.raises(spec.SpecError, match=r"target\.refractory_ms is missing"):
-        parse_with("refractory_ms = 10.0\n", "")
+        parse_with("refractory_ms = 10.5\n", "")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("drive_corners = []\n", "must be a list of names"),
+    ('drive_corners = "ss_cold"\n', "must be a list of names"),
+    ('drive_corners = ["ss_cold", 3]\n', "must be a list of names"),
+    ("", r"target\.drive_corners is missing"),
+])
+def test_drive_corners_must_name_corners(line, message):
+    with pytest.raises(spec.SpecError, match=message):
+        parse_with(GOOD_DRIVE, line)
 
 
 def test_cli_refuses_bad_spec_with_message(tmp_path, capsys):
     bad = tmp_path / "bad.toml"
-    bad.write_text(GOOD.replace('l = 1.0\n', 'l = "one"\n', 1))
+    bad.write_text(GOOD.replace('l = 0.5\n', 'l = "one"\n', 1))
     assert cli.main(["netlist", str(bad), "--out", str(tmp_path)]) == 2
     assert "devices.M_n1.l must be a number" in capsys.readouterr().err
     assert not (tmp_path / "lif_neuron.spice").exists()

@@ -93,16 +93,16 @@ def _rows(spec, layout):
     d = spec.devices
     small = [
         ("M_n1", _mos(layout, d["M_n1"]), {"d": "na", "g": "mem", "s": "vss", "b": "vss"}),
+        ("M_p1", _mos(layout, d["M_p1"]), {"d": "na", "g": "mem", "s": "vdd", "b": "vdd"}),
         ("M_n2", _mos(layout, d["M_n2"]), {"d": "kd", "g": "na", "s": "vss", "b": "vss"}),
         ("M_Na", _mos(layout, d["M_Na"]), {"d": "mem", "g": "na", "s": "vdd", "b": "vdd"}),
         ("M_p2", _mos(layout, d["M_p2"]), {"d": "k", "g": "na", "s": "vdd", "b": "vdd"}),
         ("M_J", _mos(layout, d["M_J"]), {"d": "mem", "g": "vdd", "s": "vdd", "b": "vdd"}),
     ]
-    wide = [("M_p1", _mos(layout, d["M_p1"]), {"d": "na", "g": "mem", "s": "vdd", "b": "vdd"})]
     if d["C_k"].is_mos:
-        wide.append(("C_k", _mos(layout, d["C_k"]), {"d": "k", "g": "vdd", "s": "k", "b": "k"}))
+        wide = [("C_k", _mos(layout, d["C_k"]), {"d": "k", "g": "vdd", "s": "k", "b": "k"})]
     else:
-        wide.append(("C_k", devices.mim(layout, nm(d["C_k"].w), nm(d["C_k"].l)), {"top": "k", "bottom": "vss"}))
+        wide = [("C_k", devices.mim(layout, nm(d["C_k"].w), nm(d["C_k"].l)), {"top": "k", "bottom": "vss"})]
 
     # stacks fill the rows up to the width of the widest other device or of the small ones side by side
     width = max([item[1].keepout.width() for item in wide] + [sum(item[1].keepout.width() for item in small)])

@@ -21,13 +21,13 @@ The project needs the `signoff` command of the machine. It judges each block fro
 
 | Command | Output |
 |---|---|
-| `dielectric-sizer characterize` | `data/devices/*.csv`: ngspice sweeps of nfet_01v8, pfet_01v8 and pfet_01v8_lvt and their drain junctions at every locked corner (committed; rerun only when the kit changes) |
+| `dielectric-sizer characterize` | `data/devices/*.csv`: ngspice sweeps of nfet_01v8, pfet_01v8 and pfet_01v8_lvt and their drain junctions at each process and temperature of `signoff/lif_neuron_crossings.toml` (tt, ss, ff, sf and fs at 0 C and 70 C), committed and rerun only when the kit or the corners change |
 | `dielectric-sizer size spec/lif_neuron.toml` | `build/lif_neuron/sized.toml`, `build/lif_neuron/sizing.json` and `build/netlist/lif_neuron.spice` |
 | `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
-| `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist |
+| `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
 
-`make` runs size, layout, `signoff extract` and predict in that order for every block. A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes (by default `signoff/lif_neuron.toml`, which adds the crossings that the neuron holds to the five locked corners). The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, `signoff extract` and predict in that order for every block, and `make crossings` runs the crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
 
 ## Sizing
 
