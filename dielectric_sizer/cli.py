@@ -3,7 +3,7 @@ import sys
 
 from . import netlist, spec
 
-CORNERS = "signoff/lif_neuron.toml"
+CORNERS = "signoff/lif_neuron.limits.toml"
 DEVICE_CORNERS = "signoff/lif_neuron_crossings.toml"
 CORNERS_HELP = "limits file or signoff configuration whose [[corner]] tables, and its include's, are used"
 

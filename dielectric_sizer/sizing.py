@@ -12,14 +12,14 @@ from . import devices, netlist, nodecap
 from . import spec as specs
 from .neuron import WINDOW_S, Neuron
 
-CORNERS = "signoff/lif_neuron.toml"
+CORNERS = "signoff/lif_neuron.limits.toml"
 DRIVE_CORNERS = "signoff/lif_neuron_crossings.toml"
 RATIO = (8.0, 12.0)
 QUIET_S = 0.2
 MIN_SPIKES = 2
 MAX_UNITS = 16
 MAX_RESET_UNITS = 6
-FIRES_MARGIN = 0.8
+FIRES_MARGIN = 0.6
 DRIVER_STEPS = (1, 1.5, 2, 3, 4, 6)
 DRIVE_SCALES = (1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6)
 JUNCTION_WIDTHS = tuple(round(0.42 * step, 2) for step in range(1, 17))

@@ -16,17 +16,17 @@ The plan was reviewed once before design work began, against the requirements, t
      - The hysteresis has the wrong sense or is four times too small (A, B). With a 1.2 V reference and a 1.5 V trip, shorting a segment of R_top while pgood is low puts the release 20 to 30 mV below the trip, so pgood chatters. Shorting a segment of R_bot sized by the earlier formula gives only 5 to 8 mV.
      - high
      - The lowest segment of R_bot is shorted while pgood is low, and the hysteresis is V_trip R_sw R_top / ((R_top + R_bot)(R_bot - R_sw)).
-     - To come with the brown-out monitor (order of work, step 4): a unit test of the formula against a hand value in both senses, and the trip rows hysteresis and clean_edges.
+     - To come with the brown-out monitor (order of work, step 7): a unit test of the formula against a hand value in both senses, and the trip rows hysteresis and clean_edges.
    * - 2
      - A 1.2 V bandgap compared at 1.2 V has no headroom at the trip (A, B, C). At ss_cold a pfet_01v8 diode needs 0.9 to 1.0 V, an nfet 0.6 V and a pnp 0.72 V, so the core and the comparator stop working before a 1.5 V trip.
      - high
      - A sub-volt current-mode reference near 0.6 to 0.75 V, lvt mirrors and loads, and an nfet pair comparing at that level. Every branch works at 1.30 V at ss_cold, and the tool reports the dropout supply of each branch at every corner.
-     - To come with the brown-out monitor (step 4): the dropout report with its unit test, and the reference printed by the trip bench at the falling trip.
+     - To come with the brown-out monitor (step 7): the dropout report with its unit test, and the reference printed by the trip bench at the falling trip.
    * - 3
      - pgood can rise at power-up before the reference regulates (B). With the tap at 0.8 vdd above an unsettled reference, pgood rises near 0.8 V, and a startup row with only a maximum would pass.
      - high
      - pgood is low by default and rises only once the reference is ready. The locked rows power_up (startup_v from 1.35 to 1.71 V) and held_low (pgood at most 200 mV for vdd from 0.8 to 1.3 V) have mismatch rows too.
-     - To come with the brown-out monitor (step 4): the trip rows power_up, held_low and their mismatch rows.
+     - To come with the brown-out monitor (step 7): the trip rows power_up, held_low and their mismatch rows.
    * - 4
      - Benches fail at their own edges (B). With the net of M_K open the neuron latches after one spike, interval measures fail, the run is voided, and a voided run catches no fault. The clean design can reach the same state at ss_cold.
      - medium
@@ -71,3 +71,68 @@ The plan was reviewed once before design work began, against the requirements, t
 Two limits were found after the review in a trial of the replica of finding 9, and the plan states both. A replica built from a unit length other than that of M_K does not track it (0.42/20 units against 0.42/4 units spread 80 times over the corners). A diode-connected M_ST leaves k at rest where its current equals the leakage of M_p2, so M_K then sinks 1/a times that leakage from mem, and with an lvt M_p2 the neuron never fired. The spec reader refuses a replica whose unit differs from that of M_K and an lvt M_p2, and tests/test_spec_netlist.py holds both cases. The leakage of a regular M_p2 at rest enters the tool only through its integrated neuron model.
 
 The CI time, the mismatch of the divider and the offset of the bandgap core were recomputed in the review and close. About 200 ngspice runs of about 9 s each fit into 15 minutes on 2 cores, the divider mismatch moves the trip by about 1.5 mV, and the core offset fits the trip window with mirror and pair devices of at least 10 um2.
+
+Second round
+------------
+
+The plan was changed after the first closed neuron failed at the skewed corners, in its treatment of process skew and the crossings of the neuron, of capm.10, of mismatch at every corner and of the order of work. That change was reviewed against the requirements, the plan, the findings above and the locked specification, and every finding below was accepted and fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The fix for capm.10 fails the rule as the kit itself codes it, and without that fix the area does not close. The kit's older KLayout deck marks every edge of nwell, diff, tap, poly, li1 or met1 that lies inside capm, so a diffusion wholly under a 9.6 um capm gives four markers. Moving C_mem off the transistors adds about 98 um2 to a block of 395 um2, against a limit of 400 um2.
+     - high
+     - The project's rule script codes capm.10 in the same way as the kit's deck. C_mem is stacked over one MOS plate, which is C_k, or a decoupling plate where a larger C_k would slow the charge of k. The nwell, diff and poly of that plate reach past capm on every side, and every contact, li1 and met1 shape lies outside it. The layout step for capm.10 comes after the mend, because the mend may change C_k.
+     - To come with the capm.10 rule script: its test of a device wholly under capm, which must fail, the script on every built GDS in CI, and the area row.
+   * - 13
+     - The trip of the monitor cannot stay in its window over mismatch with lvt mirrors of 10 um2. The kit gives pfet_01v8_lvt a matching constant of 10.89 mV um, 3.2 times that of nfet_01v8, so two devices of 10 um2 differ by 4.9 mV. At a gm/I_D of 10 per volt this is about 5% of the mirror current (73 mV on a 1.5 V trip), and in weak inversion about 15%.
+     - high
+     - The mirrors that set V_ref or the PTAT ratio are sized from the kit's matching constants for a ratio error of at most about 1.5%. The dropout criterion holds at ss_cold and at sf_cold. The crossings of the monitor are run on the schematic before its layout is drawn.
+     - To come with the brown-out monitor: the tool's mismatch sizing compared with a 30-seed run at one corner, and trip_falling_mc at every corner.
+   * - 14
+     - The plan had made the cause of the neuron's ratio misses at the slow and cold corners into a design rule. At ss_cold M_n1 (0.42/1) carries 0.47 pA at V_sw, while na needs about 3.6 pA to follow mem at 10 pA. The spike at 10 pA thus lags by about 1.1 ms, and the ratio drops to 7.92 at ss with the passives low at 0 C and to 7.82 at ss_cold on a 0.38 V supply. The rule that capped the crossover current at 10 pA at tt rules out the cure.
+     - high
+     - The 10 pA cap is dropped, since energy is a stretch row. The first inverter carries at least 1.5 pA at V_sw (4 pA where the area allows) at ss_cold, at sf and 0 C, and on a 0.38 V rail, and its gate is counted in C_par. The mend is accepted only if the ratio holds at the slow and cold crossings and in the mismatch samples at ss_cold.
+     - The rows integration_ratio and integration_ratio_mc at every locked corner, the nine crossings kept as corners of the neuron's signoff configuration, and the crossings study with mismatch (``make crossings``, section Crossings of the neuron manual).
+
+Third round
+-----------
+
+A later schematic trial of the neuron with a new topology met every row at nine corners without mismatch, and that trial was then reviewed against the plan and the locked specification. The plan keeps the trial as a set of principles with the faults below, and not as a design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The area of the trial cannot close. Laid out by the project's own generator, its devices take about 450 um2 before C_mem is placed, 259 um2 of it in the replica of 13 units of 0.42/8, and C_mem on its plate adds about 157 um2, against a limit of 400 um2. The estimate in the trial had counted only the gate area (62 um2).
+     - high
+     - Every mend is judged by the area that the generator gives. The replica and the C_k plate are sized together within the area that the other devices leave.
+     - The area row after each mend, with the area taken from the project's own generator.
+   * - 16
+     - The ratio fails at sf and 0 C. It is 7.83 on a 0.38 V rail, and at 0.4 V 7 of 30 mismatch samples fall below 8 (the lowest at 7.82). The first inverter carries only 0.67 pA at V_sw there, and 0.49 pA at 0.38 V.
+     - high
+     - The first inverter carries at least 1.5 pA at V_sw at these points as well. The crossings gain sf at 0 C on a 0.38 V rail and sf at 0 C with cap low.
+     - The crossings study with mismatch at sf_cold, sf_cold_038 and sf_cold_rclow (``make crossings``), where the ratio now holds in every sample. These crossings are listed in signoff/pending, because the neuron still stays in its first spike there, until the skew mend.
+   * - 17
+     - The refractory period fails over mismatch at fs and 0 C. Around its mean of 11.2 ms it has a standard deviation of 1.75 ms, and 10 of 30 samples fall below 10 ms, while at the locked corners it stays at 13.2 ms or more.
+     - high
+     - The mend aims at a refractory period whose margin covers about three standard deviations at its worst crossing. It also finds the devices that set the spread, and a replica built from a unit length other than that of M_K is the first suspect.
+     - refractory_mc at every locked corner, and the crossings study with mismatch, whose misses at fs_cold, fs_hot, ss_hot_rclow and ff_hot_038 are listed in signoff/pending until the skew mend.
+   * - 18
+     - The last inverter of the trial leaks at rest. Its lvt pfet draws 5.4 nA at fs and 70 C and 1.6 nA at ff_hot, where the landed cell draws 1.7 pA. This costs about 250 pJ between two spikes at 1 pA and holds k at 32 mV, so the claim that no leakage reaches k was wrong.
+     - medium
+     - That pfet is made long or stacked, and is sized from its static current at fs and 70 C and its charging current at sf and 0 C. The tool reports the static current at every corner.
+     - energy_per_spike (stretch), and the tool's report of the static current at every corner (to come with the skew mend).
