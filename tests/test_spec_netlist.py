@@ -82,7 +82,7 @@ GOOD_DRIVE = 'drive_corners = ["ss_cold", "ss_cold_038", "sf_cold", "sf_cold_038
 
 def test_missing_target_key_is_named():
     with pytest.raises(spec.SpecError, match=r"target\.refractory_ms is missing"):
-        parse_with("refractory_ms = 10.5\n", "")
+        spec.parse(re.sub(r"^refractory_ms = .*\n", "", GOOD, flags=re.M))
 
 
 @pytest.mark.parametrize("line, message", [
