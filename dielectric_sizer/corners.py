@@ -23,7 +23,10 @@ class Corner:
 
 
 def load(path, _seen=()):
-    """Corners of a limits file or a signoff configuration, those of its include first."""
+    """Corners of a limits file or a signoff configuration, those of its include first.
+
+    An include is read from the working folder, which is the project's root, as signoff reads it.
+    """
     path = Path(path)
     if path.resolve() in _seen:
         raise CornerError(f"{path}: includes itself")

@@ -13,7 +13,7 @@ from . import spec as specs
 from .neuron import WINDOW_S, Neuron
 
 CORNERS = "signoff/lif_neuron.limits.toml"
-DRIVE_CORNERS = "signoff/lif_neuron_crossings.toml"
+CROSSINGS = "signoff/lif_neuron_crossings.toml"
 RATIO = (8.0, 12.0)
 QUIET_S = 0.2
 MIN_SPIKES = 2
@@ -135,11 +135,13 @@ class Sizer:
             return self.neuron(trial, self.typical).v_sw() - target
         low, high = math.log(lengths[0]), math.log(lengths[-1])
         try:
-            if error(low) * error(high) > 0:
-                raise ValueError
+            ends = error(low) * error(high)
         except ValueError:
+            # no V_sw within the rail at one end of the range
+            ends = 1.0
+        if ends > 0:
             raise SizingError([f"no M_p1 length from {lengths[0]} to {lengths[-1]} um puts V_sw at {target} V "
-                               f"at {TYPICAL}"]) from None
+                               f"at {TYPICAL}"])
         return resized(design, "M_p1", l=_grid(math.exp(brentq(error, low, high, xtol=1e-3))))
 
     def drive(self, design):
@@ -326,7 +328,7 @@ def named_corners(path, names):
     return [found[name] for name in names]
 
 
-def run(spec_path, out_dir="build", corners_path=CORNERS, data_dir="data/devices", drive_path=DRIVE_CORNERS):
+def run(spec_path, out_dir="build", corners_path=CORNERS, data_dir="data/devices", drive_path=CROSSINGS):
     design = specs.load(spec_path)
     corners = corner_files.load(corners_path)
     drive_corners = named_corners(drive_path, design.target["drive_corners"])

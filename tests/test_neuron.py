@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import pytest
@@ -154,3 +155,36 @@ def test_drive_is_the_least_over_the_drive_corners_in_both_orders(tmp_path):
     assert each[1] < each[0]
     for order in ([CORNER, slow], [slow, CORNER]):
         assert sizing.Sizer(design, library, [CORNER], tmp_path, order).drive(design) == pytest.approx(each[1])
+
+
+class SizedLibrary(Library):
+    def lengths(self, kind, corner):
+        return [0.35, 1.0, 4.0, 16.0]
+
+
+def targets(design, **changes):
+    return dataclasses.replace(design, target=dict(design.target, **changes))
+
+
+def test_inverter_takes_the_smallest_scale_that_reaches_the_drive(tmp_path):
+    # the made-up models put V_sw between 0.18 and 0.25 V over the lengths of the table
+    design = targets(spec.load(ROOT / "spec" / "lif_neuron.toml"), v_sw_v=0.2)
+    sizer = sizing.Sizer(design, SizedLibrary(), [CORNER], tmp_path, [CORNER])
+    sizer.caps = {CORNER.name: flat_caps()}
+    base = sizer.drive(sizer._threshold(design))
+    # the drive grows with the scale of both widths, so a target just past the unscaled drive needs the next scale
+    sized = sizer.size_inverter(targets(design, drive_pa=1.01 * base, drive_min_pa=0.5 * base))
+    assert sized.devices["M_n1"].w == pytest.approx(design.devices["M_n1"].w * sizing.DRIVE_SCALES[1], abs=0.005)
+    assert sized.devices["M_p1"].w == sized.devices["M_n1"].w * design.devices["M_p1"].w / design.devices["M_n1"].w
+    assert sizer.neuron(sized, CORNER).v_sw() == pytest.approx(design.target["v_sw_v"], abs=2e-3)
+    assert sizer.drive(sized) >= 1.01 * base
+
+
+def test_inverter_falls_back_to_the_strongest_and_refuses_below_the_least(tmp_path):
+    design = targets(spec.load(ROOT / "spec" / "lif_neuron.toml"), v_sw_v=0.2)
+    sizer = sizing.Sizer(design, SizedLibrary(), [CORNER], tmp_path, [CORNER])
+    sizer.caps = {CORNER.name: flat_caps()}
+    strongest = sizer.size_inverter(targets(design, drive_pa=1e9, drive_min_pa=1.0))
+    assert strongest.devices["M_n1"].w == pytest.approx(design.devices["M_n1"].w * max(sizing.DRIVE_SCALES), abs=0.005)
+    with pytest.raises(sizing.SizingError, match="short of"):
+        sizer.size_inverter(targets(design, drive_pa=1e9, drive_min_pa=1e9))
