@@ -383,6 +383,8 @@ def worst(fits):
 
 
 def summary(fits):
+    if not fits:
+        raise DeviceTableError("a table holds no fits")
     rms = math.sqrt(sum(fit.rms**2 for fit in fits) / len(fits))
     return rms, worst(fits)
 

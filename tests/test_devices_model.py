@@ -313,3 +313,8 @@ def test_report_names_every_table(library, capsys):
     out = capsys.readouterr().out
     assert "nfet_01v8" in out and "all" in out
     assert devices.main([]) == 2
+
+
+def test_report_of_an_empty_table_is_refused(library):
+    with pytest.raises(devices.DeviceTableError, match="no fits"):
+        devices.report(devices.Library({"nfet_01v8": {}}, library.junctions))
