@@ -121,6 +121,10 @@ class Neuron:
         """mem voltage at which the first inverter's output sits at VDD/2, with the output held."""
         return brentq(lambda vmem: self.inverter(vmem, self.vdd / 2), 0.0, self.vdd, xtol=1e-6)
 
+    def drive(self):
+        """Current of the first inverter at V_sw, with na held at VDD/2."""
+        return self.current("M_n1", self.v_sw(), self.vdd / 2)
+
     def leakage(self, vmem=None):
         """Net leakage into mem at rest (k at 0 V), at half of V_sw unless given."""
         vmem = self.v_sw() / 2 if vmem is None else vmem
@@ -213,7 +217,7 @@ class Neuron:
         v_sw = self.v_sw()
         figures = {
             "v_sw": v_sw,
-            "drive_pa": 1e12 * self.current("M_n1", v_sw, self.vdd / 2),
+            "drive_pa": 1e12 * self.drive(),
             "leak_pa": 1e12 * self.leakage(v_sw / 2),
             "c_mem_ff": 1e15 * self.caps.mean("mem", 0.0, v_sw),
         }

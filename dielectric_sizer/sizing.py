@@ -147,11 +147,7 @@ class Sizer:
     def drive(self, design):
         """Least current of the first inverter at V_sw over the drive corners, in pA."""
         text = netlist.render(design)
-        currents = []
-        for corner in self.drive_corners:
-            model = Neuron(design, self.library, corner, None, text)
-            currents.append(1e12 * model.current("M_n1", model.v_sw(), model.vdd / 2))
-        return min(currents)
+        return min(1e12 * Neuron(design, self.library, corner, None, text).drive() for corner in self.drive_corners)
 
     # reset stack against the leakage budget
     def size_reset(self, design):
