@@ -25,6 +25,14 @@ def _junction(w, drain, source, drains=1, sources=1):
 
 
 def _mos_lines(device, drain, gate, source, body):
+    if device.units > 1:
+        # parallel single gates, one instance each: the kit's models mis-scale narrow fingers given as nf
+        return [
+            f"X{device.name}_{i + 1} {drain} {gate} {source} {body} {device.model} "
+            f"W={_number(device.w)} L={_number(device.l)} nf=1 "
+            f"{_junction(device.w, CONTACTED_DIFF_UM, CONTACTED_DIFF_UM)}"
+            for i in range(device.units)
+        ]
     if device.stack == 1:
         w = device.w * device.fingers
         # diffusions alternate source, drain, source, so sources outnumber drains on odd counts

@@ -1,8 +1,8 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
+import numpy
 from scipy.integrate import quad, solve_ivp
 from scipy.optimize import brentq
 
@@ -15,6 +15,7 @@ MAX_EVALUATIONS = 400_000
 TABLE_WIDTH_MAX = 5.0
 MOS_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+(.*)$", re.I)
 PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
+CHAIN_POINTS = 161
 
 
 class ModelError(ValueError):
@@ -72,11 +73,16 @@ class Neuron:
         self.caps = caps
         self.vdd = corner.vdd
         self.table = table_name(corner)
+        # fitted lazily, so that a device that never conducts (the plate C_k) needs no table
         self.models = {}
-        for name, device in design.devices.items():
-            if device.is_mos:
-                self.models[name] = library.model(device.type, device.l, min(device.w, TABLE_WIDTH_MAX), self.table)
         self.mem_junctions = junctions_on(netlist_text, "mem")
+        self._chain = None
+
+    def model(self, name):
+        if name not in self.models:
+            device = self.design.devices[name]
+            self.models[name] = self.library.model(device.type, device.l, min(device.w, TABLE_WIDTH_MAX), self.table)
+        return self.models[name]
 
     def current(self, name, vgs, vds, vsb=0.0):
         """Drain current of a device from its gate-source, drain-source and source-body voltages.
@@ -88,8 +94,8 @@ class Neuron:
         if vds < 0:
             return -self.current(name, vgs - vds, -vds, vsb + vds)
         device = self.design.devices[name]
-        model = self.models[name]
-        w = device.w * device.fingers
+        model = self.model(name)
+        w = device.w * device.fingers * device.units
         return stack_current(model, device.stack, vgs - (model.n - 1) * vsb, vds, w, device.l)
 
     def junction_leak(self, vmem):
@@ -104,10 +110,12 @@ class Neuron:
         return total
 
     def into_mem(self, vmem, vna, vk=0.0):
-        sodium = self.current("M_Na", self.vdd - vna, self.vdd - vmem)
+        sodium = _series(self.current("M_Na", self.vdd - vna, self.vdd - vmem),
+                         self.current("M_Nk", self.vdd - vk, self.vdd - vmem))
         reset = self.current("M_K", vk, vmem)
         held_off = self.current("M_J", 0.0, self.vdd - vmem)
-        return sodium - reset + held_off + self.junction_leak(vmem)
+        compensator = self.current("M_C", 0.0, self.vdd - vmem, vmem)
+        return sodium - reset + held_off + compensator + self.junction_leak(vmem)
 
     def inverter(self, vmem, vna):
         pull_up = self.current("M_p1", self.vdd - vmem, self.vdd - vna)
@@ -117,6 +125,32 @@ class Neuron:
     def na_at_rest(self, vmem):
         return brentq(lambda vna: self.inverter(vmem, vna), 0.0, self.vdd, xtol=1e-6)
 
+    def _stage(self, pull_up, pull_down, vin):
+        """Output of a static inverter of pull_up and pull_down with its input at vin."""
+        def balance(vout):
+            return self.current(pull_up, self.vdd - vin, self.vdd - vout) - self.current(pull_down, vin, vout)
+        return brentq(balance, 0.0, self.vdd, xtol=1e-7)
+
+    def chain(self, vna):
+        """z and nb of the buffered copy of the spike for na at vna, each stage taken as static.
+
+        The chain's nodes carry femtofarads and nanoamperes, so they settle in microseconds, far
+        faster than mem or k move; a table over na, made once, stands in for the three solves.
+        """
+        if self._chain is None:
+            grid = numpy.linspace(0.0, self.vdd, CHAIN_POINTS)
+            y = [self._stage("M_yp", "M_yn", v) for v in grid]
+            z = [self._stage("M_zp", "M_zn", v) for v in y]
+            nb = [self._stage("M_bp", "M_bn", v) for v in z]
+            self._chain = (grid, numpy.array(z), numpy.array(nb))
+        grid, z, nb = self._chain
+        return float(numpy.interp(vna, grid, z)), float(numpy.interp(vna, grid, nb))
+
+    def charge(self, vk, vna):
+        """Current into k through M_p2 from nb, its well on k, so that a spike forward biases its source."""
+        vz, vnb = self.chain(vna)
+        return self.current("M_p2", vnb - vz, vnb - vk, vk - vnb)
+
     def v_sw(self):
         """mem voltage at which the first inverter's output sits at VDD/2, with the output held."""
         return brentq(lambda vmem: self.inverter(vmem, self.vdd / 2), 0.0, self.vdd, xtol=1e-6)
@@ -124,6 +158,13 @@ class Neuron:
     def drive(self):
         """Current of the first inverter at V_sw, with na held at VDD/2."""
         return self.current("M_n1", self.v_sw(), self.vdd / 2)
+
+    def static_current(self):
+        """Supply current at rest with mem at 0 V: the off current of the device that is off in each inverter.
+
+        At rest na and z sit at the rail and y and nb at 0 V, so M_n1, M_yp, M_zn and M_bp are the off devices.
+        """
+        return sum(self.current(name, 0.0, self.vdd) for name in ("M_n1", "M_yp", "M_zn", "M_bp"))
 
     def leakage(self, vmem=None):
         """Net leakage into mem at rest (k at 0 V), at half of V_sw unless given."""
@@ -150,7 +191,7 @@ class Neuron:
             vmem, vna, vk = state
             mem = i_in + self.into_mem(vmem, vna, vk)
             na = self.inverter(vmem, vna)
-            k = self.current("M_p2", self.vdd - vna, self.vdd - vk) - self.discharge(vk, vna)
+            k = self.charge(vk, vna) - self.discharge(vk, vna)
             return [mem / self.caps.at("mem", vmem), na / self.caps.at("na", vna), k / self.caps.at("k", vk)]
 
         def spike(_, state):
@@ -161,11 +202,14 @@ class Neuron:
         times = []
         start = [0.0, self.na_at_rest(0.0), 0.0]
         begin = 0.0
+        self.k_peak = None
         while len(times) < count and begin < WINDOW_S:
             result = solve_ivp(slope, (begin, WINDOW_S), start, method="LSODA", events=spike,
                                max_step=MAX_STEP_S, rtol=1e-6, atol=[1e-7, 1e-7, 1e-7])
             if not result.success:
                 raise ModelError(f"{self.corner.name}: the integration of the neuron failed ({result.message})")
+            if times:
+                self.k_peak = float(max(result.y[2]))
             if not len(result.t_events[0]):
                 break
             times.append(float(result.t_events[0][0]))
@@ -184,15 +228,9 @@ class Neuron:
         return self.current("M_ST", vk, vk)
 
     def v_k_peak(self, i_in):
-        """k at which M_K pulls mem down to V_sw against M_Na fully on and the input."""
-        v_sw = self.v_sw()
-        load = self.current("M_Na", self.vdd, self.vdd - v_sw) + i_in
-
-        def balance(vk):
-            return self.current("M_K", vk, v_sw) - load
-        if balance(self.vdd) < 0:
-            return None
-        return brentq(balance, 0.0, self.vdd, xtol=1e-6)
+        """Highest k between the first and the second spike at i_in, from the integration, or None."""
+        self.spikes(i_in)
+        return self.k_peak
 
     def v_release(self, i_in):
         """k below which M_K, in saturation, sinks less than the input."""
@@ -202,9 +240,9 @@ class Neuron:
             return None
         return brentq(balance, 0.0, self.vdd, xtol=1e-6)
 
-    def t_ref(self, i_in):
-        """Time for k to fall from its peak to the release level through the replica."""
-        peak = self.v_k_peak(i_in)
+    def t_ref(self, i_in, peak=None):
+        """Time for k to fall from its peak (integrated unless given) to the release level through the replica."""
+        peak = self.v_k_peak(i_in) if peak is None else peak
         release = self.v_release(i_in)
         if peak is None or release is None:
             return None
@@ -219,17 +257,26 @@ class Neuron:
             "v_sw": v_sw,
             "drive_pa": 1e12 * self.drive(),
             "leak_pa": 1e12 * self.leakage(v_sw / 2),
+            "static_pa": 1e12 * self.static_current(),
             "c_mem_ff": 1e15 * self.caps.mean("mem", 0.0, v_sw),
         }
         for label, current in (("1p", 1e-12), ("10p", 10e-12)):
             times = self.spikes(current)
-            t_ref = self.t_ref(current)
+            peak = self.k_peak
+            t_ref = None if peak is None else self.t_ref(current, peak)
             figures[f"spikes_{label}"] = len(times)
             figures[f"t_int_{label}_ms"] = 1e3 * times[0] if times else None
             figures[f"refr_{label}_ms"] = 1e3 * (times[1] - 2 * times[0]) if len(times) > 1 else None
             figures[f"t_ref_{label}_ms"] = None if t_ref is None else 1e3 * t_ref
-            figures[f"v_k_peak_{label}"] = self.v_k_peak(current)
+            figures[f"v_k_peak_{label}"] = peak
         one, ten = figures["t_int_1p_ms"], figures["t_int_10p_ms"]
         figures["ratio"] = one / ten if one and ten else None
         return figures
 
+
+
+def _series(first, second):
+    """Current through two devices in series, each given with the whole voltage across both."""
+    if first * second <= 0:
+        return 0.0
+    return math.copysign(1 / (1 / abs(first) + 1 / abs(second)), first)

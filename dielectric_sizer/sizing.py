@@ -19,8 +19,8 @@ QUIET_S = 0.2
 MIN_SPIKES = 2
 MAX_UNITS = 16
 MAX_RESET_UNITS = 6
+MAX_DRIVER_UNITS = 8
 FIRES_MARGIN = 0.6
-DRIVER_STEPS = (1, 1.5, 2, 3, 4, 6)
 DRIVE_SCALES = (1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6)
 JUNCTION_WIDTHS = tuple(round(0.42 * step, 2) for step in range(1, 17))
 RAMP_POINTS = (0.25, 0.5, 0.75, 0.95)
@@ -62,14 +62,17 @@ def dump(design):
             lines.append(f"fingers = {device.fingers}")
         if device.stack != 1:
             lines.append(f"stack = {device.stack}")
+        if device.units != 1:
+            lines.append(f"units = {device.units}")
     return "\n".join(lines) + "\n"
 
 
 class Sizer:
-    def __init__(self, design, library, corners, run_dir, drive_corners=()):
+    def __init__(self, design, library, corners, run_dir, drive_corners=(), reset_corners=()):
         self.library = library
         self.corners = corners
         self.drive_corners = list(drive_corners)
+        self.reset_corners = list(reset_corners)
         self.run_dir = Path(run_dir)
         self.typical = next((c for c in corners if c.name == TYPICAL), None)
         if self.typical is None:
@@ -88,7 +91,8 @@ class Sizer:
             self.extracted_text = None
         else:
             self.extracted_text = Path(netlist_path).read_text()
-        self.caps = {corner.name: nodecap.measure(netlist_path, corner, self.run_dir) for corner in self.corners}
+        every = {corner.name: corner for corner in self.corners + self.drive_corners + self.reset_corners}
+        self.caps = {name: nodecap.measure(netlist_path, corner, self.run_dir) for name, corner in every.items()}
 
     def neuron(self, design, corner, extra_mem_farads=0.0):
         caps = self.caps[corner.name]
@@ -153,12 +157,16 @@ class Sizer:
     def size_reset(self, design):
         """The fewest M_K units, with the width of M_J that centres the leakage on mem in its budget.
 
-        M_K's off current grows with the process corner and M_J's drain junction only with temperature,
-        so M_J can take back part of M_K's leakage at ff_hot without pushing mem up at ss_hot.
+        M_C copies M_K's stack, so the off current that M_K drains from mem comes back from vdd and
+        tracks it over process and temperature. M_J's drain junction grows only with temperature and
+        takes up what the two leave.
         """
         best = None
         for reset in range(1, MAX_RESET_UNITS + 1):
-            trials = [resized(resized(design, "M_K", stack=reset), "M_J", w=width) for width in JUNCTION_WIDTHS]
+            stacked = resized(resized(design, "M_K", stack=reset), "M_C", stack=reset)
+            if best is not None and self.reset_strength(stacked) < design.target["reset_strength"]:
+                break
+            trials = [resized(stacked, "M_J", w=width) for width in JUNCTION_WIDTHS]
             margin, trial = max(((min(self.leak_margin(t, c) for c in self.corners), t) for t in trials),
                                 key=lambda pair: pair[0])
             if margin >= 0:
@@ -166,6 +174,20 @@ class Sizer:
             if best is None or margin > best[0]:
                 best = (margin, trial)
         return best[1]
+
+    def reset_strength(self, design):
+        """Least current of M_K with k at the rail and mem at V_sw over the reset corners, in units of 10 pA.
+
+        k charges to the rail during a spike, and the refractory period is k's decay from there to where M_K
+        sinks no more than the input. A weak M_K at the slow-nfet corners starts that decay close to its end.
+        """
+        if not self.reset_corners:
+            raise SizingError(["the reset strength needs at least one reset corner"])
+        least = math.inf
+        for corner in self.reset_corners:
+            model = Neuron(design, self.library, corner, None, netlist.render(design))
+            least = min(least, model.current("M_K", corner.vdd, model.v_sw()) / 10e-12)
+        return least
 
     def leak_margin(self, design, corner):
         """Distance in pA of the leakage on mem from the nearer edge of its budget, over the ramp."""
@@ -199,13 +221,23 @@ class Sizer:
             side = _grid(math.sqrt(wanted / ca) - dw)
         return resized(design, "C_mem", w=side, l=side)
 
+    @staticmethod
+    def size_plate(design):
+        """C_k as the one plate under C_mem, reaching past its capm by the plate margin on every side."""
+        device = design.devices["C_mem"]
+        w, l = _grid(device.l + 2 * specs.PLATE_MARGIN), _grid(device.w + 2 * specs.PLATE_MARGIN)
+        if l > specs.MOS_L_MAX or w > specs.MOS_W_MAX:
+            raise SizingError([f"a {device.w} by {device.l} um C_mem needs a C_k plate of {w} by {l} um, "
+                               f"longer than the kit's {specs.MOS_L_MAX} um gate"])
+        return resized(design, "C_k", w=w, l=l)
+
     # k's pull-up for the width of the spike
     def size_driver(self, design):
-        """The narrowest M_p2 that brings the second spike at 1 pA inside the window, with margin, everywhere."""
-        base = design.devices["M_p2"].w
-        for factor in DRIVER_STEPS:
-            trial = resized(design, "M_p2", w=_grid(base * factor))
-            if all(self._second_spike(trial, corner, 1e-12) <= FIRES_MARGIN * WINDOW_S for corner in self.corners):
+        """The fewest M_p2 units that bring the second spike at 1 pA inside the window, with margin, everywhere."""
+        corners = self.corners + [c for c in self.drive_corners if c not in self.corners]
+        for units in range(1, MAX_DRIVER_UNITS + 1):
+            trial = resized(design, "M_p2", units=units)
+            if all(self._second_spike(trial, corner, 1e-12) <= FIRES_MARGIN * WINDOW_S for corner in corners):
                 return trial
         return trial
 
@@ -216,9 +248,10 @@ class Sizer:
     # replica stack for the refractory period
     def size_replica(self, design):
         target = design.target["refractory_ms"]
+        corners = self.corners + [c for c in self.reset_corners if c not in self.corners]
         for units in range(1, MAX_UNITS + 1):
             trial = resized(design, "M_ST", stack=units)
-            if all(self._refractory(trial, corner) >= target for corner in self.corners):
+            if all(self._refractory(trial, corner) >= target for corner in corners):
                 return trial
         raise SizingError([f"no M_ST stack of up to {MAX_UNITS} units gives {target} ms of refractory period"])
 
@@ -278,12 +311,13 @@ def _grid(value, step=0.005):
     return round(round(value / step) * step, 3)
 
 
-def solve(design, corners, library, run_dir, drive_corners=()):
-    sizer = Sizer(design, library, corners, run_dir, drive_corners)
+def solve(design, corners, library, run_dir, drive_corners=(), reset_corners=()):
+    sizer = Sizer(design, library, corners, run_dir, drive_corners, reset_corners)
     sizer.measure(design)
     design = sizer.size_inverter(design)
     design = sizer.size_reset(design)
     design = sizer.size_membrane(design)
+    design = sizer.size_plate(design)
     sizer.measure(design)
     design = sizer.size_driver(design)
     design = sizer.size_replica(design)
@@ -328,9 +362,10 @@ def run(spec_path, out_dir="build", corners_path=CORNERS, data_dir="data/devices
     design = specs.load(spec_path)
     corners = corner_files.load(corners_path)
     drive_corners = named_corners(drive_path, design.target["drive_corners"])
+    reset_corners = named_corners(drive_path, design.target["reset_corners"])
     library = devices.load(data_dir)
     block_dir = Path(out_dir) / design.name
-    sized, predictions = quietly(solve, design, corners, library, block_dir / "work", drive_corners)
+    sized, predictions = quietly(solve, design, corners, library, block_dir / "work", drive_corners, reset_corners)
     area = layout_area(sized)
     found = misses(sized, predictions, area)
     (block_dir / "sized.toml").write_text(dump(sized))

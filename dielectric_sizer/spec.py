@@ -14,6 +14,8 @@ MOS_L_MAX = 20.0
 LVT_L_MIN = 0.35
 MIM_MIN = 1.0
 MIM_MAX = 30.0
+# C_k's plate reaches this far past the capm of C_mem on every side, in um
+PLATE_MARGIN = 0.1
 
 BLOCKS = {
     "lif_neuron": {
@@ -23,17 +25,27 @@ BLOCKS = {
             "M_p1": ("pfet_01v8", "pfet_01v8_lvt"),
             "M_n1": ("nfet_01v8",),
             "M_Na": ("pfet_01v8",),
+            "M_Nk": ("pfet_01v8",),
+            "M_yp": ("pfet_01v8",),
+            "M_yn": ("nfet_01v8",),
+            "M_zp": ("pfet_01v8", "pfet_01v8_lvt"),
+            "M_zn": ("nfet_01v8",),
+            "M_bp": ("pfet_01v8", "pfet_01v8_lvt"),
+            "M_bn": ("nfet_01v8",),
             "M_p2": ("pfet_01v8",),
             "M_n2": ("nfet_01v8",),
             "M_ST": ("nfet_01v8",),
             "M_K": ("nfet_01v8",),
+            "M_C": ("nfet_01v8",),
             "M_J": ("pfet_01v8",),
-            "C_k": ("cap_mim_m3_1", "pfet_01v8"),
+            "C_k": ("pfet_01v8",),
         },
-        "target": ("t_int_1p_ms", "v_sw_v", "drive_pa", "drive_min_pa", "refractory_ms", "leak_min_pa",
-                   "leak_max_pa", "area_um2"),
-        "target_names": ("drive_corners",),
-        "replicas": (("M_ST", "M_K"),),
+        "target": ("t_int_1p_ms", "v_sw_v", "drive_pa", "drive_min_pa", "refractory_ms", "reset_strength",
+                   "leak_min_pa", "leak_max_pa", "area_um2"),
+        "target_names": ("drive_corners", "reset_corners"),
+        "replicas": (("M_ST", "M_K"), ("M_C", "M_K")),
+        # devices whose series stack must equal another's, so that their off currents track
+        "same_stack": (("M_C", "M_K"),),
     },
 }
 
@@ -50,6 +62,7 @@ class Device:
     l: float
     fingers: int = 1
     stack: int = 1
+    units: int = 1
 
     @property
     def is_mos(self):
@@ -101,7 +114,7 @@ def _device(name, table, allowed):
     where = f"devices.{name}"
     if not isinstance(table, dict):
         raise SpecError(f"{where} must be a table")
-    unknown = set(table) - {"type", "w", "l", "fingers", "stack"}
+    unknown = set(table) - {"type", "w", "l", "fingers", "stack", "units"}
     if unknown:
         raise SpecError(f"{where}.{sorted(unknown)[0]} is not a known key")
     if "type" not in table:
@@ -114,18 +127,19 @@ def _device(name, table, allowed):
     l = _number(table, "l", where)
     fingers = _number(table, "fingers", where, integer=True) if "fingers" in table else 1
     stack = _number(table, "stack", where, integer=True) if "stack" in table else 1
+    units = _number(table, "units", where, integer=True) if "units" in table else 1
 
     if kind in CAP_TYPES:
         _in_range(w, MIM_MIN, MIM_MAX, f"{where}.w")
         _in_range(l, MIM_MIN, MIM_MAX, f"{where}.l")
-        if fingers != 1 or stack != 1:
-            raise SpecError(f"{where}: a capacitor takes neither fingers nor stack")
+        if fingers != 1 or stack != 1 or units != 1:
+            raise SpecError(f"{where}: a capacitor takes no fingers, stack or units")
     else:
         _in_range(w, MOS_W_MIN, MOS_W_MAX, f"{where}.w")
         _in_range(l, LVT_L_MIN if kind == "pfet_01v8_lvt" else MOS_L_MIN, MOS_L_MAX, f"{where}.l")
-        if fingers > 1 and stack > 1:
-            raise SpecError(f"{where}: fingers and stack can't be combined")
-    return Device(name, kind, float(w), float(l), fingers, stack)
+        if sum(count > 1 for count in (fingers, stack, units)) > 1:
+            raise SpecError(f"{where}: only one of fingers, stack and units can exceed 1")
+    return Device(name, kind, float(w), float(l), fingers, stack, units)
 
 
 def parse(text, source="<text>"):
@@ -170,9 +184,14 @@ def parse(text, source="<text>"):
     # the replica tracks the reset device over the corners only when both use one unit device
     for replica, original in known.get("replicas", ()):
         a, b = parsed[replica], parsed[original]
-        if (a.type, a.w, a.l, a.fingers) != (b.type, b.w, b.l, b.fingers):
+        if (a.type, a.w, a.l, a.fingers, a.units) != (b.type, b.w, b.l, b.fingers, b.units):
             raise SpecError(f"devices.{replica} must use the unit of devices.{original} "
                             f"({b.type} {b.w}/{b.l}), not {a.type} {a.w}/{a.l}")
+
+    for follower, leader in known.get("same_stack", ()):
+        if parsed[follower].stack != parsed[leader].stack:
+            raise SpecError(f"devices.{follower}.stack must equal devices.{leader}.stack "
+                            f"({parsed[leader].stack}), not {parsed[follower].stack}")
 
     return Spec(name, known["ports"], float(vdd), targets, parsed, source)
 

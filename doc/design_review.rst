@@ -120,19 +120,64 @@ A later schematic trial of the neuron with a new topology met every row at nine 
      - The area of the trial cannot close. Laid out by the project's own generator, its devices take about 450 um2 before C_mem is placed, 259 um2 of it in the replica of 13 units of 0.42/8, and C_mem on its plate adds about 157 um2, against a limit of 400 um2. The estimate in the trial had counted only the gate area (62 um2).
      - high
      - Every mend is judged by the area that the generator gives. The replica and the C_k plate are sized together within the area that the other devices leave.
-     - The area row after each mend, with the area taken from the project's own generator.
+     - The area row, with the area taken from the project's own generator (317.2 um2 for the skew mend, with C_k as the plate under C_mem and a replica of 14 units).
    * - 16
      - The ratio fails at sf and 0 C. It is 7.83 on a 0.38 V rail, and at 0.4 V 7 of 30 mismatch samples fall below 8 (the lowest at 7.82). The first inverter carries only 0.67 pA at V_sw there, and 0.49 pA at 0.38 V.
      - high
      - The first inverter carries at least 1.5 pA at V_sw at these points as well. The crossings gain sf at 0 C on a 0.38 V rail and sf at 0 C with cap low.
-     - The crossings study with mismatch at sf_cold, sf_cold_038 and sf_cold_rclow (``make crossings``), where the ratio now holds in every sample. These crossings are listed in signoff/pending, because the neuron still stays in its first spike there, until the skew mend.
+     - The rows integration_ratio and fires at sf_cold, sf_cold_038 and sf_cold_rclow, now corners of the neuron's configuration, and the crossings study with mismatch there (``make crossings``).
    * - 17
      - The refractory period fails over mismatch at fs and 0 C. Around its mean of 11.2 ms it has a standard deviation of 1.75 ms, and 10 of 30 samples fall below 10 ms, while at the locked corners it stays at 13.2 ms or more.
      - high
      - The mend aims at a refractory period whose margin covers about three standard deviations at its worst crossing. It also finds the devices that set the spread, and a replica built from a unit length other than that of M_K is the first suspect.
-     - refractory_mc at every locked corner, and the crossings study with mismatch, whose misses at fs_cold, fs_hot, ss_hot_rclow and ff_hot_038 are listed in signoff/pending until the skew mend.
+     - refractory_mc at every locked corner, refractory at every corner of the neuron's configuration, and the crossings study with mismatch at fs_cold, fs_hot, ss_hot_rclow and ff_hot_038 (``make crossings``).
    * - 18
      - The last inverter of the trial leaks at rest. Its lvt pfet draws 5.4 nA at fs and 70 C and 1.6 nA at ff_hot, where the landed cell draws 1.7 pA. This costs about 250 pJ between two spikes at 1 pA and holds k at 32 mV, so the claim that no leakage reaches k was wrong.
      - medium
      - That pfet is made long or stacked, and is sized from its static current at fs and 70 C and its charging current at sf and 0 C. The tool reports the static current at every corner.
-     - energy_per_spike (stretch), and the tool's report of the static current at every corner (to come with the skew mend).
+     - energy_per_spike (stretch), and static_pa, the static current that the tool reports at every corner in sizing.json.
+
+Skew mend
+---------
+
+The mend of the neuron at the skewed corners changed its topology (section Topology of the neuron manual). These are the failing cases found while designing it, each from a schematic run of ``signoff sim`` at the corners named, with 30 mismatch samples where a spread is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - An lvt M_bp of 0.42/2 leaks more at fs and 70 C than an nfet M_bn of 0.42/0.5 can sink. In 3 of 30 samples nb started at 0.25 V with z at the rail, M_p2 then fed k from nb, k settled at 0.23 V, and M_K held mem at 3 mV for the whole 0.5 s, so the neuron never fired.
+     - high
+     - M_bp is an lvt pfet of 0.42/8, and M_bn an nfet of 1/0.5.
+     - fires_1p, fires_10p and refractory at fs_hot, now a corner of the neuron's configuration, and the crossings study with mismatch there.
+   * - 20
+     - Short nfets are weak at the fs corner. At fs and 0 C an nfet of 1/0.15 carries 85 pA at 0.4 V against 326 pA for 1/0.5, so with M_zn at 1/0.15 z stayed at 0.15 to 0.3 V during a spike, k charged slowly, and mem rose to 0.64 V above the rail. One sample took 182 ms to fire again at 10 pA, and one at fs and 70 C fired only once.
+     - high
+     - M_zn and M_bn are 1/0.5, and M_zp is an lvt pfet of 0.42/4, so that z falls to 0 V at fs and 0 C and holds the rail at rest.
+     - refractory and fires rows at fs_cold and fs_hot, corners of the neuron's configuration, and the crossings study with mismatch.
+   * - 21
+     - A single unit for M_K, with a single-unit copy as its compensator, would halve the replica, but mismatch spreads M_K's off current against the compensator's. The ratio then ran from 9.29 to 14.44 at ff_hot and from 8.01 to 16.08 at sf and 70 C.
+     - high
+     - M_K stays a stack of 2 units of 0.42/4, and M_C is an exact copy of that stack.
+     - integration_ratio_mc at the locked corners, and the crossings study with mismatch at sf_hot and fs_hot.
+   * - 22
+     - At fs and 0 C, M_K carries only about 5 times the 10 pA input even with k at the rail, so k's decay from the rail to the release is short, and mismatch between M_K and the replica moves it most there. With a replica of 10 units the refractory period ran from 8.06 to 14.19 ms over 30 samples. A first run of the sizer, which stacked M_K to 3 units for the leakage budget alone, gave 4.7 ms.
+     - high
+     - The sizer stops adding units to M_K once M_K, with k at the rail and mem at V_sw, would carry less than 4 times the 10 pA input at fs_cold or ss_cold, and it sizes the replica for a refractory period of 14 ms at those corners as well as the locked ones.
+     - refractory_mc at the locked corners, refractory at fs_cold, the crossings study with mismatch, and the unit tests of the sizer's stop on the reset strength.
+   * - 23
+     - An lvt M_p2 charges k quickly, but after the spike, with k near 0.3 V and its gate z at the rail, it is only 0.1 V below turn-on and drains k into nb. The refractory period fell to 0.24 ms at tt and below zero at ff_cold, ff_hot and fs_cold.
+     - high
+     - M_p2 is a regular pfet_01v8 of 0.42/0.35, one instance for each unit.
+     - refractory at every corner of the neuron's configuration.
+   * - 24
+     - Doubling M_K and its compensator for a stronger reset left the ratio at 19.98 at ff_hot and 23.7 at sf and 70 C. The compensator's source sits on mem, so the body effect cuts its current, and by an ngspice operating point at ff_hot and mem at 0.13 V it returns 16 fA of the 374 fA that M_K's stack drains.
+     - medium
+     - M_K is not widened. The compensator stays, because without it the ratio at sf and 70 C rose from 10.79 to 11.99.
+     - integration_ratio at every corner, and the expected failure of the leakage test that compares the tool's model with an ngspice operating point at ss_hot.

@@ -1,7 +1,7 @@
 Leaky integrate-and-fire neuron
 ===============================
 
-The neuron follows section II and Fig. 1 of "Tunneling-based CMOS Floating Gate Synapse for Low Power Spike Timing Dependent Plasticity". The membrane capacitor C_mem integrates the input current on mem until the first inverter switches and na falls. M_Na then pulls mem to the rail, the second inverter raises k, and M_K resets mem. After the spike, k discharges through M_ST, a diode-connected replica of M_K, so M_K holds mem for the refractory period and releases it when its current falls to the input.
+The neuron follows section II and Fig. 1 of "Tunneling-based CMOS Floating Gate Synapse for Low Power Spike Timing Dependent Plasticity", with a reset and a refractory stage built for the skewed corners of the kit. The membrane capacitor C_mem integrates the input current on mem until the first inverter switches and na falls. M_Na then pulls mem to the rail through M_Nk, a chain of three inverters passes the spike on to M_p2, which charges k to the rail, and M_K resets mem while k turns M_Nk off. After the spike, k discharges through M_ST, a diode-connected replica of M_K, so M_K holds mem for the refractory period and releases it when its current falls to the input.
 
 Ports
 -----
@@ -31,7 +31,7 @@ Ports
 Devices
 -------
 
-The sizes below are those that ``dielectric-sizer size spec/lif_neuron.toml`` chose for this version. A stack of n units is n equal devices in series with one gate.
+The sizes below are those that ``dielectric-sizer size spec/lif_neuron.toml`` chose for this version. A stack of n units is n equal devices in series with one gate, and M_p2's units are separate single gates in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +43,9 @@ The sizes below are those that ``dielectric-sizer size spec/lif_neuron.toml`` ch
      - Role
    * - C_mem
      - cap_mim_m3_1
-     - 8.82 x 8.82
+     - 8.645 x 8.645
      - mem vss
-     - membrane capacitor, placed over the transistors
+     - membrane capacitor, stacked over C_k
    * - M_p1
      - pfet_01v8_lvt
      - 2.52 / 3.585
@@ -56,19 +56,54 @@ The sizes below are those that ``dielectric-sizer size spec/lif_neuron.toml`` ch
      - 2.52 / 0.5
      - na mem vss vss
      - first inverter
+   * - M_Nk
+     - pfet_01v8
+     - 2 x 1.0 / 0.5
+     - ns k vdd vdd
+     - cuts M_Na off as k rises, so the reset is not ratioed
    * - M_Na
      - pfet_01v8
-     - 2 x 1.0 / 0.5, folded on mem
-     - mem na vdd vdd
+     - 2 x 1.0 / 0.5
+     - mem na ns vdd
      - sodium feedback
+   * - M_yp
+     - pfet_01v8
+     - 0.42 / 0.35
+     - y na vdd vdd
+     - spike buffer, y follows na inverted at a low threshold
+   * - M_yn
+     - nfet_01v8
+     - 5.0 / 0.15
+     - y na vss vss
+     - spike buffer
+   * - M_zp
+     - pfet_01v8_lvt
+     - 0.42 / 4
+     - z y vdd vdd
+     - spike buffer, z low during a spike
+   * - M_zn
+     - nfet_01v8
+     - 1.0 / 0.5
+     - z y vss vss
+     - spike buffer
+   * - M_bp
+     - pfet_01v8_lvt
+     - 0.42 / 8
+     - nb z vdd vdd
+     - spike buffer, nb at the rail during a spike
+   * - M_bn
+     - nfet_01v8
+     - 1.0 / 0.5
+     - nb z vss vss
+     - spike buffer, holds nb at 0 V at rest
    * - M_p2
      - pfet_01v8
-     - 0.84 / 0.35
-     - k na vdd vdd
-     - charges k during a spike
+     - 1 x 0.42 / 0.35
+     - k z nb k
+     - charges k from nb during a spike, its well on k
    * - M_ST
      - nfet_01v8
-     - 9 x 0.42 / 4
+     - 14 x 0.42 / 4 (stack)
      - k k kd vss
      - replica of M_K that discharges k
    * - M_n2
@@ -78,19 +113,43 @@ The sizes below are those that ``dielectric-sizer size spec/lif_neuron.toml`` ch
      - opens the discharge of k during a spike
    * - M_K
      - nfet_01v8
-     - 3 x 0.42 / 4
+     - 2 x 0.42 / 4 (stack)
      - mem k vss vss
      - potassium reset
+   * - M_C
+     - nfet_01v8
+     - 2 x 0.42 / 4 (stack)
+     - vdd mem mem vss
+     - compensator, a copy of M_K held off from vdd to mem
    * - M_J
      - pfet_01v8
-     - 0.84 / 0.5
+     - 2.52 / 0.5
      - mem vdd vdd vdd
      - held off; its drain junction feeds back part of M_K's leakage at 70 C
    * - C_k
      - pfet_01v8
-     - 4 x 5 / 4
+     - 8.845 / 8.845
      - k vdd k k
-     - capacitance of k, in accumulation (gate on vdd, well on k)
+     - capacitance of k, a plate in accumulation under C_mem (gate on vdd, diffusion and well on k)
+
+Topology
+--------
+
+The earlier version charged k through M_p2 from vdd with its gate on na and reset mem by M_K against M_Na. Both failed at the skewed corners, where the kit moves the pfets furthest. At sf and 0 C, M_p2 charged k at about 0.35 mV/ms and the neuron stayed in its first spike. At fs and 70 C the refractory period fell below 10 ms, and with mismatch one sample latched. The present topology changes three things.
+
+The reset is not ratioed. M_Nk, a pfet in series with M_Na and gated by k, turns the sodium feedback off as k rises, so M_K only has to sink the input. Mem is held low as long as I_K(V_k) > I_in.
+
+k is charged from a buffered copy of the spike. The chain na to y to z to nb gives z at 0 V and nb at the rail during a spike, and z at the rail and nb at 0 V at rest. M_p2 runs from nb to k with its gate on z, so at rest it is off with its source at 0 V, and no current from vdd reaches k through it. During a spike its gate-source voltage is the full rail, and its well on k forward biases its source junction by V_DD - V_k, which lowers its threshold by about (n - 1)(V_DD - V_k). A regular pfet_01v8 of 0.42/0.35 carries 1.1 pA at 0.4 V at sf and 0 C by the device tables, and several times that with the forward-biased well. k then reaches about the rail within the spike at every corner. The design must not rely on the junction current itself, because the parasitic vertical pnp from that source to the substrate is not modelled. M_yn is wide and short so that y rises only once na is well below V_DD/2, and the nfets of z and nb are 1/0.5, because at the fs corner an nfet of 0.15 um length carries four times less than one of 0.5 um.
+
+The refractory period is set by k's decay from the rail. With M_n2 on after the spike, the replica M_ST carries the whole discharge of C_k, and in weak inversion M_K carries a I_ST(V_k), with a = (W/L)_K / (W/L)_ST. The discharge C_k dV_k/dt = -I_ST gives I_ST(t) = n U_T C_k / (t + t_0), so mem is released when a n U_T C_k / t = I_in, and
+
+    t_ref = a n U_T C_k / I_in (1 - I_in / I_K(V_DD)).
+
+The threshold and I_0 of the unit device cancel, which leaves n U_T (from 31 mV at 0 C to 38 mV at 70 C) and the last factor. That factor is where the slow-nfet corners lose margin. At fs and 0 C a stack of three units of 0.42/4 carries about 3 times the 10 pA input with k at the rail, so the decay starts close to its end and follows M_K's mismatch. The tool therefore limits M_K's stack to where M_K, with k at the rail and mem at V_sw, carries at least 4 times the 10 pA input at fs_cold and ss_cold (reset_strength), and sizes the replica for a refractory period of 14 ms at those corners and at the locked ones, which leaves room for three standard deviations of mismatch.
+
+C_k is the one MOS plate under C_mem, a pfet_01v8 in accumulation whose gate, diffusion and well reach 0.1 um past C_mem's capm on every side. It gives about 0.7 pF at no area beyond C_mem's own, so a replica of 14 units gives the refractory period. The compensator M_C, a copy of M_K's stack from vdd to mem with its gate on mem, returns part of M_K's off current at the hot corners. Its source sits on mem, so the body effect cuts its current as mem rises, and it returns far less than a copy with its source on ground would, but without it the ratio at sf and 70 C rose from 10.8 to 12.0 in the schematic trials.
+
+At rest the chain draws the off current of M_n1, M_yp, M_zn and M_bp, which the tool reports as static_pa at every corner. It is about 0.6 pA at tt, 50 pA at ff_hot and 150 pA at fs and 70 C, where the lvt pfets leak most, and it is what puts energy_per_spike far above its stretch bar at the hot corners.
 
 Design equations
 ----------------
@@ -103,17 +162,17 @@ The integration time is close to (C_mem + C_par) V_sw / (I_in + I_leak). The too
 
 The integration ratio r = t_int(1 pA) / t_int(10 pA) equals (10 + d)/(1 + d) for a net leakage d into mem in pA, so the window of 8 to 12 allows d from -0.18 to +0.29 pA, and the quiet row bounds it to about +0.1 pA. M_K's off current grows with the process corner, while the drain junctions grow with temperature alone. M_J adds a p+ junction on mem that takes back part of M_K's leakage at ff_hot without raising mem at ss_hot or the cold corners. The tool holds d inside -0.14 to +0.08 pA at four points of the ramp at every corner, because the fitted model reads the off current of the reset stack 10 to 12% low at 70 C.
 
-The replica discharges k with a current a I_K(k), where a is the ratio of M_K's units to M_ST's. In weak inversion the release takes t_ref = n U_T C_k / (a I_in) (1 - I_in / I_K(V_k,peak)), with V_k,peak near 0.3 V rather than V_DD, because na rises again as soon as M_K overcomes M_Na and the input. The measured refractory figure also holds the width of the spike and the slower second integration while M_K's current decays. The tool therefore takes the refractory period from the integrated interval between the first two spikes.
+The tool integrates mem, na and k, with the chain taken as static (its nodes settle in microseconds), M_Na and M_Nk combined as two devices in series, M_p2's well on k in its threshold, and M_C's source on mem. The measured refractory figure also holds the width of the spike and the slower second integration while M_K's current decays, so the tool takes the refractory period from the integrated interval between the first two spikes, and reports k's peak and t_ref from the equation above beside it.
 
 Sizing
 ------
 
-M_ST must use the unit device of M_K (type, W and L), and the spec reader refuses any other. A replica built from 0.42/20 units against 0.42/4 units spread 80 times over the corners, because the two lengths have different thresholds and temperature slopes. The tool scales the widths of M_n1 and M_p1 together for 4 pA at V_sw at the drive corners (ss_cold, ss_cold_038, sf_cold and sf_cold_038 of the crossings configuration) and sets the length of M_p1 for V_sw of 0.25 V at tt, then sets the fewest M_K units and the width of M_J for the leakage budget, the side of C_mem for t_int of 45 ms at 1 pA at tt, the width of M_p2 for a second spike at 1 pA within 0.3 s at every corner, and the fewest M_ST units for 10 ms of refractory period at every corner. It sizes at the five locked corners, lays the block out to find its area, and after extraction predicts every row at every corner of the crossings configuration, printing each row it predicts to miss.
+M_ST and M_C must use the unit device of M_K (type, W, L, fingers and units), and M_C must have M_K's stack. The spec reader refuses any other. A replica built from 0.42/20 units against 0.42/4 units spread 80 times over the corners, because the two lengths have different thresholds and temperature slopes. The tool scales the widths of M_n1 and M_p1 together for 4 pA at V_sw at the drive corners (ss_cold, ss_cold_038, sf_cold and sf_cold_038) and sets the length of M_p1 for V_sw of 0.25 V at tt. It then sets the fewest M_K units, with M_C following, and the width of M_J for the leakage budget, stopping before a unit that would take M_K below the reset strength. It sets the side of C_mem for t_int of 45 ms at 1 pA at tt and C_k's sides from it, the fewest M_p2 units for a second spike at 1 pA within 0.3 s at every corner and drive corner, and the fewest M_ST units for 14 ms of refractory period at every corner and reset corner. It sizes at the five locked corners and those named corners, lays the block out to find its area, and after extraction predicts every row at every corner of the neuron's configuration, printing each row it predicts to miss.
 
 Measured figures
 ----------------
 
-All figures are from the extracted netlist, in the whole ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) of the version that added the crossings study. The mismatch rows ran 30 fixed seeds at each of the five locked corners.
+All figures are from the extracted netlist, in the whole ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) of the version that mended the skewed corners. The mismatch rows ran 30 fixed seeds at each of the five locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -131,162 +190,207 @@ All figures are from the extracted netlist, in the whole ``signoff run signoff/l
      - 0
      - 0
    * - peak of mem at rest (mV)
-     - 2.0
-     - 1.1
-     - 38.4
-     - 1.2
-     - 17.2
+     - 12.5
+     - 1.9
+     - 90.9
+     - 4.9
+     - 71.9
    * - fires_1p, spikes in 0.5 s (at least 2)
+     - 2
+     - 2
      - 3
      - 2
-     - 4
-     - 3
      - 3
    * - fires_10p, spikes in 0.5 s (at least 2)
-     - 33
-     - 11
-     - 32
-     - 39
-     - 30
+     - 21
+     - 20
+     - 22
+     - 22
+     - 21
    * - t_int at 1 pA (ms)
-     - 51.21
-     - 48.00
-     - 51.68
-     - 50.51
-     - 64.18
+     - 52.43
+     - 49.37
+     - 49.67
+     - 52.11
+     - 60.35
    * - t_int at 10 pA (ms)
-     - 5.137
-     - 5.165
-     - 5.198
-     - 5.090
-     - 5.608
+     - 5.286
+     - 5.404
+     - 5.281
+     - 5.271
+     - 5.728
    * - integration_ratio (8 to 12)
-     - 9.97
-     - 9.29
-     - 9.94
      - 9.92
-     - 11.44
+     - 9.13
+     - 9.41
+     - 9.89
+     - 10.54
    * - refractory at 10 pA (at least 10 ms)
-     - 18.3
-     - 186.7
-     - 10.8
-     - 44.0
-     - 11.0
+     - 19.9
+     - 28.8
+     - 17.7
+     - 20.0
+     - 19.2
    * - prediction error of t_int (at most 25%)
+     - 0.9
      - 1.0
-     - 0.8
-     - 2.6
-     - 1.4
-     - 5.7
-   * - energy per spike at 1 pA (stretch, at most 50 fJ)
-     - 934
-     - 56
-     - 2175
-     - 869
-     - 17792
-   * - linearity, 0.1 to 10 pA (stretch, at most 10%)
-     - 6.9
-     - 7.6
-     - 100.0
+     - 2.0
      - 1.5
-     - 100.0
+     - 1.6
+   * - energy per spike at 1 pA (stretch, at most 50 fJ)
+     - 1183
+     - 105
+     - 2199
+     - 930
+     - 20420
 
-The area is 369.3 um2 against 400 um2. The first inverter carries 5.7 pA at V_sw at ss_cold and sf at 0 C, and 4.2 pA at both on a 0.38 V rail, by the tool's prediction. Over the mismatch samples the ratio ran from 9.24 to 9.35 at ss_cold and from 11.18 to 11.85 at ff_hot, the refractory period fell to 10.07 ms at ss_hot and 10.09 ms at ff_hot, fires_1p stayed at 2 or more (2 at ss_cold), and no sample fired at rest.
+The same run at the skewed corners, which are now corners of the neuron's configuration:
 
-The linearity figure of 100% means that no spike came at 0.1 pA within 0.6 s, because the net leakage at 70 C is near the input. The energy per spike is far above its stretch bar, and higher than with the earlier current-starved first inverter, because the stronger inverter conducts a larger crossover current for the whole ramp (17.8 pJ at ff_hot against 3.1 pJ before).
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - sf_cold_038
+     - sf_cold_rclow
+   * - quiet, spikes in 0.2 s (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - peak of mem at rest (mV)
+     - 6.8
+     - 59.7
+     - 1.6
+     - 110.9
+     - 6.7
+     - 7.4
+   * - fires_1p, spikes in 0.5 s (at least 2)
+     - 3
+     - 4
+     - 2
+     - 3
+     - 2
+     - 3
+   * - fires_10p, spikes in 0.5 s (at least 2)
+     - 15
+     - 23
+     - 22
+     - 21
+     - 11
+     - 15
+   * - t_int at 1 pA (ms)
+     - 33.75
+     - 38.71
+     - 69.89
+     - 70.25
+     - 31.95
+     - 30.58
+   * - t_int at 10 pA (ms)
+     - 3.832
+     - 3.695
+     - 7.055
+     - 7.549
+     - 3.713
+     - 3.491
+   * - integration_ratio (8 to 12)
+     - 8.81
+     - 10.47
+     - 9.91
+     - 9.31
+     - 8.60
+     - 8.76
+   * - refractory at 10 pA (at least 10 ms)
+     - 53.6
+     - 18.9
+     - 16.4
+     - 17.1
+     - 83.0
+     - 52.7
+   * - prediction error of t_int (at most 25%)
+     - 4.2
+     - 2.3
+     - 0.2
+     - 2.0
+     - 4.5
+     - 4.2
+   * - energy per spike at 1 pA (stretch, at most 50 fJ)
+     - 116
+     - 2975
+     - 1221
+     - 25717
+     - 96
+     - 112
+
+The area is 317.2 um2 against 400 um2. Over the mismatch samples at the locked corners the ratio ran from 9.09 to 10.98, the refractory period fell to 15.72 ms (at ss_hot), fires_1p stayed at 2 or more, fires_10p at 18 or more, and no sample fired at rest. The tool predicts t_int within 5% at every corner, and the refractory period within 25% at the locked corners, reading it high at the hot corners and low at sf and 0 C, where the spike itself is long.
+
+The energy per spike is far above its stretch bar at the hot corners, because the spike buffer draws its static current for the whole interval (section Topology), 20 pJ at ff_hot against 17.8 pJ for the earlier version. The linearity stretch row fails at 15 of the 19 corners. At seven of them (ff_hot and its crossings, sf_hot, fs_cold and ff_cold_rchigh) no spike comes at 0.1 pA within the bench's 0.6 s, at the hot ones because the net leakage is near the input, and at the other two because t_int at 1 pA is already 64 to 70 ms.
 
 Crossings
 ---------
 
-The crossings are run outside CI by ``make crossings``, which builds the block and runs ``signoff sim signoff/lif_neuron_crossings.toml idle rate --samples 30`` at each crossing, so every row is measured once at the nominal sample and the mismatch rows over 30 fixed seeds. The configuration includes the neuron's own, so it adds corners but no limits. The same study of the earlier version (first inverter 0.42/1 and 0.42/14.48, V_sw of 0.21 V) is given for comparison, from a nominal run of ``signoff sim`` on its extracted netlist.
+Every crossing of the study is a corner of ``signoff/lif_neuron.toml``, so CI measures every row there at the nominal sample. ``make crossings`` builds the block and runs ``signoff sim signoff/lif_neuron_crossings.toml idle rate --samples 30`` at each crossing, which adds the mismatch rows over 30 fixed seeds there. The figures below are from that run on the extracted netlist of this version, and the nominal ones from the whole ``signoff run`` above.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Earlier version: fires 1p / 10p, ratio, refractory (ms)
-     - This version: fires 1p / 10p, ratio, refractory (ms)
-     - Mismatch, this version
-     - Status
+     - Nominal: fires 1p / 10p, ratio, refractory (ms)
+     - Mismatch: fires 1p, fires 10p, ratio, refractory (ms)
    * - sf_cold
-     - 1 / 1, 7.40, none
-     - 1 / 1, 9.03, none
-     - 30 of 30 fire once at 1 pA
-     - listed, k charges at 0.35 mV/ms
-   * - sf_hot
-     - 4 / 34, 11.85, 13.5
-     - 4 / 32, 12.51, 13.3
-     - ratio 12.02 to 13.30
-     - listed, ratio
-   * - fs_cold
-     - 3 / 40, 9.71, 15.2
-     - 3 / 56, 9.93, 12.5
-     - refractory from 9.97 ms
-     - kept
-   * - fs_hot
-     - 1 / 1, 9.74, none
-     - 3 / 29, 9.62, 9.8
-     - 20 of 30 below 10 ms, one latch
-     - listed, refractory
-   * - ss_cold_rclow
-     - 2 / 9, 7.92, 194.7
-     - 3 / 12, 9.22, 185.9
-     - all met
-     - kept
-   * - ss_hot_rclow
-     - 4 / 35, 9.69, 11.1
-     - 4 / 36, 9.92, 10.5
-     - refractory from 9.69 ms
-     - kept
-   * - ff_cold_rchigh
-     - 3 / 28, 9.70, 48.4
-     - 3 / 37, 9.93, 43.9
-     - all met
-     - kept
-   * - ff_hot_rchigh
-     - 3 / 26, 11.79, 12.5
-     - 3 / 28, 11.51, 11.4
-     - all met (ratio to 11.93)
-     - kept
-   * - ss_cold_038
-     - 2 / 4, 7.82, 352.7
-     - 2 / 5, 9.17, 339.3
-     - 12 of 30 fire once at 1 pA
-     - kept
-   * - ss_cold_042
-     - 3 / 13, 8.24, 113.1
-     - 3 / 18, 9.40, 106.0
-     - all met
-     - kept
-   * - ff_hot_038
-     - 3 / 30, 11.68, 11.6
-     - 3 / 32, 11.44, 10.6
-     - refractory from 9.80 ms
-     - kept
-   * - ff_hot_042
-     - 3 / 28, 11.73, 12.5
-     - 3 / 29, 11.46, 11.4
-     - all met
-     - kept
+     - 3 / 15, 8.81, 53.6
+     - 2 to 3, 11 to 19, 8.74 to 8.87, 41.4 to 76.1
    * - sf_cold_038
-     - 1 / 1, 7.08, none
-     - 1 / 1, 8.85, none
-     - every sample fires once
-     - listed, k charges slowly
+     - 2 / 11, 8.60, 83.0
+     - 2 to 3, 7 to 16, 8.53 to 8.67, 58.3 to 133.7
    * - sf_cold_rclow
-     - 1 / 1, 7.33, none
-     - 1 / 1, 8.99, none
-     - 30 of 30 fire once at 1 pA
-     - listed, k charges slowly
+     - 3 / 15, 8.76, 52.7
+     - 2 to 3, 12 to 20, 8.69 to 8.82, 40.7 to 75.0
+   * - sf_hot
+     - 4 / 23, 10.47, 18.9
+     - 3 to 4, 22 to 26, 9.73 to 11.21, 16.7 to 20.7
+   * - fs_cold
+     - 2 / 22, 9.91, 16.4
+     - 2, 20 to 27, 9.90 to 9.91, 12.6 to 18.3
+   * - fs_hot
+     - 3 / 21, 9.31, 17.1
+     - 3, 20 to 22, 9.20 to 9.38, 15.2 to 18.5
+   * - ss_cold_rclow
+     - 2 / 21, 9.06, 28.1
+     - 2 to 3, 19 to 24, 9.01 to 9.11, 23.0 to 35.3
+   * - ss_hot_rclow
+     - 4 / 24, 9.40, 17.3
+     - 3 to 4, 22 to 26, 9.27 to 9.51, 15.5 to 18.9
+   * - ff_cold_rchigh
+     - 2 / 20, 9.90, 20.8
+     - 2, 18 to 23, 9.89 to 9.91, 18.3 to 23.0
+   * - ff_hot_rchigh
+     - 3 / 19, 10.55, 19.5
+     - 3, 18 to 21, 10.10 to 10.99, 17.4 to 21.3
+   * - ss_cold_038
+     - 2 / 18, 8.99, 36.9
+     - 2 to 3, 16 to 22, 8.94 to 9.05, 28.3 to 49.3
+   * - ss_cold_042
+     - 2 / 20, 9.26, 24.9
+     - 2, 18 to 22, 9.22 to 9.31, 21.5 to 29.7
+   * - ff_hot_038
+     - 3 / 22, 10.52, 18.0
+     - 3, 20 to 24, 10.06 to 10.96, 16.2 to 19.7
+   * - ff_hot_042
+     - 3 / 20, 10.58, 20.2
+     - 3, 19 to 22, 10.12 to 11.02, 17.9 to 21.8
 
-Every crossing marked kept is a corner of ``signoff/lif_neuron.toml``, so CI measures every row there at the nominal sample. The others are listed in ``signoff/pending`` with their figures, and so is every kept crossing whose mismatch samples miss a row. No crossing fired at rest, and the prediction error of t_int stayed at or below 9% at every crossing.
-
-The stronger first inverter lifted the ratio at the slow and cold crossings from 7.08 to 8.24 up to 8.85 to 9.40, and the latch at fs and 70 C is gone in the nominal run. There M_K could not pull mem below the earlier V_sw of 0.32 V against M_Na, and V_sw is now 0.35 V, so M_K has less far to pull. At sf and 0 C the neuron still stays in its first spike, because M_p2 charges k at about 0.35 mV/ms (the transient holds na at 0 V and mem at 0.46 V while k rises to 0.17 V in 0.5 s). The ratio at sf and 70 C rises above 12 because M_K leaks most where the nfet is fast and hot, while M_J's junction gives back only what it gives at ss_hot. The refractory period at the hot crossings and at fs and 0 C is met nominally with 0.5 to 2.5 ms to spare, which mismatch of the replica against M_K uses up. These are the subject of the mend at the skewed corners.
+Every row holds at every crossing in the nominal run and in all 420 mismatch samples, and no sample fired at rest. At sf and 0 C, where the earlier version stayed in its first spike, k now charges within the spike, and the refractory period there is long (41 to 134 ms) because the spike itself is long, not because k decays slowly. A further 100 samples with seeds outside the fixed set (``signoff sim signoff/lif_neuron.toml idle rate --corner ss_cold,ss_hot,ff_hot,fs_cold,sf_cold_038 --samples 20 --seed 2026``) also met every row, with the refractory period from 11.99 ms (fs_cold) and the ratio from 8.55 (sf_cold_038) to 11.16 (ff_hot).
 
 Margins
 -------
 
-Every binding row but model_rate, which waits for the Verilog-A model, is met at the five locked corners, at every mismatch sample there and at the nine kept crossings. The thinnest margins are fires_1p at ss_cold and ss_cold_038 (2 spikes, the second at 1 pA near 390 ms of the 500 ms), the refractory period at ss_hot_rclow (10.47 ms) and in the mismatch samples at ss_hot and ff_hot (10.07 ms), and the ratio at ff_hot_rchigh under mismatch (11.93).
+Every binding row but model_rate, which waits for the Verilog-A model, is met at the 19 corners of the neuron's configuration and in every mismatch sample at the locked corners and at the crossings. The thinnest margins are fires_1p (2 spikes at 1 pA at tt, ss_cold, ff_cold, fs_cold and in many samples, with no third), the ratio at sf_cold_038 (8.60 nominal, 8.53 in the worst sample), and the refractory period at fs_cold (16.4 ms nominal, 12.59 ms in the worst sample).
 
 Attempts on the leakage, area and refractory rows
 -------------------------------------------------
@@ -328,15 +432,56 @@ Attempts on the leakage, area and refractory rows
      - C_k widened from 5 to 6 um per finger, a refractory target of 10.5 ms, and the kept crossings as sizing corners (M_ST of 9 units, area 387 um2).
      - The refractory period rose at the hot corners, but the larger C_k slowed the charge of k at slow and cold, and fires_1p fell to 1 at ss_cold_038 and in 4 of 150 mismatch samples at ss_cold. C_k went back to 5 um, the target to 10 ms, and the tool sizes at the five locked corners, because its refractory model reads fs_cold 25% low (9.4 ms against 12.5 ms measured) and would have asked for a replica that does not fit.
 
+Attempts on the skewed corners
+------------------------------
+
+Each attempt below was run on the schematic with ``signoff sim`` at tt, ss, ff, sf and fs at 0 C and 70 C, and with 30 mismatch samples where a spread is given. The failing cases they found are findings 19 to 24 of the design review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - What it gave
+   * - 11
+     - The principles of the last trial of the plan (k-gated M_Nk, the spike buffer, M_p2 from nb with its well on k), with C_k as a plate of 9.4 by 9.8 um under C_mem, M_K of 2 units and M_ST of 10.
+     - Every row met at the nine corners, refractory period from 10.6 to 29.9 ms.
+   * - 12
+     - M_K of one unit and M_ST of 5 or 6, to shrink the replica.
+     - Nominally met, but the ratio rose to 11.5 at ff_hot and 11.9 at sf and 70 C, and with 6 units fires_1p fell to 2 at four corners.
+   * - 13
+     - M_p2 as three lvt fingers.
+     - The refractory period collapsed to 0.24 ms at tt (finding 23).
+   * - 14
+     - M_bp of 0.42/2 and M_p2 of 4 fingers, with one-unit M_K and M_C, under mismatch.
+     - 3 of 30 samples at fs and 70 C never fired (finding 19), and the ratio spread from 8.01 to 16.08 at sf and 70 C (finding 21).
+   * - 15
+     - M_K of 2 units again, M_bn and M_zn of 1/0.15.
+     - The ratio held within 7.86 to 9.93 over the hot and skewed corners, but at fs and 0 C the refractory period ran from 8.5 to 182 ms, and one sample at fs and 70 C fired once (finding 20).
+   * - 16
+     - M_zn and M_bn of 1/0.5, M_zp of 0.42/4, M_C a 2-unit copy of M_K.
+     - Every row in 180 samples at six corners but the refractory period at fs and 0 C, 8.06 to 14.19 ms with M_ST of 10 (finding 22).
+   * - 17
+     - M_ST of 13.
+     - Every row in all 180 samples at ff_hot, ss_hot, sf and fs at 0 C and 70 C: refractory period from 11.44 ms, ratio from 8.60 to 11.64.
+   * - 18
+     - The first run of the sizer with the new model and a refractory target of 10 ms.
+     - M_K of 3 units for the leakage budget, M_ST of 11 and one unit of M_p2: the refractory period fell to 4.7 ms at fs and 0 C and the ratio rose to 12.03 at ff_hot. The reset strength and the reset corners were added, and the target raised to 14 ms.
+   * - 19
+     - This version: the sizer with a reset strength of 4 and a refractory target of 14 ms at the locked and reset corners.
+     - M_K of 2 units, M_J of 2.52 um, M_ST of 14 and one unit of M_p2. Every row at all 19 corners, nominally and over the mismatch samples, on the schematic and after extraction, with an area of 317.2 um2 by the project's own generator.
+
 Known limits
 ------------
 
-The MIM capacitor sits over the transistors, and its edge crosses diffusion, poly, li1 and met1 there. The kit's rule capm.10 forbids that, but neither the KLayout deck nor Magic's rules check it, so it is not enforced here yet.
+C_mem is stacked over the plate C_k, whose nwell, diffusion and poly reach 0.1 um past its capm on every side, and the router keeps li1 and met1 out of capm, so the layout is drawn clean of the kit's rule capm.10 as its older KLayout deck codes it. Neither the deck that signoff runs nor Magic's rules check that rule, and the project's own rule script for it is not written yet, so the layout is not checked against it.
 
-The model reads M_K's off current 10 to 12% low at 70 C, so at ss_hot, where M_J's junction cancels most of it, the predicted net leakage on mem is 0.02 pA too high. The test that compares it with an ngspice operating point stays in as an expected failure.
+The model's leakage on mem differs from an ngspice operating point by up to about 0.08 pA at the hot corners (0.085 pA against 0.006 pA into mem at fs and 70 C, with mem at half of V_sw), mostly in the currents of M_K's stack and of M_C, and the test that compares the two at ss_hot stays in as an expected failure. The sizer therefore chose M_J of 2.52 um, where the simulated ratio at the hot corners still lies between 9.3 and 10.6.
 
-The tool's refractory model reads the fs corner at 0 C about 25% low (9.4 ms predicted against 12.5 ms measured), so it predicts a refractory miss at fs_cold that the run does not show.
+The model's refractory period reads the hot corners about 20% high and sf at 0 C about 30% low, because the width of the spike, which the slow pfet stretches there, is integrated with the chain taken as static.
 
-The energy figure of the rate bench can come out negative (-30 fJ at ss_cold_038 for the earlier version), because the charge drawn from vdd between two spikes is then smaller than what the capacitors on the rail give back. It is a stretch row and gates nothing.
+The spike buffer draws a static current at rest, up to about 150 pA at fs and 70 C, which puts energy_per_spike (a stretch row) above its bar at every corner.
+
+The energy figure of the rate bench can come out negative, because the charge drawn from vdd between two spikes can be smaller than what the capacitors on the rail give back. It is a stretch row and gates nothing.
 
 The tool's model has the topology of the schematic built in, so a netlist whose wiring differs (as in the planted fault mk_reset_open) is predicted as if it were right.

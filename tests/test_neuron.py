@@ -6,7 +6,7 @@ import pytest
 from dielectric_sizer import sizing, spec
 from dielectric_sizer.corners import Corner
 from dielectric_sizer.devices import Model, thermal_voltage
-from dielectric_sizer.neuron import Neuron, junctions_on
+from dielectric_sizer.neuron import Neuron, _series, junctions_on
 from dielectric_sizer.nodecap import NodeCaps
 from pathlib import Path
 
@@ -96,10 +96,11 @@ def figures(**changes):
 def test_misses_just_past_each_limit():
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     assert sizing.misses(design, {"tt": figures()}, area=399.0) == []
+    assert sizing.misses(design, {"tt": figures(refr_10p_ms=design.target["refractory_ms"])}) == []
     cases = {
         "integration_ratio at tt": figures(ratio=12.01),
         "fires_1p at tt": figures(spikes_1p=1),
-        "refractory at tt": figures(refr_10p_ms=9.99),
+        "refractory at tt": figures(refr_10p_ms=design.target["refractory_ms"] - 0.01),
         "leakage budget at tt": figures(leak_pa=-0.181),
     }
     for row, case in cases.items():
@@ -188,3 +189,235 @@ def test_inverter_falls_back_to_the_strongest_and_refuses_below_the_least(tmp_pa
     assert strongest.devices["M_n1"].w == pytest.approx(design.devices["M_n1"].w * max(sizing.DRIVE_SCALES), abs=0.005)
     with pytest.raises(sizing.SizingError, match="short of"):
         sizer.size_inverter(targets(design, drive_pa=1e9, drive_min_pa=1e9))
+
+
+@pytest.mark.parametrize("first, second", [(1e-12, 3e-12), (3e-12, 1e-12)])
+def test_series_current_in_both_orders(first, second):
+    assert _series(first, second) == pytest.approx(0.75e-12)
+    assert _series(-first, -second) == pytest.approx(-0.75e-12)
+
+
+@pytest.mark.parametrize("first, second", [(1e-12, -3e-12), (-3e-12, 1e-12), (0.0, 1e-12), (1e-12, 0.0)])
+def test_series_current_of_opposite_signs_or_an_open_device_is_zero(first, second):
+    assert _series(first, second) == 0.0
+
+
+def test_chain_follows_na():
+    model, _ = neuron()
+    z, nb = model.chain(0.0)
+    assert z < 0.05 * model.vdd and nb > 0.95 * model.vdd
+    z, nb = model.chain(model.vdd)
+    assert z > 0.95 * model.vdd and nb < 0.05 * model.vdd
+
+
+def test_charge_follows_nb_against_k():
+    model, _ = neuron()
+    # na low: z low and nb high, so M_p2 charges k, its source forward biased against the well on k
+    assert model.charge(0.0, 0.0) > 0
+    z, nb = model.chain(0.0)
+    assert model.charge(0.0, 0.0) > model.current("M_p2", nb - z, nb)
+    # na high: nb low, so k above it flows back out through M_p2
+    assert model.charge(model.vdd, model.vdd) < 0
+    assert model.charge(0.5 * model.vdd, model.vdd) < 0
+
+
+class StrongResetLibrary(Library):
+    """The reset and replica units carry the first inverter's nfet law, so that M_K can sink tens of pA."""
+
+    def model(self, kind, l, w, corner):
+        if kind == "nfet_01v8":
+            return Model(kind, corner, l, w, 27.0, rms=0.0, max_error=0.0, **PARAMETERS[kind])
+        return super().model(kind, l, w, corner)
+
+
+def test_t_ref_from_a_given_peak_just_past_the_release_level():
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    model = Neuron(design, StrongResetLibrary(), CORNER, flat_caps(), "")
+    release = model.v_release(10e-12)
+    assert release is not None
+    assert model.t_ref(10e-12, peak=release) == 0.0
+    assert model.t_ref(10e-12, peak=release + 1e-3) > 0
+
+
+def membrane(w, l):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    return sizing.resized(design, "C_mem", w=w, l=l)
+
+
+@pytest.mark.parametrize("w, l", [(6.0, 8.0), (8.0, 6.0)])
+def test_plate_sides_from_the_membrane(w, l):
+    design = membrane(w, l)
+    plate = sizing.Sizer.size_plate(design)
+    # the plate's gate width runs along the capacitor's length, and its gate length along the width
+    assert plate.devices["C_k"].w == pytest.approx(l + 2 * spec.PLATE_MARGIN)
+    assert plate.devices["C_k"].l == pytest.approx(w + 2 * spec.PLATE_MARGIN)
+    assert plate.devices["C_k"].type == "pfet_01v8"
+    assert {name: d for name, d in plate.devices.items() if name != "C_k"} == \
+        {name: d for name, d in design.devices.items() if name != "C_k"}
+
+
+def test_plate_at_the_longest_gate_reads_back():
+    side = spec.MOS_L_MAX - 2 * spec.PLATE_MARGIN
+    plate = sizing.Sizer.size_plate(membrane(side, side))
+    assert spec.parse(sizing.dump(plate)).devices["C_k"].l == spec.MOS_L_MAX
+
+
+def test_plate_under_a_membrane_just_past_the_longest_gate_is_refused():
+    side = spec.MOS_L_MAX - 2 * spec.PLATE_MARGIN + 0.005
+    with pytest.raises(sizing.SizingError, match="longer than the kit's 20.0 um gate"):
+        sizing.Sizer.size_plate(membrane(side, side))
+
+
+def test_dump_writes_units_that_read_back():
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    text = sizing.dump(sizing.resized(design, "M_p2", units=3))
+    assert "[devices.M_p2]" in text and "units = 3" in text
+    assert spec.parse(text).devices["M_p2"].units == 3
+    assert "units" not in sizing.dump(design)
+
+
+def test_measure_takes_every_corner_once(tmp_path, monkeypatch):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    slow, fast, skewed = (Corner(name, name[:2], 0.4, 0.0) for name in ("ss_cold", "fs_cold", "sf_cold"))
+    measured = []
+
+    def measure(netlist_path, corner, run_dir):
+        measured.append(corner.name)
+        return flat_caps()
+    monkeypatch.setattr(sizing.nodecap, "measure", measure)
+    sizer = sizing.Sizer(design, Library(), [CORNER, slow], tmp_path, [slow, skewed], [fast, slow])
+    sizer.measure(design)
+    assert sorted(measured) == ["fs_cold", "sf_cold", "ss_cold", "tt"]
+    assert set(sizer.caps) == set(measured)
+
+
+def test_reset_strength_is_the_least_over_the_reset_corners_in_both_orders(tmp_path):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    slow = Corner("ss_cold", "ss", 0.4, 0.0)
+    library = SkewedLibrary()
+    each = [sizing.Sizer(design, library, [CORNER], tmp_path, [], [c]).reset_strength(design) for c in (CORNER, slow)]
+    assert each[0] != pytest.approx(each[1], rel=0.1)
+    model = Neuron(design, library, CORNER, None, "")
+    assert each[0] == pytest.approx(model.current("M_K", 0.4, model.v_sw()) / 10e-12)
+    for order in ([CORNER, slow], [slow, CORNER]):
+        assert sizing.Sizer(design, library, [CORNER], tmp_path, [], order).reset_strength(design) == min(each)
+
+
+def test_reset_strength_without_reset_corners_is_refused(tmp_path):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    with pytest.raises(sizing.SizingError, match="at least one reset corner"):
+        sizing.Sizer(design, Library(), [CORNER], tmp_path).reset_strength(design)
+
+
+class ResetSizer(sizing.Sizer):
+    """Reset strength and leakage margin by M_K's stack from tables, the margin greatest with M_J at 0.84 um."""
+
+    def __init__(self, design, run_dir, strengths, margins):
+        super().__init__(design, Library(), [CORNER], run_dir)
+        self.strengths = strengths
+        self.margins = margins
+        self.asked = []
+
+    def reset_strength(self, design):
+        stack = design.devices["M_K"].stack
+        assert design.devices["M_C"].stack == stack
+        self.asked.append(stack)
+        return self.strengths[stack]
+
+    def leak_margin(self, design, corner):
+        return self.margins[design.devices["M_K"].stack] - abs(design.devices["M_J"].w - 0.84)
+
+
+def stacks(design):
+    return design.devices["M_K"].stack, design.devices["M_C"].stack, design.devices["M_J"].w
+
+
+def test_reset_stops_before_a_unit_just_below_the_strength(tmp_path):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    target = design.target["reset_strength"]
+    sizer = ResetSizer(design, tmp_path, {2: target - 0.01}, {1: -0.3, 2: 0.5})
+    assert stacks(sizer.size_reset(design)) == (1, 1, 0.84)
+    assert sizer.asked == [2]
+
+
+@pytest.mark.parametrize("above", [0.0, 0.01])
+def test_reset_adds_a_unit_at_or_just_above_the_strength(tmp_path, above):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    target = design.target["reset_strength"]
+    sizer = ResetSizer(design, tmp_path, {2: target + above}, {1: -0.3, 2: 0.5})
+    assert stacks(sizer.size_reset(design)) == (2, 2, 0.84)
+    assert sizer.asked == [2]
+
+
+def test_reset_within_the_budget_at_one_unit_needs_no_strength(tmp_path):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    sizer = ResetSizer(design, tmp_path, {}, {1: 0.0})
+    assert stacks(sizer.size_reset(design)) == (1, 1, 0.84)
+    assert sizer.asked == []
+
+
+@pytest.mark.parametrize("margins, best", [({1: -0.3, 2: -0.1}, 2), ({1: -0.1, 2: -0.3}, 1)])
+def test_reset_stopped_by_strength_keeps_the_greatest_margin_in_both_orders(tmp_path, margins, best):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    target = design.target["reset_strength"]
+    sizer = ResetSizer(design, tmp_path, {2: target + 1, 3: target - 0.01}, margins)
+    assert stacks(sizer.size_reset(design)) == (best, best, 0.84)
+    assert sizer.asked == [2, 3]
+
+
+LIMIT_S = sizing.FIRES_MARGIN * sizing.WINDOW_S
+
+
+class TimedSizer(sizing.Sizer):
+    """Second spike and refractory period from tables by corner name and M_p2's units or M_ST's stack."""
+
+    def __init__(self, design, run_dir, corners, drive_corners, reset_corners, table):
+        super().__init__(design, Library(), corners, run_dir, drive_corners, reset_corners)
+        self.table = table
+        self.checked = []
+
+    def _second_spike(self, design, corner, current):
+        self.checked.append(corner.name)
+        return self.table[corner.name].get(design.devices["M_p2"].units, LIMIT_S)
+
+    def _refractory(self, design, corner):
+        self.checked.append(corner.name)
+        return self.table[corner.name].get(design.devices["M_ST"].stack, 100.0)
+
+
+SLOW = Corner("ss_cold", "ss", 0.4, 0.0)
+FAST = Corner("fs_cold", "fs", 0.4, 0.0)
+
+
+@pytest.mark.parametrize("late, units", [(LIMIT_S, 1), (LIMIT_S * (1 + 1e-6), 2)])
+def test_driver_checks_the_drive_corners_just_past_the_window(tmp_path, late, units):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    table = {"tt": {}, "ss_cold": {1: late}}
+    sizer = TimedSizer(design, tmp_path, [CORNER], [SLOW, CORNER], [], table)
+    assert sizer.size_driver(design).devices["M_p2"].units == units
+    assert sizer.checked == ["tt", "ss_cold"] * units
+
+
+def test_driver_ends_at_the_most_units_when_none_fires_in_time(tmp_path):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    late = {units: math.inf for units in range(1, sizing.MAX_DRIVER_UNITS + 1)}
+    sizer = TimedSizer(design, tmp_path, [CORNER], [SLOW], [], {"tt": {}, "ss_cold": late})
+    assert sizer.size_driver(design).devices["M_p2"].units == sizing.MAX_DRIVER_UNITS
+
+
+@pytest.mark.parametrize("short, stack", [(0.0, 1), (-0.01, 2)])
+def test_replica_checks_the_reset_corners_just_past_the_target(tmp_path, short, stack):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    target = design.target["refractory_ms"]
+    table = {"tt": {}, "fs_cold": {1: target + short}}
+    sizer = TimedSizer(design, tmp_path, [CORNER], [], [FAST, CORNER], table)
+    assert sizer.size_replica(design).devices["M_ST"].stack == stack
+    assert sizer.checked == ["tt", "fs_cold"] * stack
+
+
+def test_replica_refuses_when_a_reset_corner_never_reaches_the_target(tmp_path):
+    design = spec.load(ROOT / "spec" / "lif_neuron.toml")
+    short = {stack: 0.0 for stack in range(1, sizing.MAX_UNITS + 1)}
+    sizer = TimedSizer(design, tmp_path, [CORNER], [], [FAST], {"tt": {}, "fs_cold": short})
+    with pytest.raises(sizing.SizingError, match="no M_ST stack"):
+        sizer.size_replica(design)

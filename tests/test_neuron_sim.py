@@ -49,9 +49,10 @@ def header(at, netlist_path):
     ])
 
 
-# listed miss: the model reads the reset stack's off current 10 to 12% low at 70 C, and with M_J's
-# junction feeding most of it back the small net at ss_hot comes out about 0.02 pA (some 60%) high
-LEAK_MISS = pytest.mark.xfail(strict=True, reason="model under-reads M_K's off current at 70 C; net nearly cancels")
+# listed miss: at ss_hot the model takes about 0.16 pA from mem through M_K's stack and 0.035 pA through M_C's,
+# junctions included, where ngspice takes 0.18 and 0.075 pA, so the net comes out near half the simulated one
+LEAK_MISS = pytest.mark.xfail(strict=True,
+                              reason="model under-reads what the M_K and M_C stacks draw from mem at ss_hot")
 
 
 @pytest.mark.parametrize("name", [pytest.param("ss_hot", marks=LEAK_MISS), "ff_hot"])
@@ -70,7 +71,7 @@ def test_leakage_on_mem_against_operating_point(name, design, library, schematic
     assert predicted == pytest.approx(simulated, rel=0.25, abs=0.01e-12)
 
 
-def test_refractory_against_ff_hot_transient(design, library, schematic, tmp_path):
+def test_refractory_interval_and_k_peak_against_ff_hot_transient(design, library, schematic, tmp_path):
     at = corner("ff_hot")
     deck = header(at, schematic) + (
         "\niin 0 mem pwl(0 0 1u 10p)\n.ic v(mem)=0 v(k)=0\n.control\nset wr_singlescale\nset wr_vecnames\n"
@@ -81,19 +82,19 @@ def test_refractory_against_ff_hot_transient(design, library, schematic, tmp_pat
     spikes = post.falling_crossings(run["time"], run["v(na)"], at.vdd / 2)
     assert len(spikes) >= 2, "the transient gave fewer than two spikes"
     simulated = spikes[1] - 2 * spikes[0]
-    peak = float(max(run["v(k)"][run["time"] < spikes[1]]))
+    between = (run["time"] > spikes[0]) & (run["time"] < spikes[1])
+    peak = float(max(run["v(k)"][between]))
 
     caps = nodecap.measure(schematic, at, tmp_path)
     model = Neuron(design, library, at, caps, Path(schematic).read_text())
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
         times = model.spikes(10e-12)
-        predicted_peak = model.v_k_peak(10e-12)
     assert len(times) == 2
-    assert times[1] - 2 * times[0] == pytest.approx(simulated, rel=0.2)
-    # k peaks well below VDD, which is what the refractory equation has to carry
-    assert predicted_peak == pytest.approx(peak, rel=0.25)
-    assert peak < 0.9 * at.vdd
+    # half or double either figure falls outside its tolerance
+    assert times[1] - 2 * times[0] == pytest.approx(simulated, rel=0.25)
+    assert model.k_peak == pytest.approx(peak, rel=0.15)
+    assert peak > model.v_release(10e-12)
 
 
 def test_node_capacitance_against_known_capacitors(tmp_path):

@@ -323,3 +323,31 @@ def test_length_of_unrouted_net_is_refused():
     routes = make(pins).route()
     with pytest.raises(ValueError, match="b"):
         routes.length("b")
+
+
+# access
+
+def test_li_pin_hemmed_in_on_li_is_reached_through_an_mcon():
+    pins = [("a", "li1", (2605, 2655, 2775, 2985)), ("a", "met1", (6000, 6000, 6400, 6400))]
+    obstacles = [("li1", (2000, 2000, 2435, 3600), "d"), ("li1", (2945, 2000, 3400, 3600), "d"),
+                 ("li1", (2435, 2000, 2945, 2485), "d"), ("li1", (2435, 3155, 2945, 3600), "d")]
+    routes = make(pins, obstacles).route()
+    assert pieces(routes, pins, "a") == 1
+    assert any(db.Box(2605, 2655, 2775, 2985).contains(box.center()) for _, box in routes.shapes["mcon"])
+    assert_apart(routes, pins, obstacles)
+
+
+def test_joined_boxes_are_one_pin_reached_anywhere():
+    strip, foot, far = (2000, 1000, 2170, 6000), (800, 830, 2170, 1000), (5000, 7000, 5400, 7400)
+    keep_out = [(layer, (2240, 1000, 7000, 6000), None) for layer in ("li1", "met1")]
+
+    alone = make([("a", "li1", strip), ("a", "met2", far)], keep_out)
+    with pytest.raises(RoutingError):
+        alone.route()
+
+    joined = make([], keep_out)
+    joined.pin("a", "li1", db.Box(*strip), "plate")
+    joined.pin("a", "li1", db.Box(*foot), "plate")
+    joined.pin("a", "met2", db.Box(*far))
+    routes = joined.route()
+    assert pieces(routes, [("a", "li1", strip), ("a", "li1", foot), ("a", "met2", far)], "a") == 1

@@ -18,7 +18,10 @@ def test_good_spec_gives_every_device():
     design = spec.parse(GOOD)
     assert design.name == "lif_neuron"
     assert design.ports == ("vdd", "vss", "mem", "na", "k")
-    assert set(design.devices) == {"C_mem", "M_p1", "M_n1", "M_Na", "M_p2", "M_n2", "M_ST", "M_K", "M_J", "C_k"}
+    assert set(design.devices) == {"C_mem", "M_p1", "M_n1", "M_Na", "M_Nk", "M_yp", "M_yn", "M_zp", "M_zn",
+                                   "M_bp", "M_bn", "M_p2", "M_n2", "M_ST", "M_K", "M_C", "M_J", "C_k"}
+    assert design.target["reset_strength"] == 4.0
+    assert design.target["reset_corners"] == ("fs_cold", "ss_cold")
 
 
 def test_netlist_ports_devices_and_stacks():
@@ -31,8 +34,55 @@ def test_netlist_ports_devices_and_stacks():
     assert len(units) == stack
     assert re.search(rf"^XM_ST_1 k k m_st_1 ", text, re.M)
     assert re.search(rf"^XM_ST_{stack} m_st_{stack - 1} k kd vss", text, re.M)
-    assert re.search(r"^XM_Na mem na vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=2", text, re.M)
+    assert re.search(r"^XM_Nk ns k vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=2", text, re.M)
+    assert re.search(r"^XM_Na mem na ns vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=2", text, re.M)
     assert "{{" not in text and "}}" not in text
+
+
+def test_netlist_chain_pull_up_compensator_and_plate():
+    design = spec.parse(GOOD)
+    text = netlist.render(design)
+    for line in ("XM_yp y na vdd vdd", "XM_yn y na vss vss", "XM_zp z y vdd vdd", "XM_zn z y vss vss",
+                 "XM_bp nb z vdd vdd", "XM_bn nb z vss vss", "XM_p2 k z nb k sky130_fd_pr__pfet_01v8 ",
+                 "XM_C_1 vdd mem m_c_1 vss", "XM_C_2 m_c_1 mem mem vss",
+                 "XC_k k vdd k k sky130_fd_pr__pfet_01v8 W=9 L=9 nf=1"):
+        assert re.search("^" + re.escape(line), text, re.M), line
+    assert len(re.findall(r"^XM_C_\d+ ", text, re.M)) == design.devices["M_K"].stack
+
+
+@pytest.mark.parametrize("units", [1, 2, 5])
+def test_units_are_written_as_separate_instances(units):
+    design = parse_with("l = 0.35\nunits = 1", f"l = 0.35\nunits = {units}")
+    assert design.devices["M_p2"].units == units
+    text = netlist.render(design)
+    lines = re.findall(r"^XM_p2\S* .*$", text, re.M)
+    assert len(lines) == units
+    if units == 1:
+        assert lines[0].startswith("XM_p2 k z nb k ")
+    else:
+        assert [line.split()[0] for line in lines] == [f"XM_p2_{i}" for i in range(1, units + 1)]
+    for line in lines:
+        assert " k z nb k sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 nf=1 " in line
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w = 1.0\nl = 0.5\nfingers = 2", "w = 1.0\nl = 0.5\nfingers = 2\nunits = 2", r"devices\.M_Na: only one of"),
+    ("l = 4.0\nstack = 2", "l = 4.0\nstack = 2\nunits = 2", r"devices\.M_K: only one of"),
+    ("w = 7.0\nl = 7.0", "w = 7.0\nl = 7.0\nunits = 2", r"devices\.C_mem: a capacitor takes no fingers, stack or un"),
+    ("l = 0.35\nunits = 1", "l = 0.35\nunits = 0", r"devices\.M_p2\.units must be a whole number"),
+    ("l = 0.35\nunits = 1", "l = 0.35\nunits = 1.5", r"devices\.M_p2\.units must be a whole number"),
+    ("l = 0.35\nunits = 1", 'l = 0.35\nunits = "two"', r"devices\.M_p2\.units must be a number"),
+])
+def test_units_refusals(old, new, message):
+    with pytest.raises(spec.SpecError, match=message):
+        parse_with(old, new)
+
+
+def test_units_alone_or_with_one_finger_or_stack_are_accepted():
+    design = parse_with("w = 1.0\nl = 0.5\nfingers = 2", "w = 1.0\nl = 0.5\nfingers = 1\nunits = 2")
+    assert (design.devices["M_Na"].fingers, design.devices["M_Na"].units) == (1, 2)
+    design = parse_with("w = 1.0\nl = 0.5\nfingers = 2", "w = 1.0\nl = 0.5\nfingers = 2\nunits = 1")
+    assert (design.devices["M_Na"].fingers, design.devices["M_Na"].units) == (2, 1)
 
 
 def test_missing_device_key_is_named():
@@ -80,9 +130,15 @@ def test_fingers_must_be_whole():
 GOOD_DRIVE = 'drive_corners = ["ss_cold", "ss_cold_038", "sf_cold", "sf_cold_038"]\n'
 
 
-def test_missing_target_key_is_named():
-    with pytest.raises(spec.SpecError, match=r"target\.refractory_ms is missing"):
-        spec.parse(re.sub(r"^refractory_ms = .*\n", "", GOOD, flags=re.M))
+@pytest.mark.parametrize("key", ["refractory_ms", "reset_strength"])
+def test_missing_target_key_is_named(key):
+    with pytest.raises(spec.SpecError, match=rf"target\.{key} is missing"):
+        spec.parse(re.sub(rf"^{key} = .*\n", "", GOOD, flags=re.M))
+
+
+def test_garbled_reset_strength_is_named():
+    with pytest.raises(spec.SpecError, match=r"target\.reset_strength must be a number"):
+        parse_with("reset_strength = 4.0\n", 'reset_strength = "four"\n')
 
 
 @pytest.mark.parametrize("line, message", [
@@ -94,6 +150,20 @@ def test_missing_target_key_is_named():
 def test_drive_corners_must_name_corners(line, message):
     with pytest.raises(spec.SpecError, match=message):
         parse_with(GOOD_DRIVE, line)
+
+
+GOOD_RESET = 'reset_corners = ["fs_cold", "ss_cold"]\n'
+
+
+@pytest.mark.parametrize("line, message", [
+    ("reset_corners = []\n", "must be a list of names"),
+    ('reset_corners = "fs_cold"\n', "must be a list of names"),
+    ('reset_corners = ["fs_cold", ""]\n', "must be a list of names"),
+    ("", r"target\.reset_corners is missing"),
+])
+def test_reset_corners_must_name_corners(line, message):
+    with pytest.raises(spec.SpecError, match=message):
+        parse_with(GOOD_RESET, line)
 
 
 def test_cli_refuses_bad_spec_with_message(tmp_path, capsys):
@@ -131,3 +201,46 @@ def test_lvt_second_inverter_pull_up_is_refused():
     # an lvt M_p2 held k at 0.4 V through its leakage and the neuron never fired
     with pytest.raises(spec.SpecError, match=r"devices\.M_p2\.type = 'pfet_01v8_lvt' is not allowed"):
         parse_with('[devices.M_p2]\ntype = "pfet_01v8"', '[devices.M_p2]\ntype = "pfet_01v8_lvt"')
+
+
+COMPENSATOR = '[devices.M_C]\ntype = "nfet_01v8"\nw = 0.42\nl = 4.0\nstack = 2'
+RESET = '[devices.M_K]\ntype = "nfet_01v8"\nw = 0.42\nl = 4.0\nstack = 2'
+
+
+def with_reset(reset, compensator):
+    assert RESET in GOOD and COMPENSATOR in GOOD
+    return GOOD.replace(RESET, RESET.replace("stack = 2", reset)).replace(
+        COMPENSATOR, COMPENSATOR.replace("stack = 2", compensator))
+
+
+@pytest.mark.parametrize("reset, unit", [
+    ("stack = 2", "w = 0.84\nl = 4.0\nstack = 2"),
+    ("stack = 2", "w = 0.42\nl = 8.0\nstack = 2"),
+    ("stack = 1", "w = 0.42\nl = 4.0\nfingers = 2"),
+])
+def test_compensator_of_another_unit_is_refused(reset, unit):
+    text = with_reset(reset, reset).replace(COMPENSATOR.replace("stack = 2", reset), COMPENSATOR.split("w =")[0] + unit)
+    with pytest.raises(spec.SpecError, match=r"devices\.M_C must use the unit of devices\.M_K"):
+        spec.parse(text)
+
+
+def test_compensator_with_more_units_than_the_reset_is_refused():
+    with pytest.raises(spec.SpecError, match=r"devices\.M_C"):
+        spec.parse(with_reset("stack = 1", "units = 2"))
+
+
+@pytest.mark.parametrize("reset, compensator", [(2, 3), (3, 2), (2, 1), (1, 2)])
+def test_compensator_stack_unequal_to_the_reset_is_refused(reset, compensator):
+    with pytest.raises(spec.SpecError, match=rf"devices\.M_C\.stack must equal devices\.M_K\.stack \({reset}\), "
+                                             rf"not {compensator}"):
+        spec.parse(with_reset(f"stack = {reset}", f"stack = {compensator}"))
+
+
+def test_compensator_stack_equal_to_the_reset_is_accepted():
+    design = spec.parse(with_reset("stack = 3", "stack = 3"))
+    assert design.devices["M_C"].stack == design.devices["M_K"].stack == 3
+
+
+def test_mim_plate_for_k_is_refused():
+    with pytest.raises(spec.SpecError, match=r"devices\.C_k\.type = 'cap_mim_m3_1' is not allowed"):
+        parse_with('[devices.C_k]\ntype = "pfet_01v8"', '[devices.C_k]\ntype = "cap_mim_m3_1"')

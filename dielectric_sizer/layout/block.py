@@ -1,15 +1,39 @@
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
+from .. import netlist
+from ..spec import PLATE_MARGIN
 from . import devices
-from .router import Router, RoutingError
-from .rules import GRID, LAYERS
+from .router import Router, RoutingError, via_pad
+from .rules import GRID, LAYERS, rule
 
 ROUTED_LAYERS = ("li1", "met1", "met2")
 LABEL_LAYERS = ("met2", "met1")
-MARGIN = 2000
+PLATE = "C_k"
+MIM = "C_mem"
+
+# routing room around the devices, tried from the least
+MARGINS = (0, 500, 1000, 2000)
+
+# floorplans, each a sequence of sections from the bottom: k is the plate with C_mem on it and the pfets of its
+# well beside it, p the pfets of the vdd well, n the nfets
+ORDERS = ("pnk", "npk", "knp", "kpn", "nkp", "pkn")
+
+# how many of the smallest floorplans are routed without room around them, and in all, before the search gives up
+TRIES = 8
+ALL_TRIES = 16
+
+# most distance from any diffusion to a tap of its well or substrate, short of the kit's 15 um
+LATCHUP = 14000
+
+DIFFUSIONS = ("ndiff", "pdiff", "ntap", "ptap")
+KINDS = DIFFUSIONS + ("poly", "polycon", "diffcon", "npc", "nsdm", "psdm", "lvtn", "gate", "lvtgate", "li1",
+                      "nwell", "capm", "metal")
+METALS = ("met2", "met3", "met4")
 
 
 class LayoutError(RuntimeError):
@@ -23,9 +47,14 @@ class Placed:
     nets: dict
     dx: int
     dy: int
+    orient: db.Trans = field(default_factory=db.Trans)
+
+    @property
+    def trans(self):
+        return db.Trans(db.Vector(self.dx, self.dy)) * self.orient
 
     def moved(self, box):
-        return box.moved(self.dx, self.dy)
+        return box.transformed(self.trans)
 
     @property
     def keepout(self):
@@ -37,99 +66,726 @@ def nm(um):
 
 
 def _mos(layout, device, stack=None):
-    return devices.mos(layout, device.type, nm(device.w), nm(device.l), device.fingers,
-                       stack or device.stack, body=True)
+    return devices.mos(layout, device.type, nm(device.w), nm(device.l), max(device.fingers, device.units),
+                       stack or device.stack, body=False, compact=True)
 
 
-class _Shelves:
-    """Rows filled left to right up to a width, a new row where the next device would pass it."""
+def terminals(spec):
+    """Nets of every device's terminals as the netlist writer gives them, a stack's from its two ends."""
+    lines = [line.split() for line in netlist.render(spec).splitlines() if line.startswith("X")]
+    found = {}
+    for name, device in spec.devices.items():
+        own = [words for words in lines if re.fullmatch(rf"X{re.escape(name)}(_\d+)?", words[0])]
+        if not own:
+            raise LayoutError(f"{name} has no instance in the netlist")
+        if device.is_mos:
+            found[name] = {"d": own[0][1], "g": own[0][2], "s": own[-1][3], "b": own[0][4]}
+        else:
+            found[name] = {"top": own[0][1], "bottom": own[0][2]}
+    return found
 
-    def __init__(self, width):
-        self.width = width
-        self.rows = [[]]
-        self.used = 0
+
+# spacing between shapes of two devices, by kind: (first, second, rule, width rule under which they may merge)
+
+def _spacing_pairs():
+    pairs = []
+
+    def add(first, second, spacing, merge=None):
+        value = rule(spacing) if isinstance(spacing, str) else spacing
+        width = rule(merge) if merge else None
+        pairs.append((first, second, value, width))
+        if first != second:
+            pairs.append((second, first, value, width))
+
+    for i, first in enumerate(DIFFUSIONS):
+        for second in DIFFUSIONS[i:]:
+            add(first, second, "difftap.3")
+    add("ndiff", "nwell", "difftap.9")
+    add("ptap", "nwell", "difftap.11")
+    add("poly", "poly", "poly.2")
+    for kind in ("ndiff", "pdiff"):
+        add("poly", kind, "poly.4")
+    for kind in ("ntap", "ptap"):
+        add("poly", kind, "poly.5")
+    add("polycon", "polycon", "licon.2")
+    add("polycon", "diffcon", "licon.2")
+    add("diffcon", "diffcon", "licon.2")
+    for kind in DIFFUSIONS:
+        add("polycon", kind, "licon.14")
+    add("polycon", "psdm", "licon.9")
+    add("diffcon", "poly", "licon.11")
+    add("npc", "npc", "npc.2")
+    add("npc", "diffcon", "licon.4")
+    add("nsdm", "nsdm", "nsdm.1", "nsdm.2")
+    add("psdm", "psdm", "psdm.1", "psdm.2")
+    add("nsdm", "psdm", 0)
+    add("lvtn", "lvtn", "lvtn.2", "lvtn.1a")
+    add("lvtn", "gate", "lvtn.3a")
+    add("li1", "li1", "li.3")
+    add("nwell", "nwell", "nwell.2a", "nwell.1")
+    for kind in KINDS:
+        add("capm", kind, 0)
+    return pairs
+
+
+KIND = {kind: index for index, kind in enumerate(KINDS)}
+NWELL = KIND["nwell"]
+MERGED = ("nsdm", "psdm", "lvtn")
+
+
+def _matrices():
+    space = np.full((len(KINDS), len(KINDS)), -1, dtype=np.int64)
+    width = np.full((len(KINDS), len(KINDS)), -1, dtype=np.int64)
+    for first, second, spacing, merge in _spacing_pairs():
+        space[KIND[first], KIND[second]] = spacing
+        if merge is not None:
+            width[KIND[first], KIND[second]] = merge
+    return space, width
+
+
+SPACE, WIDTH = _matrices()
+
+
+class _Shapes:
+    """Boxes of several devices as rows of left, bottom, right, top, with their kinds and the tags of wells."""
+
+    def __init__(self, boxes=None, kinds=None, tags=None):
+        self.boxes = boxes if boxes is not None else np.zeros((0, 4), dtype=np.int64)
+        self.kinds = kinds if kinds is not None else np.zeros(0, dtype=np.int64)
+        self.tags = tags if tags is not None else np.zeros(0, dtype=object)
+        self._extents = {}
+
+    @classmethod
+    def of(cls, typed, tag=None):
+        boxes = [[box.left, box.bottom, box.right, box.top] for items in typed.values() for box in items]
+        kinds = [KIND[kind] for kind, items in typed.items() for _ in items]
+        tags = [tag if kind == NWELL else None for kind in kinds]
+        return cls(np.array(boxes, dtype=np.int64).reshape(-1, 4), np.array(kinds, dtype=np.int64),
+                   np.array(tags, dtype=object))
+
+    def __len__(self):
+        return len(self.kinds)
+
+    def moved(self, dx, dy):
+        return _Shapes(self.boxes + np.array([dx, dy, dx, dy], dtype=np.int64), self.kinds, self.tags)
+
+    def tagged(self, tag):
+        tags = np.where(self.kinds == NWELL, tag, None).astype(object)
+        return _Shapes(self.boxes, self.kinds, tags)
+
+    def joined(self, other):
+        return _Shapes(np.concatenate([self.boxes, other.boxes]), np.concatenate([self.kinds, other.kinds]),
+                       np.concatenate([self.tags, other.tags]))
+
+    def select(self, keep):
+        return _Shapes(self.boxes[keep], self.kinds[keep], self.tags[keep])
+
+    def without(self, kind):
+        return self.select(self.kinds != KIND[kind])
+
+    def of_kind(self, kind):
+        return self.boxes[self.kinds == KIND[kind]]
+
+    def extent(self, kinds=None):
+        if kinds not in self._extents:
+            boxes = self.boxes if kinds is None else self.boxes[np.isin(self.kinds, [KIND[kind] for kind in kinds])]
+            self._extents[kinds] = None if not len(boxes) else db.Box(
+                int(boxes[:, 0].min()), int(boxes[:, 1].min()), int(boxes[:, 2].max()), int(boxes[:, 3].max()))
+        return self._extents[kinds]
+
+
+def _shift(fixed, moving, axis, merge):
+    """Least move of moving along axis (0 for x, 1 for y), away from fixed, that keeps every spacing.
+
+    Pairs that may merge are left to fills where merge is set and they overlap across the move by at least
+    their width; wells merge only with wells of the same tag, and there whatever merge says.
+    """
+    if not len(fixed) or not len(moving):
+        return None
+    low, high = (0, 2) if axis == 0 else (1, 3)
+
+    # only boxes near the far side of fixed can set the move, unless those nearest move it a long way
+    reach = int(SPACE.max())
+    far = fixed.boxes[:, high]
+    lowest = int(moving.boxes[:, low].min())
+    near = far >= far.max() - 2 * reach
+    first = _shift_all(fixed.select(near), moving, axis, merge)
+    rest = ~near if first is None else ~near & (far > first + lowest - reach)
+    if not rest.any():
+        return first
+    second = _shift_all(fixed.select(rest), moving, axis, merge)
+    return first if second is None else second if first is None else max(first, second)
+
+
+def _shift_all(fixed, moving, axis, merge):
+    low, high = (0, 2) if axis == 0 else (1, 3)
+    across_low, across_high = (1, 3) if axis == 0 else (0, 2)
+    a, b = fixed.boxes, moving.boxes
+    space = SPACE[fixed.kinds[:, None], moving.kinds[None, :]]
+    gap = np.maximum(b[None, :, across_low] - a[:, None, across_high], a[:, None, across_low] - b[None, :, across_high])
+    active = (space >= 0) & (gap < space)
+    width = WIDTH[fixed.kinds[:, None], moving.kinds[None, :]]
+    overlap = (width >= 0) & (-gap >= width) & active
+    if overlap.any():
+        wells = (fixed.kinds == NWELL)[:, None] & (moving.kinds == NWELL)[None, :]
+        same = fixed.tags[:, None] == moving.tags[None, :]
+        active &= ~(overlap & np.where(wells, same, merge))
+    if not active.any():
+        return None
+    need = a[:, None, high] + space - b[None, :, low]
+    return int(need[active].max())
+
+
+@dataclass
+class _Part:
+    name: str
+    device: devices.Device
+    nets: dict
+    flavor: str
+    lvt: bool = False
+    orient: db.Trans = field(default_factory=db.Trans)
+    dx: int = 0
+    dy: int = 0
+    cache: dict = field(default_factory=dict, repr=False)
 
     @property
-    def room(self):
-        return self.width - self.used
+    def local(self):
+        key = (self.device.cell.cell_index(), str(self.orient), self.flavor, self.lvt)
+        if key not in self.cache:
+            self.cache[key] = _typed(self)
+        return self.cache[key]
 
-    def new_row(self):
-        self.rows.append([])
-        self.used = 0
+    def tagged(self, tag):
+        key = (self.device.cell.cell_index(), str(self.orient), self.flavor, self.lvt, tag)
+        if key not in self.cache:
+            self.cache[key] = self.local.tagged(tag)
+        return self.cache[key]
 
-    def put(self, item):
-        size = item[1].keepout.width()
-        if self.rows[-1] and size > self.room:
-            self.new_row()
-        self.rows[-1].append(item)
-        self.used += size
+    @property
+    def shapes(self):
+        return self.local.moved(self.dx, self.dy)
 
-    def put_stack(self, layout, name, device, drain, gate, source, body):
-        """A stack cut into chained pieces that fill each row, named as in the netlist from the drain."""
-        pieces = []
-        first = 0
-        while first < device.stack:
-            left = device.stack - first
-            count = next((n for n in range(left, 0, -1)
-                          if _mos(layout, device, n).keepout.width() <= self.room), 0)
-            if count == 0 and self.rows[-1]:
-                self.new_row()
+
+def _typed(part):
+    """The part's shapes by kind in its own orientation, with the well that a bodiless pfet needs."""
+    shapes = part.device.shapes
+    poly = shapes.get("poly", [])
+    typed = {}
+
+    def put(kind, box):
+        typed.setdefault(kind, []).append(box.transformed(part.orient))
+
+    # rows and arrays of contacts count as their outlines
+    half = rule("licon.2") // 2
+    for polygon in db.Region(shapes.get("licon", [])).sized(half).merged().each():
+        box = polygon.bbox().enlarged(-half, -half)
+        put("polycon" if any(box.overlaps(other) for other in poly) else "diffcon", box)
+
+    p_type = part.flavor in ("p", "plate", "ntap")
+    for layer, boxes in shapes.items():
+        for box in boxes:
+            if layer == "diff":
+                put("pdiff" if p_type else "ndiff", box)
+            elif layer == "tap":
+                put("ntap" if p_type else "ptap", box)
+            elif layer == "licon":
                 continue
-            count = max(count, 1)
-            last = first + count
-            top = drain if first == 0 else f"{name.lower()}_{first}"
-            bottom = source if last == device.stack else f"{name.lower()}_{last}"
-            pieces.append([name, _mos(layout, device, count), {"d": top, "g": gate, "s": bottom, "b": body}])
-            self.put(pieces[-1])
-            first = last
-        if len(pieces) > 1:
-            for number, piece in enumerate(pieces, start=1):
-                piece[0] = f"{name}:{number}"
-        return pieces
+            elif layer in KINDS:
+                put(layer, box)
+            elif layer in METALS:
+                put("metal", box)
+
+    gates = db.Region(poly) & db.Region(shapes.get("diff", []))
+    for gate in gates.each():
+        put("lvtgate" if part.lvt else "gate", gate.bbox())
+
+    if part.flavor == "p" and "nwell" not in shapes:
+        well = db.Box()
+        for box in shapes.get("diff", []):
+            well += box.enlarged(rule("difftap.8"), rule("difftap.8"))
+        for box in shapes.get("lvtn", []):
+            well += box.enlarged(rule("lvtn.10"), rule("lvtn.10"))
+        put("nwell", devices.at_least(well, rule("nwell.1")))
+    return _Shapes.of(typed)
 
 
-def _rows(spec, layout):
-    """The block's devices in rows from the bottom up, each as (name, Device, nets)."""
-    d = spec.devices
-    small = [
-        ("M_n1", _mos(layout, d["M_n1"]), {"d": "na", "g": "mem", "s": "vss", "b": "vss"}),
-        ("M_p1", _mos(layout, d["M_p1"]), {"d": "na", "g": "mem", "s": "vdd", "b": "vdd"}),
-        ("M_n2", _mos(layout, d["M_n2"]), {"d": "kd", "g": "na", "s": "vss", "b": "vss"}),
-        ("M_Na", _mos(layout, d["M_Na"]), {"d": "mem", "g": "na", "s": "vdd", "b": "vdd"}),
-        ("M_p2", _mos(layout, d["M_p2"]), {"d": "k", "g": "na", "s": "vdd", "b": "vdd"}),
-        ("M_J", _mos(layout, d["M_J"]), {"d": "mem", "g": "vdd", "s": "vdd", "b": "vdd"}),
-    ]
-    if d["C_k"].is_mos:
-        wide = [("C_k", _mos(layout, d["C_k"]), {"d": "k", "g": "vdd", "s": "k", "b": "k"})]
-    else:
-        wide = [("C_k", devices.mim(layout, nm(d["C_k"].w), nm(d["C_k"].l)), {"top": "k", "bottom": "vss"})]
-
-    # stacks fill the rows up to the width of the widest other device or of the small ones side by side
-    width = max([item[1].keepout.width() for item in wide] + [sum(item[1].keepout.width() for item in small)])
-    shelves = _Shelves(width)
-    for item in small:
-        shelves.put(item)
-    shelves.put_stack(layout, "M_K", d["M_K"], "mem", "k", "vss", "vss")
-    shelves.put_stack(layout, "M_ST", d["M_ST"], "k", "k", "kd", "vss")
-    for item in wide:
-        shelves.new_row()
-        shelves.put(item)
-    return [[tuple(item) for item in row] for row in shelves.rows if row]
+def _floor(value):
+    return value // GRID * GRID
 
 
-def _place_rows(rows):
-    placed = []
-    y = 0
-    for row in rows:
-        x = 0
-        top = y
-        for name, device, nets in row:
-            keepout = device.keepout
-            placed.append(Placed(name, device, nets, x - keepout.left, y - keepout.bottom))
-            x += keepout.width()
-            top = max(top, y + keepout.height())
-        y = top
-    return placed
+def _ceil(value):
+    return -(-value // GRID) * GRID
+
+
+class _Row:
+    """Parts side by side from x = 0, the bottoms of their diffusions on y = 0, up to a width."""
+
+    def __init__(self, width, tag=None):
+        self.width = width
+        self.tag = tag
+        self.parts = []
+        self.shapes = _Shapes()
+        self.block = self.shapes
+        self.diffusion = None
+
+    def _position(self, part):
+        extent = part.local.extent()
+        diffusion = part.local.extent(DIFFUSIONS)
+        if not self.parts:
+            return (_ceil(-extent.left), -diffusion.bottom) if extent.width() <= self.width else None
+
+        # diffusions side by side keep their spacing, which rules out most parts without a full check
+        if self.diffusion + rule("difftap.3") - diffusion.left + extent.right > self.width:
+            return None
+        dx = _shift(self.shapes, part.tagged(self.tag).moved(0, -diffusion.bottom), 0, merge=True)
+        start = self.parts[-1].dx + self.parts[-1].local.extent().left - extent.left
+        dx = _ceil(max(dx if dx is not None else start, start))
+        if dx + extent.right > self.width:
+            return None
+        return dx, -diffusion.bottom
+
+    def fits(self, part):
+        return self._position(part) is not None
+
+    def add(self, part):
+        position = self._position(part)
+        if position is None:
+            return False
+        part.dx, part.dy = position
+        self.parts.append(part)
+        self.shapes = self.shapes.joined(part.shapes.tagged(self.tag))
+        self.diffusion = max(self.diffusion or 0, part.dx + part.local.extent(DIFFUSIONS).right)
+        self.block = _stripe(self) if self.tag else self.shapes
+        return True
+
+
+def _fill_stack(rows, make_row, make_part, name, device, nets):
+    """Cut a stack into chained pieces that fill the rows' room, named as in the netlist from the drain."""
+    def piece(first, count, number):
+        last = first + count
+        pins = {"d": nets["d"] if first == 0 else f"{name.lower()}_{first}", "g": nets["g"],
+                "s": nets["s"] if last == device.stack else f"{name.lower()}_{last}", "b": nets["b"]}
+        # every second piece is mirrored, so that its drain sits over the source of the piece before
+        return make_part(name, device, pins, count, db.Trans.M90 if number % 2 else db.Trans.R0)
+
+    made = []
+    first = 0
+    while first < device.stack:
+        number = len(made)
+        row = next((row for row in rows if row.fits(piece(first, 1, number))), None)
+        if row is None:
+            rows.append(make_row())
+            row = rows[-1]
+            if not row.fits(piece(first, 1, number)):
+                raise LayoutError(f"one unit of {name} is wider than the block")
+        low, high = 1, device.stack - first
+        while low < high:
+            middle = (low + high + 1) // 2
+            low, high = (middle, high) if row.fits(piece(first, middle, number)) else (low, middle - 1)
+        count = low
+        part = piece(first, count, number)
+        row.add(part)
+        made.append(part)
+        first += count
+    if len(made) > 1:
+        for number, part in enumerate(made, start=1):
+            part.name = f"{name}:{number}"
+    return made
+
+
+def _fill(parts, stacks, width, tag, make_part, stacks_first):
+    """Rows of one section: stacks cut to fill rows, the other parts first fit, tallest first."""
+    rows = []
+
+    def make_row():
+        return _Row(width, tag)
+
+    def put_parts():
+        for part in sorted(parts, key=lambda part: (-part.local.extent(DIFFUSIONS).height(), part.name)):
+            row = next((row for row in rows if row.fits(part)), None)
+            if row is None:
+                rows.append(make_row())
+                row = rows[-1]
+            if not row.add(part):
+                raise LayoutError(f"{part.name} is wider than the block")
+
+    if not stacks_first:
+        put_parts()
+    for name, device, nets in stacks:
+        _fill_stack(rows, make_row, make_part, name, device, nets)
+    if stacks_first:
+        put_parts()
+    return rows
+
+
+class _Macro:
+    """C_k with C_mem centred on its gate and the pfets of its well beside it, placed as one."""
+
+    def __init__(self, parts, tag):
+        self.parts = parts
+        shapes = _Shapes()
+        for part in parts:
+            shapes = shapes.joined(part.shapes.tagged(tag))
+        self.shapes = shapes.without("nwell").joined(_Shapes.of({"nwell": [shapes.extent(("nwell",))]}, tag))
+
+
+def _fit_mim(layout, spec, plate):
+    """C_mem's device, orientation and offset on the plate's gate, or LayoutError where it does not fit."""
+    shapes = plate.device.shapes
+    gate = (db.Region(shapes["poly"]) & db.Region(shapes["diff"]) & db.Region(shapes["nwell"])).bbox()
+    margin = nm(PLATE_MARGIN)
+    inner = gate.enlarged(-margin, -margin)
+    size = spec.devices[MIM]
+    w, l = nm(size.w), nm(size.l)
+    for orient, (across, along) in ((db.Trans.R0, (w, l)), (db.Trans.R90, (l, w))):
+        if across <= inner.width() and along <= inner.height():
+            device = devices.mim(layout, w, l)
+            capm = db.Box(0, 0, w, l).transformed(db.Trans(orient))
+            dx = _floor(inner.center().x - across // 2) - capm.left
+            dy = _floor(inner.center().y - along // 2) - capm.bottom
+            return device, db.Trans(orient), dx, dy
+    plate_size = spec.devices[PLATE]
+    raise LayoutError(f"{MIM} of {size.w} by {size.l} um does not fit on the plate {PLATE} of {plate_size.l} by "
+                      f"{plate_size.w} um with {PLATE_MARGIN} um to spare on every side")
+
+
+def _macro(layout, spec, nets, make_part, sides, make_tap, orient):
+    plate_nets = nets[PLATE]
+    if not plate_nets["d"] == plate_nets["s"] == plate_nets["b"]:
+        raise LayoutError(f"the plate {PLATE} joins its drain, source and body, but the netlist gives them apart")
+    size = spec.devices[PLATE]
+
+    # the plate's contacts beside its side column lie far enough out that a via on them clears capm
+    reach = via_pad("met1") // 2 + rule("m1.2") - nm(PLATE_MARGIN)
+    plate = make_part(PLATE, devices.plate(layout, nm(size.w), nm(size.l), reach),
+                      {"s": plate_nets["s"], "g": plate_nets["g"]}, "plate")
+    device, mim_orient, dx, dy = _fit_mim(layout, spec, plate)
+    mim = make_part(MIM, device, nets[MIM], "mim", orient=mim_orient)
+    mim.dx, mim.dy = dx, dy
+    parts = [plate, mim]
+
+    # pfets on the plate's well go up its side from the bottom, and the well's tap as near its middle as they leave
+    tag = plate_nets["b"]
+    fixed = plate.shapes.tagged(tag).joined(mim.shapes.tagged(tag))
+    middle = plate.local.extent(DIFFUSIONS).center().y
+    column = _Shapes()
+    tap = make_tap()
+    for part in sides + [tap]:
+        diffusion = part.local.extent(DIFFUSIONS)
+        part.dy = -diffusion.bottom if part is not tap else _floor(middle - diffusion.center().y)
+        part.dx = _ceil(_shift(fixed, part.tagged(tag).moved(0, part.dy), 0, merge=True))
+        lift = _shift(column, part.shapes.tagged(tag), 1, merge=True)
+        if lift is not None and lift > 0:
+            part.dy += _ceil(lift)
+            part.dx = _ceil(_shift(fixed, part.tagged(tag).moved(0, part.dy), 0, merge=True))
+        column = column.joined(part.shapes.tagged(tag))
+        parts.append(part)
+
+    taps = [tuple(box) for box in tap.shapes.of_kind("ntap")]
+    points = [point for part in parts for box in part.shapes.of_kind("pdiff") for point in _points(box)]
+    if _uncovered(points, taps):
+        raise LayoutError(f"the tap beside {PLATE} does not reach within {LATCHUP / 1000} um of all its diffusion")
+
+    for part in parts:
+        part.orient = orient * part.orient
+        moved = orient * db.Point(part.dx, part.dy)
+        part.dx, part.dy = moved.x, moved.y
+    left = min(part.shapes.extent().left for part in parts)
+    for part in parts:
+        part.dx -= left
+    return _Macro(parts, tag)
+
+
+def _points(box, step=1000):
+    """Corners of the box and points along its edges, no further apart than step."""
+    xs = np.linspace(box[0], box[2], max(2, int(-(-(box[2] - box[0]) // step)) + 1))
+    ys = np.linspace(box[1], box[3], max(2, int(-(-(box[3] - box[1]) // step)) + 1))
+    return [(x, y) for x in xs for y in (box[1], box[3])] + [(x, y) for y in ys for x in (box[0], box[2])]
+
+
+def _uncovered(points, taps):
+    """The points further than LATCHUP from every tap."""
+    if not points:
+        return []
+    if not taps:
+        return list(points)
+    at = np.array(points, dtype=float)
+    boxes = np.array(taps, dtype=float)
+    dx = np.maximum(np.maximum(boxes[None, :, 0] - at[:, None, 0], 0), at[:, None, 0] - boxes[None, :, 2])
+    dy = np.maximum(np.maximum(boxes[None, :, 1] - at[:, None, 1], 0), at[:, None, 1] - boxes[None, :, 3])
+    near = (dx * dx + dy * dy < float(LATCHUP) ** 2).any(axis=1)
+    return [point for point, covered in zip(points, near) if not covered]
+
+
+def _tapped(rows, make_tap, width, tag):
+    """The rows with taps added until every diffusion lies within LATCHUP of one."""
+    kind = "pdiff" if tag else "ndiff"
+    count = 0
+    most = len(rows) + 2
+    cache = {}
+    while True:
+        shapes = [row.block for row in rows]
+        offsets = _assemble(shapes, cache)[0] if rows else []
+        taps, points = [], []
+        for row, dy in zip(shapes, offsets):
+            moved = row.moved(0, dy)
+            taps += [tuple(box) for box in np.concatenate([moved.of_kind("ntap"), moved.of_kind("ptap")])]
+            points += [point for box in moved.of_kind(kind) for point in _points(box)]
+        missing = _uncovered(points, taps)
+        if not missing:
+            return rows
+        if count >= most:
+            raise LayoutError(f"no tap reaches within {LATCHUP / 1000} um of every diffusion")
+
+        # the tap goes where it reaches most of what is missing, in a row of its own only where that reaches more
+        tap = make_tap(count + 1)
+        count += 1
+
+        def reached(position, dy):
+            box = tap.local.extent(DIFFUSIONS).moved(*position).moved(0, int(dy))
+            return len(missing) - len(_uncovered(missing, [(box.left, box.bottom, box.right, box.top)]))
+
+        below = [index for index, dy in enumerate(offsets) if dy <= missing[0][1]]
+        alone = below[-1] + 1 if below else 0
+        best = (reached(_Row(width, tag)._position(tap), missing[0][1]), -1, None)
+        for index, (row, dy) in enumerate(zip(rows, offsets)):
+            position = row._position(tap)
+            if position is not None:
+                best = max(best, (reached(position, dy), 0, index))
+        if best[2] is None:
+            row = _Row(width, tag)
+            row.add(tap)
+            rows.insert(alone, row)
+        else:
+            rows[best[2]].add(tap)
+
+
+def _stripe(row):
+    """A p row's shapes with its wells joined into one across the whole width, so that rows of one well merge."""
+    wells = row.shapes.extent(("nwell",))
+    if wells is None:
+        return row.shapes
+    stripe = db.Box(min(0, wells.left), wells.bottom, max(row.width, wells.right), wells.top)
+    return row.shapes.without("nwell").joined(_Shapes.of({"nwell": [stripe]}, row.tag))
+
+
+def _assemble(blocks, cache=None):
+    """Offsets that stack the blocks' shapes from the bottom up as close as the rules allow.
+
+    Only the last few blocks below one can hold it up, since each is at least a row high.
+    """
+    cache = {} if cache is None else cache
+    offsets = []
+    for j, shapes in enumerate(blocks):
+        if j == 0:
+            offsets.append(_ceil(-shapes.extent().bottom))
+            continue
+        dy = None
+        for k in range(max(0, j - 3), j):
+            key = (blocks[k], shapes)
+            if key not in cache:
+                cache[key] = _shift(blocks[k], shapes, 1, merge=False)
+            if cache[key] is not None:
+                dy = offsets[k] + cache[key] if dy is None else max(dy, offsets[k] + cache[key])
+        if dy is None:
+            dy = offsets[j - 1] + blocks[j - 1].extent().top - shapes.extent().bottom
+        offsets.append(_ceil(dy))
+    extent = db.Box()
+    for shapes, dy in zip(blocks, offsets):
+        extent += shapes.extent().moved(0, dy)
+    return offsets, extent
+
+
+def _fills(owned):
+    """Boxes that merge implants and lvtn of neighbouring devices closer than their spacing.
+
+    owned lists each device's shapes; two boxes of one kind from different devices that face each other
+    closer than the spacing, across a stretch of at least the layer's width, are joined by the box between.
+    """
+    found = []
+    for kind in MERGED:
+        spacing, width = SPACE[KIND[kind], KIND[kind]], WIDTH[KIND[kind], KIND[kind]]
+        boxes = [(owner, box) for owner, shapes in enumerate(owned) for box in shapes.of_kind(kind)]
+        for i, (owner, a) in enumerate(boxes):
+            for other, b in boxes[i + 1:]:
+                if owner == other:
+                    continue
+                for axis in (0, 1):
+                    low, high = (0, 2) if axis == 0 else (1, 3)
+                    across_low, across_high = (1, 3) if axis == 0 else (0, 2)
+                    first, second = (a, b) if a[low] <= b[low] else (b, a)
+                    gap = second[low] - first[high]
+                    start = max(a[across_low], b[across_low])
+                    end = min(a[across_high], b[across_high])
+                    if 0 < gap < spacing and end - start >= width:
+                        if axis == 0:
+                            found.append((kind, db.Box(int(first[high]), int(start), int(second[low]), int(end))))
+                        else:
+                            found.append((kind, db.Box(int(start), int(first[high]), int(end), int(second[low]))))
+    return found
+
+
+@dataclass
+class Plan:
+    """A placed floorplan: devices, the wells and fills drawn around them, and its outline."""
+
+    placed: list
+    drawn: list
+    outline: db.Box
+
+
+def _realize(blocks, shapes, offsets):
+    parts = []
+    owned = []
+    wells = {}
+    for block, block_shapes, offset in zip(blocks, shapes, offsets):
+        for part in block.parts:
+            parts.append(Placed(part.name, part.device, part.nets, part.dx, part.dy + offset, part.orient))
+            owned.append(part.shapes.moved(0, offset))
+        moved = block_shapes.moved(0, offset)
+        for tag, box in zip(moved.tags[moved.kinds == NWELL], moved.of_kind("nwell")):
+            well = db.Box(*map(int, box))
+            wells[tag] = wells.get(tag, db.Box()) + well
+    drawn = [("nwell", box) for box in wells.values()] + _fills(owned)
+    outline = db.Box()
+    for item in parts:
+        outline += item.moved(item.device.cell.bbox())
+    for _, box in drawn:
+        outline += box
+    return Plan(parts, drawn, outline)
+
+
+class _Design:
+    """The block's devices sorted for the floorplans: the plate's well, the vdd pfets and the nfets."""
+
+    def __init__(self, spec, layout):
+        self.spec = spec
+        self.layout = layout
+        self.nets = terminals(spec)
+        self.cache = {}
+        self.devices = {}
+        well = self.nets[PLATE]["b"]
+        self.sides, self.p, self.n = [], [], []
+        self.p_stacks, self.n_stacks = [], []
+        self.p_well = self.n_body = None
+        for name, device in spec.devices.items():
+            if name in (PLATE, MIM):
+                continue
+            if not device.is_mos:
+                raise LayoutError(f"{name} is a capacitor other than {MIM}, which the layout can't place")
+            nets = self.nets[name]
+            pfet = device.type.startswith("pfet")
+            if pfet and nets["b"] == well:
+                if device.stack > 1:
+                    raise LayoutError(f"{name} is a stack on the well of {PLATE}, which the layout can't place")
+                self.sides.append(name)
+                continue
+            if pfet:
+                if self.p_well not in (None, nets["b"]):
+                    raise LayoutError(f"{name} has its well on {nets['b']}, a third well the layout can't place")
+                self.p_well = nets["b"]
+            else:
+                if self.n_body not in (None, nets["b"]):
+                    raise LayoutError(f"{name} has its body on {nets['b']}, but the substrate is {self.n_body}")
+                self.n_body = nets["b"]
+            group = (self.p_stacks if pfet else self.n_stacks) if device.stack > 1 else (self.p if pfet else self.n)
+            group.append(name)
+
+    def part(self, name, device, nets, flavor, lvt=False, orient=db.Trans.R0):
+        return _Part(name, device, nets, flavor, lvt, db.Trans(orient), cache=self.cache)
+
+    def mos(self, name, orient=db.Trans.R0, count=None, nets=None):
+        device = self.spec.devices[name]
+        flavor = "p" if device.type.startswith("pfet") else "n"
+        return self.part(name, self.device(name, count), nets or self.nets[name], flavor,
+                         device.type.endswith("lvt"), orient)
+
+    def turned(self, name, flat, width):
+        """The part as drawn, or where flat is set turned to its least height; turned anyway where it is too wide."""
+        drawn, turned = self.mos(name), self.mos(name, db.Trans.R90)
+        lower = turned if turned.local.extent().height() < drawn.local.extent().height() else drawn
+        chosen = lower if flat else drawn
+        if chosen.local.extent().width() > width:
+            chosen = turned if chosen is drawn else drawn
+        return chosen
+
+    def narrowest(self):
+        """The least width that holds every part in one of its orientations, and one unit of every stack."""
+        names = self.n + self.p
+        widths = [min(self.mos(name).local.extent().width(), self.mos(name, db.Trans.R90).local.extent().width())
+                  for name in names]
+        widths += [self.mos(name, count=1).local.extent().width() for name in self.n_stacks + self.p_stacks]
+        return max(widths, default=0)
+
+    def tap(self, key, number):
+        if key == "n":
+            device, net, flavor = devices.tap(self.layout, "p", 290, 410), self.n_body, "ptap"
+        else:
+            device, net, flavor = devices.tap(self.layout, "n", 290, 410), self.p_well, "ntap"
+        return self.part(f"tap:{net}:{number}", device, {"b": net}, flavor)
+
+    def macro(self, orient):
+        sides = [self.mos(name, db.Trans.R90) for name in self.sides]
+        well = self.nets[PLATE]["b"]
+
+        def make_tap():
+            return self.part(f"tap:{well}", devices.tap(self.layout, "n", 290, 410), {"b": well}, "ntap")
+
+        return _macro(self.layout, self.spec, self.nets, self.part, sides, make_tap, orient)
+
+    def make_piece(self, name, device, nets, count, orient):
+        return self.mos(name, orient, count, nets)
+
+    def device(self, name, count):
+        key = (name, count)
+        if key not in self.devices:
+            self.devices[key] = _mos(self.layout, self.spec.devices[name], count)
+        return self.devices[key]
+
+    def sections(self, width, flat, stacks_first):
+        found = {}
+        for key, names, stack_names, tag in (("n", self.n, self.n_stacks, None),
+                                             ("p", self.p, self.p_stacks, self.p_well)):
+            parts = [self.turned(name, flat, width) for name in names]
+            stacks = [(name, self.spec.devices[name], self.nets[name]) for name in stack_names]
+            rows = _fill(parts, stacks, width, tag, self.make_piece, stacks_first)
+            found[key] = _tapped(rows, lambda number, key=key: self.tap(key, number), width, tag)
+        return found
+
+
+def _plans(design):
+    """Every floorplan tried, each with its area, smallest first."""
+    found = []
+    narrowest = design.narrowest()
+    for orient in (db.Trans.R0, db.Trans.R90):
+        macro = design.macro(db.Trans(orient))
+        least = max(macro.shapes.extent().width(), narrowest)
+        for flat in (False, True):
+            for stacks_first in (True, False):
+                for width in range(least, least + 6001, 250):
+                    try:
+                        sections = design.sections(width, flat, stacks_first)
+                    except LayoutError:
+                        continue
+                    shapes = {"k": [macro.shapes], "n": [row.block for row in sections["n"]],
+                              "p": [row.block for row in sections["p"]]}
+                    blocks = {"k": [macro], "n": sections["n"], "p": sections["p"]}
+                    cache = {}
+                    for order in ORDERS:
+                        sequence = [shape for key in order for shape in shapes[key]]
+                        offsets, extent = _assemble(sequence, cache)
+                        label = f"{order}, {width} nm wide, {'flat' if flat else 'upright'}, " \
+                                f"{'stacks first' if stacks_first else 'stacks last'}, plate {orient}"
+                        found.append((extent.width(), extent.height(), label,
+                                      [block for key in order for block in blocks[key]], sequence, offsets))
+    found.sort(key=lambda item: (item[0] * item[1], item[2]))
+    return found
+
+
+def _keep_out(placed):
+    """Obstacles that keep li1 and met1 off capm; the router keeps its spacing from them as from any shape."""
+    return [(layer, item.moved(box)) for item in placed for box in item.device.shapes.get("capm", ())
+            for layer in ("li1", "met1")]
 
 
 def _outline(items):
@@ -139,34 +795,34 @@ def _outline(items):
     return box
 
 
-def _place_mim(layout, spec, placed):
-    """Centre C_mem over the transistor rows below C_k, inside the block's outline."""
-    device = devices.mim(layout, nm(spec.devices["C_mem"].w), nm(spec.devices["C_mem"].l))
-    area = _outline(placed)
-    under = _outline(item for item in placed if item.name != "C_k")
-    keepout = device.keepout
-    if keepout.width() > area.width() or keepout.height() > area.height():
-        raise LayoutError("C_mem is larger than the block")
-    x = min(max(under.center().x - keepout.width() // 2, area.left), area.right - keepout.width())
-    y = min(max(under.center().y - keepout.height() // 2, area.bottom), area.top - keepout.height())
-    x, y = x // GRID * GRID, y // GRID * GRID
-    return Placed("C_mem", device, {"top": "mem", "bottom": "vss"}, x - keepout.left, y - keepout.bottom)
-
-
-def _route(layout, placed):
-    router = Router(_outline(placed).enlarged(MARGIN, MARGIN))
+def _route(layout, placed, area=None, keep_out=()):
+    router = Router(area if area is not None else _outline(placed))
+    for layer, box in keep_out:
+        router.block(layer, box)
 
     for item in placed:
         for terminal, shapes in item.device.pins.items():
             net = item.nets.get(terminal)
             if net is None:
                 raise LayoutError(f"{item.name} has no net for its terminal {terminal}")
-            for layer, box in shapes:
-                if layer in ROUTED_LAYERS:
-                    router.pin(net, layer, item.moved(box))
+            for layer in ROUTED_LAYERS:
+                boxes = [item.moved(box) for pin_layer, box in shapes if pin_layer == layer]
+                for number, group in enumerate(_touching(boxes)):
+                    for box in group:
+                        router.pin(net, layer, box, (item.name, terminal, number))
         _check_all_pins(layout, item)
 
     return router.route()
+
+
+def _touching(boxes):
+    """The boxes in groups that touch or overlap."""
+    groups = []
+    for box in boxes:
+        joined = [group for group in groups if any(box.touches(other) for other in group)]
+        merged = [box] + [other for group in joined for other in group]
+        groups = [group for group in groups if group not in joined] + [merged]
+    return groups
 
 
 def _check_all_pins(layout, item):
@@ -200,24 +856,54 @@ def _label(layout, top, routes, ports):
         top.shapes(layout.layer(*LAYERS[f"{layer}.label"])).insert(text)
 
 
+def _insert(top, item):
+    for value in (item.dx, item.dy):
+        if value % GRID:
+            raise LayoutError(f"{item.name} is placed off the {GRID} nm grid")
+    array = db.CellInstArray(item.device.cell.cell_index(), item.trans)
+    top.insert(array, top.layout().properties_id([[1, item.name]]))
+
+
+def plan(spec, layout):
+    """The smallest floorplan that routes, with its routes."""
+    design = _Design(spec, layout)
+    tries = []
+    for width, height, label, blocks, shapes, offsets in _plans(design):
+        for margin in MARGINS:
+            tries.append(((width + 2 * margin) * (height + 2 * margin), margin, label, blocks, shapes, offsets))
+    tries.sort(key=lambda item: item[:3])
+    if not tries:
+        raise LayoutError("no floorplan holds the devices")
+
+    failed = []
+    tight = [item for item in tries if item[1] == 0][:TRIES]
+    tries = sorted(tight + [item for item in tries if item[1] > 0], key=lambda item: item[:3])[:ALL_TRIES]
+    for _, margin, label, blocks, shapes, offsets in tries:
+        found = _realize(blocks, shapes, offsets)
+        area = found.outline.enlarged(margin, margin)
+        try:
+            routes = _route(layout, found.placed, area, _keep_out(found.placed))
+        except RoutingError as error:
+            failed.append(f"{label}, {margin} nm margin: {', '.join(error.nets)}")
+            continue
+        return found, routes
+    raise LayoutError("routing failed in every floorplan tried: " + "; ".join(failed))
+
+
 def build(spec):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(spec.name)
 
-    placed = _place_rows(_rows(spec, layout))
-    placed.append(_place_mim(layout, spec, placed))
-    for item in placed:
-        devices.place(top, item.device, item.dx, item.dy, item.name)
-
-    try:
-        routes = _route(layout, placed)
-    except RoutingError as error:
-        raise LayoutError(f"routing failed: {error}") from None
+    found, routes = plan(spec, layout)
+    for item in found.placed:
+        _insert(top, item)
+    for layer, box in found.drawn:
+        top.shapes(layout.layer(*LAYERS[layer])).insert(box)
     routes.draw(layout, top)
     _label(layout, top, routes, spec.ports)
 
-    # cells drawn only to try a stack's fold are not part of the block
+    # cells drawn only to try a floorplan are not part of the block
     for cell in list(layout.top_cells()):
         if cell.cell_index() != top.cell_index():
             layout.delete_cell_rec(cell.cell_index())

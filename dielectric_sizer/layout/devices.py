@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .rules import GRID, LAYERS, RuleError, check_min, rule
+from .rules import GRID, LAYERS, RuleError, check_min, on_grid, rule
 
 MOS_KINDS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 TAP_KINDS = ("p", "n")
@@ -43,12 +43,15 @@ class Device:
     For a transistor or tap pin_keepout is the keepout itself. The MIM
     capacitor draws on met2 only at its pins, so its keepout may overlap a
     transistor's keepout, provided none of its pin_keepout boxes does.
+    shapes maps each drawn layer to its boxes, for placing devices closer
+    than their keepouts allow.
     """
 
     cell: db.Cell
     pins: dict[str, list[tuple[str, db.Box]]]
     keepout: db.Box
     pin_keepout: list[db.Box] = field(default_factory=list)
+    shapes: dict[str, list[db.Box]] = field(default_factory=dict)
 
 
 class _Sketch:
@@ -127,14 +130,16 @@ def _positive_count(what, value):
         raise RuleError(f"{what} must be a whole number of at least 1, not {value!r}")
 
 
-def mos(layout, kind, w, l, fingers=1, stack=1, body=True):
+def mos(layout, kind, w, l, fingers=1, stack=1, body=True, compact=False):
     """Draw a MOSFET of gate width w and length l (nm) with its pins on li1.
 
     fingers gates in parallel share their diffusions, with the sources
     outermost. stack gates in series on one diffusion have contacts only at
     the two ends. All gates meet on a poly bus above the diffusion that has one
     gate contact. With body=False neither the body tap nor, for a pfet, the
-    nwell is drawn, and both must come from the surrounding layout.
+    nwell is drawn, and both must come from the surrounding layout. With
+    compact=True a terminal with a single strip keeps it over its contacts
+    instead of running it out to the level of its bus.
     """
     if kind not in MOS_KINDS:
         raise ValueError(f"unknown transistor kind {kind!r}, expected one of {MOS_KINDS}")
@@ -190,10 +195,13 @@ def mos(layout, kind, w, l, fingers=1, stack=1, body=True):
     drain_bus_top = drain_bus_bottom + cut
 
     strips = {"s": [], "d": []}
+    single = {terminal: [t for _, t in regions].count(terminal) == 1 for terminal in strips}
     for x, terminal in regions:
         for y in cut_y:
             sketch.add("licon", db.Box(x, y, x + cut, y + cut))
-        if terminal == "s":
+        if compact and single[terminal]:
+            strips[terminal].append(db.Box(x, strip_bottom, x + cut, strip_top))
+        elif terminal == "s":
             strips["s"].append(db.Box(x, source_bus_bottom, x + cut, strip_top))
         else:
             strips["d"].append(db.Box(x, strip_bottom, x + cut, drain_bus_top))
@@ -232,12 +240,69 @@ def mos(layout, kind, w, l, fingers=1, stack=1, body=True):
             well = sketch.bbox("diff", "tap").enlarged(grow, grow)
             if "lvtn" in sketch.shapes:
                 well += sketch.bbox("lvtn").enlarged(rule("lvtn.10"), rule("lvtn.10"))
-            sketch.add("nwell", _at_least(well, rule("nwell.1")))
+            sketch.add("nwell", at_least(well, rule("nwell.1")))
 
-    name = f"{kind}_w{w}_l{l}_f{fingers}_s{stack}" + ("" if body else "_nobody")
+    name = f"{kind}_w{w}_l{l}_f{fingers}_s{stack}" + ("" if body else "_nobody") + ("_compact" if compact else "")
     cell = sketch.draw(layout, name)
     keepout = sketch.keepout()
-    return Device(cell, sketch.pins, keepout, [keepout])
+    return Device(cell, sketch.pins, keepout, [keepout], sketch.shapes)
+
+
+def plate(layout, w, l, reach=0):
+    """Draw a pfet_01v8 plate of one w by l (nm) gate, its drain and source joined on pin s.
+
+    The diffusion is contacted only in the two columns beside the gate, and
+    the column strips meet in an li1 bus below the diffusion. The right
+    column's centre line lies at least reach nm beyond the gate. The gate is
+    contacted along a row above the diffusion (pin g). No contact or li1
+    reaches over the gate, so a MIM capacitor can lie on it. The nwell is
+    drawn, but its tap must come from the surrounding layout.
+    """
+    check_min("difftap.1", w)
+    check_min("difftap.2", w)
+    check_min("poly.1a", l)
+
+    cut = rule("licon.3")
+    cut_space = rule("licon.2")
+    diff_enclosure = rule("licon.5c")
+    li_enclosure = rule("li.5")
+    li_space = rule("li.3")
+
+    end = max(rule("licon.11") + cut + diff_enclosure, rule("poly.7"))
+    right = end + l + max(end, on_grid(reach + cut // 2 + diff_enclosure))
+    sketch = _Sketch()
+    sketch.add("diff", db.Box(0, 0, right, w))
+    sketch.add("psdm", db.Box(0, 0, right, w).enlarged(rule("psd.5a"), rule("psd.5a")))
+
+    # contact columns beside the gate, joined below the diffusion
+    cut_y = _row(0, w, cut, cut_space, diff_enclosure, "licon")
+    strip_top = cut_y[-1] + cut + li_enclosure
+    bus_bottom = -rule("li.1")
+    columns = (diff_enclosure, right - diff_enclosure - cut)
+    for x in columns:
+        for y in cut_y:
+            sketch.add("licon", db.Box(x, y, x + cut, y + cut))
+        sketch.pin("s", "li1", db.Box(x, bus_bottom, x + cut, strip_top))
+    sketch.pin("s", "li1", db.Box(columns[0], bus_bottom, columns[1] + cut, 0))
+
+    # gate contacts along the top
+    gate_y = w + max(rule("licon.14"), rule("psd.5a") + rule("licon.9"), strip_top - w + li_space + li_enclosure)
+    gate_x = _row(end, end + l, cut, cut_space, rule("licon.8a"), "gate licon")
+    for x in gate_x:
+        sketch.add("licon", db.Box(x, gate_y, x + cut, gate_y + cut))
+    row = db.Box(gate_x[0], gate_y, gate_x[-1] + cut, gate_y + cut)
+    pad = row.enlarged(rule("licon.8a"), rule("licon.8a"))
+    sketch.add("poly", db.Box(end, -rule("poly.8"), end + l, pad.top))
+    sketch.add("poly", pad)
+    sketch.add("npc", row.enlarged(rule("licon.15"), rule("licon.15")))
+    sketch.pin("g", "li1", row.enlarged(li_enclosure, li_enclosure))
+
+    grow = rule("difftap.8")
+    sketch.add("nwell", at_least(sketch.bbox("diff").enlarged(grow, grow), rule("nwell.1")))
+
+    cell = sketch.draw(layout, f"plate_w{w}_l{l}_r{reach}")
+    keepout = sketch.keepout()
+    return Device(cell, sketch.pins, keepout, [keepout], sketch.shapes)
 
 
 def _tap_contacts(sketch, tap_box, terminal):
@@ -253,7 +318,7 @@ def _tap_contacts(sketch, tap_box, terminal):
     sketch.pin(terminal, "li1", db.Box(xs[0] - grow, ys[0], xs[-1] + cut + grow, ys[-1] + cut))
 
 
-def _at_least(box, width):
+def at_least(box, width):
     grow_x = max(0, width - box.width())
     grow_y = max(0, width - box.height())
     grow_x = -(-grow_x // (2 * GRID)) * GRID
@@ -274,15 +339,15 @@ def tap(layout, kind, w, l):
     tap_box = db.Box(0, 0, l, w)
     _tap_contacts(sketch, tap_box, "b")
     if kind == "p":
-        sketch.add("psdm", _at_least(tap_box.enlarged(rule("psd.5b"), rule("psd.5b")), rule("psdm.2")))
+        sketch.add("psdm", at_least(tap_box.enlarged(rule("psd.5b"), rule("psd.5b")), rule("psdm.2")))
     else:
-        sketch.add("nsdm", _at_least(tap_box.enlarged(rule("nsd.5b"), rule("nsd.5b")), rule("nsdm.2")))
+        sketch.add("nsdm", at_least(tap_box.enlarged(rule("nsd.5b"), rule("nsd.5b")), rule("nsdm.2")))
         well = tap_box.enlarged(rule("difftap.10"), rule("difftap.10"))
-        sketch.add("nwell", _at_least(well, rule("nwell.1")))
+        sketch.add("nwell", at_least(well, rule("nwell.1")))
 
     cell = sketch.draw(layout, f"tap_{kind}_w{w}_l{l}")
     keepout = sketch.keepout()
-    return Device(cell, sketch.pins, keepout, [keepout])
+    return Device(cell, sketch.pins, keepout, [keepout], sketch.shapes)
 
 
 def _via2_pin(sketch, terminal, cut_box):
@@ -340,7 +405,7 @@ def mim(layout, w, l):
     cell = sketch.draw(layout, f"cap_mim_m3_1_w{w}_l{l}")
     keepout = sketch.keepout()
     pin_keepout = [box.enlarged(_halo("met2"), _halo("met2")) for _, box in sketch.pins["bottom"] + sketch.pins["top"]]
-    return Device(cell, sketch.pins, keepout, pin_keepout)
+    return Device(cell, sketch.pins, keepout, pin_keepout, sketch.shapes)
 
 
 def place(top, device, x, y, name, rotate=False):

@@ -75,6 +75,12 @@ def _stack():
     return layers, cuts
 
 
+def via_pad(layer):
+    """Side of the square pad that the router draws on layer around a via."""
+    layers, _ = _stack()
+    return next(item.pad for item in layers if item.name == layer)
+
+
 # at this pitch any two shapes on neighbouring nodes clear each other, and one wire step meets the minimum area
 def safe_pitch():
     layers, cuts = _stack()
@@ -102,12 +108,15 @@ def _gap2(box, other):
 
 
 class _Pin:
-    def __init__(self, net, layer, box):
+    def __init__(self, net, layer, box, group=None):
         self.net = net
         self.layer = layer
-        self.box = box
+        self.boxes = [box]
+        self.group = group
         self.stub = None
         self.stub_length = 0
+        self.cut = None
+        self.landing = []
         self.access = []
         self.goals = set()
 
@@ -164,7 +173,8 @@ class Router:
             raise ValueError(f"empty obstacle box {box} on {layer}")
         self._obstacles.append((index, box, net))
 
-    def pin(self, net, layer, box):
+    def pin(self, net, layer, box, group=None):
+        """A pin of net; boxes given with the same group are metal already joined, and reaching one reaches all."""
         index = self._layer_index(layer)
         box = db.Box(box)
         if not isinstance(net, str) or not net:
@@ -174,7 +184,14 @@ class Router:
         width = self._layers[index].width
         if min(box.width(), box.height()) < width:
             raise ValueError(f"pin of net {net} at {box} is narrower than the {layer} width of {width} nm")
-        self._pins.setdefault(net, []).append(_Pin(net, index, box))
+        pins = self._pins.setdefault(net, [])
+        joined = next((pin for pin in pins if group is not None and pin.group == group), None)
+        if joined is None:
+            pins.append(_Pin(net, index, box, group))
+        elif joined.layer != index:
+            raise ValueError(f"pin group {group!r} of net {net} spans {WIRE_LAYERS[joined.layer]} and {layer}")
+        else:
+            joined.boxes.append(box)
 
     def route(self, nets=None):
         names = sorted(self._pins)
@@ -231,7 +248,8 @@ class Router:
             self._add_static(index, box, net)
         for name in names:
             for pin in self._pins[name]:
-                self._add_static(pin.layer, pin.box, name)
+                for box in pin.boxes:
+                    self._add_static(pin.layer, box, name)
 
         for name in names:
             for pin in self._pins[name]:
@@ -374,26 +392,22 @@ class Router:
     def _find_access(self, pin):
         layer = self._layers[pin.layer]
         half = layer.width // 2
-        box = pin.box
         blocked = self._blocked_for(pin.net)
 
-        columns = [i for i, x in enumerate(self.xs) if box.left <= x - half and x + half <= box.right]
-        rows = [j for j, y in enumerate(self.ys) if box.bottom <= y - half and y + half <= box.top]
-        direct = [(pin.layer, i, j) for i in columns for j in rows
-                  if self._usable(blocked, pin.layer, i, j)]
+        direct = []
+        for box in pin.boxes:
+            columns = [i for i, x in enumerate(self.xs) if box.left <= x - half and x + half <= box.right]
+            rows = [j for j, y in enumerate(self.ys) if box.bottom <= y - half and y + half <= box.top]
+            direct += [(pin.layer, i, j) for i in columns for j in rows
+                       if self._usable(blocked, pin.layer, i, j) and (pin.layer, i, j) not in direct]
         if direct:
             pin.access = direct
             return
 
         candidates = []
-        for i, x in enumerate(self.xs):
-            cx = self._inside(x, box.left + half, box.right - half)
-            if cx is None or abs(cx - x) > self.pitch:
-                continue
-            for j, y in enumerate(self.ys):
-                cy = self._inside(y, box.bottom + half, box.top - half)
-                if cy is None or abs(cy - y) > self.pitch:
-                    continue
+        for box in pin.boxes:
+            for i, j, cx, cy in self._near_nodes(box, half):
+                x, y = self.xs[i], self.ys[j]
                 stub = db.Box(min(x, cx) - half, min(y, cy) - half, max(x, cx) + half, max(y, cy) + half)
                 length = abs(cx - x) + abs(cy - y)
                 candidates.append((stub.area(), length, i, j, stub))
@@ -411,6 +425,39 @@ class Router:
             pin.stub_length = length
             pin.access = [(pin.layer, i, j)]
             self._add_static(pin.layer, stub, pin.net)
+            return
+
+        if pin.layer == 0:
+            self._find_cut_access(pin, foreign)
+
+    # an li1 pin that no stub of its own layer reaches takes an mcon where it lies and a met1 stub to the grid
+    def _find_cut_access(self, pin, foreign):
+        index = pin.layer + 1
+        upper = self._layers[index]
+        cut = self._cuts[pin.layer]
+        half_cut = cut.side // 2
+        half = upper.width // 2
+        pad = upper.pad // 2
+        candidates = []
+        for box in pin.boxes:
+            for i, j, cx, cy in self._near_nodes(box, half_cut):
+                x, y = self.xs[i], self.ys[j]
+                landing = db.Box(cx - pad, cy - pad, cx + pad, cy + pad)
+                stub = db.Box(min(x, cx) - half, min(y, cy) - half, max(x, cx) + half, max(y, cy) + half)
+                cut_box = db.Box(cx - half_cut, cy - half_cut, cx + half_cut, cy + half_cut)
+                candidates.append((abs(cx - x) + abs(cy - y), i, j, landing, stub, cut_box))
+        for length, i, j, landing, stub, cut_box in sorted(candidates, key=lambda c: c[:3]):
+            shapes = [landing, stub]
+            if not self._usable(foreign, index, i, j) or not self._clear(pin.net, index, shapes):
+                continue
+            if not self._open(pin.net, index, shapes, foreign, i, j):
+                continue
+            pin.cut = cut_box
+            pin.landing = shapes
+            pin.stub_length = length
+            pin.access = [(index, i, j)]
+            for shape in shapes:
+                self._add_static(index, shape, pin.net)
             return
 
     def _regions(self, blocked):
@@ -433,6 +480,18 @@ class Router:
         _, labels = csgraph.connected_components(graph, directed=False)
         return labels.reshape(ids.shape), np.bincount(labels)
 
+    def _near_nodes(self, box, half):
+        """Nodes within a pitch of the box, each with the nearest point that keeps half inside the box."""
+        for i, x in enumerate(self.xs):
+            cx = self._inside(x, box.left + half, box.right - half)
+            if cx is None or abs(cx - x) > self.pitch:
+                continue
+            for j, y in enumerate(self.ys):
+                cy = self._inside(y, box.bottom + half, box.top - half)
+                if cy is None or abs(cy - y) > self.pitch:
+                    continue
+                yield i, j, cx, cy
+
     def _inside(self, value, low, high):
         if value < low:
             value = on_grid(low)
@@ -441,24 +500,35 @@ class Router:
         return value if low <= value <= high else None
 
     def _stub_open(self, pin, stub, foreign, i, j):
-        own = db.Region(stub)
-        for box in self._own.get((pin.net, pin.layer), []):
+        return self._open(pin.net, pin.layer, [stub], foreign, i, j)
+
+    def _open(self, net, index, shapes, foreign, i, j):
+        own = db.Region(shapes)
+        for box in self._own.get((net, index), []):
             own.insert(box)
-        for kind, a, b in self._around(pin.layer, i, j):
+        for kind, a, b in self._around(index, i, j):
             kind = "core" if kind == "pad" else kind
-            if foreign[(pin.layer, kind)][a, b]:
+            if foreign[(index, kind)][a, b]:
                 continue
-            if not self._spoils(pin.layer, own, self._element_box(pin.layer, kind, a, b)):
+            if not self._spoils(index, own, self._element_box(index, kind, a, b)):
                 return True
         return False
 
     def _stub_clear(self, pin, stub):
-        layer = self._layers[pin.layer]
-        for box, net in self._static[pin.layer]:
-            if net != pin.net and _gap2(stub, box) < layer.space ** 2:
+        return self._clear(pin.net, pin.layer, [stub])
+
+    def _clear(self, net, index, shapes):
+        layer = self._layers[index]
+        for shape in shapes:
+            for box, owner in self._static[index]:
+                if owner != net and _gap2(shape, box) < layer.space ** 2:
+                    return False
+        own = db.Region(self._own.get((net, index), []))
+        for shape in shapes:
+            if self._spoils(index, own, shape):
                 return False
-        own = db.Region(self._own.get((pin.net, pin.layer), []))
-        return not self._spoils(pin.layer, own, stub)
+            own.insert(shape)
+        return True
 
     # search
 
@@ -467,7 +537,8 @@ class Router:
         for name in names:
             hull = db.Box()
             for pin in self._pins[name]:
-                hull += pin.box
+                for box in pin.boxes:
+                    hull += box
             spans[name] = hull.width() + hull.height()
         order = sorted(names, key=lambda name: (spans[name], name))
 
@@ -572,16 +643,17 @@ class Router:
 
     # any element overlapping the pin ends the search, because a wire that carried on would close a loop through it
     def _find_goals(self, pin):
-        layer = self._layers[pin.layer]
-        targets = [pin.box] + ([pin.stub] if pin.stub is not None else [])
+        targets = [(pin.layer, box) for box in pin.boxes] + ([(pin.layer, pin.stub)] if pin.stub is not None else [])
+        targets += [(pin.layer + 1, box) for box in pin.landing]
         pin.goals = set()
-        for kind in ("pad", "h", "v"):
-            left, bottom, right, top = self._elements[pin.layer]["core" if kind == "pad" else kind]
-            for target in targets:
+        for index, target in targets:
+            layer = self._layers[index]
+            for kind in ("pad", "h", "v"):
+                left, bottom, right, top = self._elements[index]["core" if kind == "pad" else kind]
                 ix = np.minimum(right, target.right) - np.maximum(left, target.left)
                 iy = np.minimum(top, target.top) - np.maximum(bottom, target.bottom)
                 joined = (ix >= 0) & (iy >= 0) & (np.maximum(ix, iy) >= layer.width)
-                pin.goals.update((pin.layer, kind, int(i), int(j)) for i, j in np.argwhere(joined))
+                pin.goals.update((index, kind, int(i), int(j)) for i, j in np.argwhere(joined))
 
     def _search(self, sources, joined, pins, neighbours, cost):
         # a connected pin may be touched again only from its own access nodes, or a loop would close through it
@@ -672,6 +744,10 @@ class Router:
             for pin in self._pins[net]:
                 if pin.stub is not None:
                     shapes[WIRE_LAYERS[pin.layer]].append((net, db.Box(pin.stub)))
+                    stubs += pin.stub_length
+                if pin.cut is not None:
+                    shapes[self._cuts[pin.layer].name].append((net, db.Box(pin.cut)))
+                    shapes[WIRE_LAYERS[pin.layer + 1]] += [(net, db.Box(box)) for box in pin.landing]
                     stubs += pin.stub_length
             lengths[net] = len(route.edges) * self.pitch + stubs
         return Routes(shapes, lengths, self.pitch)

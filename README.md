@@ -10,13 +10,13 @@ On a fresh machine of the project's kind, two commands are needed:
 |---|---|
 | `make` | installs the Python packages, builds every netlist and layout from its spec, and runs `signoff run` on every block |
 | `make test` | runs everything that CI runs: the install, the unit tests, the builds and the sign-off runs, then prints `signoff/pending` |
-| `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at the skewed, passive and supply crossings of `signoff/lif_neuron_crossings.toml`, the mismatch rows with 30 samples each |
+| `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at each skewed, passive and supply crossing, with the mismatch rows at 30 samples there, which `signoff run` takes only at the five locked corners |
 
 `make` installs from PyPI: numpy, scipy, spicelib, jinja2, klayout and pytest. The machine's own tools are used where they lie: ngspice 45, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds the crossings that the neuron holds, and `signoff/lif_neuron_crossings.toml` adds the rest for the study. The project's own keys in `signoff/pending` (`study:crossings:CORNER`, `holdout:...`) list what the study and the fresh-seed runs found unmet. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
+The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds every crossing of the study as a corner, and `signoff/lif_neuron_crossings.toml` includes it for the study's mismatch runs. The project's own keys in `signoff/pending` (`study:crossings:CORNER`, `holdout:...`) list what the study and the fresh-seed runs found unmet. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
 
 ## Commands
 
@@ -28,23 +28,23 @@ The project needs the `signoff` command of the machine. It judges each block fro
 | `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
 
-`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes. `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive at the corners that the spec names; `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, `signoff extract` and predict in that order for every block, and `make crossings` runs the crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes. `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, `signoff extract` and predict in that order for every block, and `make crossings` runs the crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
 
 ## Sizing
 
 The device model is fitted to the tables: I = I_0 (W/L) [F(x_f) - F(x_f - V_DS/U_T)] with F(x) = ln^2(1 + exp(x/2)) and x_f = (V_GS - V_T + sigma V_DS)/(n U_T), which is the subthreshold law I_0 (W/L) exp((V_GS - V_T)/(n U_T)) (1 - exp(-V_DS/U_T)) in weak inversion. Junction leakage is tabulated per um2 of drain area and per um of sidewall beyond the gate edge, because the kit's models leave the gate edge out of PD. A series stack of n equal units is taken as one unit with n times the length.
 
-The capacitances of mem, na and k are measured with an ngspice AC analysis of the block's netlist at each corner, the other two nodes held. The sizer integrates mem, na and k with these capacitances and the fitted currents, so t_int includes the leakage on mem, the onset of M_Na near V_sw and the lag of na behind mem, and the interval to the second spike includes the release of k through the replica M_ST. The solver sets, in this order:
+The capacitances of mem, na and k are measured with an ngspice AC analysis of the block's netlist at each corner, the other two nodes held. The sizer integrates mem, na and k with these capacitances and the fitted currents, so t_int includes the leakage on mem, the onset of M_Na near V_sw and the lag of na behind mem, and the interval to the second spike includes the charge of k through M_p2 from the spike buffer and its release through the replica M_ST. The solver sets, in this order:
 
 | Size | From |
 |---|---|
 | widths of M_n1 and M_p1, scaled together, and length of M_p1 | the smallest scale whose current at V_sw reaches `drive_pa` at every corner of `drive_corners` (or, where none does, the strongest that reaches `drive_min_pa`), with the length of M_p1 that puts V_sw at tt at `v_sw_v` |
-| units of M_K, width of M_J | the fewest M_K units, and the M_J width that centres the net leakage on mem in `leak_min_pa` to `leak_max_pa` over the ramp at every corner |
-| side of C_mem | t_int at 1 pA at tt equal to `t_int_1p_ms` |
-| width of M_p2 | the second spike at 1 pA within 0.3 s at every corner |
-| units of M_ST | the fewest units that give `refractory_ms` at 10 pA at every corner |
+| units of M_K and of its copy M_C, width of M_J | the fewest M_K units, and the M_J width that centres the net leakage on mem in `leak_min_pa` to `leak_max_pa` over the ramp at every corner, without a unit that would leave M_K, with k at the rail, below `reset_strength` times 10 pA at a reset corner |
+| side of C_mem, sides of C_k | t_int at 1 pA at tt equal to `t_int_1p_ms`; C_k is the plate under C_mem, 0.1 um past it on every side |
+| units of M_p2 | the second spike at 1 pA within 0.3 s at every corner and drive corner |
+| units of M_ST | the fewest units that give `refractory_ms` at 10 pA at every corner and reset corner |
 
-The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run signoff/lif_neuron.toml` of this version, t_int at 1 pA at tt came out at 51.2 ms against the 45 ms target. The design, its equations, the measured figures at every corner and the recorded attempts are in the chapter "Leaky integrate-and-fire neuron" of the manual.
+The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run signoff/lif_neuron.toml` of this version, t_int at 1 pA at tt came out at 52.4 ms against the 45 ms target. The design, its equations, the measured figures at every corner and the recorded attempts are in the chapter "Leaky integrate-and-fire neuron" of the manual.
 
 ## Repository
 
