@@ -17,10 +17,14 @@ install:
 
 build: $(BLOCKS:%=build-%)
 
-# sized netlist, layout, extraction, then the prediction from the extracted netlist
+# sized netlist, layout, the capm.10 check, extraction, then the prediction from the extracted netlist;
+# the check fails on any marker, and a run that leaves no count in its report fails too
 $(BLOCKS:%=build-%): build-%: spec/%.toml
 	$(PYTHON) -m dielectric_sizer.cli size $<
 	$(PYTHON) -m dielectric_sizer.cli layout build/$*/sized.toml
+	rm -f build/capm/$*.txt
+	$(PYTHON) -m dielectric_sizer.capm build/gds/$*.gds --report build/capm/$*.txt
+	grep -qx 'markers 0' build/capm/$*.txt
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m dielectric_sizer.cli predict build/$*/sized.toml --netlist build/extracted/$*.spice --corners signoff/$*_crossings.toml
 

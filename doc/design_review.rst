@@ -90,7 +90,7 @@ The plan was changed after the first closed neuron failed at the skewed corners,
      - The fix for capm.10 fails the rule as the kit itself codes it, and without that fix the area does not close. The kit's older KLayout deck marks every edge of nwell, diff, tap, poly, li1 or met1 that lies inside capm, so a diffusion wholly under a 9.6 um capm gives four markers. Moving C_mem off the transistors adds about 98 um2 to a block of 395 um2, against a limit of 400 um2.
      - high
      - The project's rule script codes capm.10 in the same way as the kit's deck. C_mem is stacked over one MOS plate, which is C_k, or a decoupling plate where a larger C_k would slow the charge of k. The nwell, diff and poly of that plate reach past capm on every side, and every contact, li1 and met1 shape lies outside it. The layout step for capm.10 comes after the mend, because the mend may change C_k.
-     - To come with the capm.10 rule script: its test of a device wholly under capm, which must fail, the script on every built GDS in CI, and the area row.
+     - The project's capm.10 check (``python3 -m dielectric_sizer.capm``), which ``make`` runs on every built GDS and which fails the build on any marker; its unit tests on small layouts, among them a device wholly under capm, which must fail, and one compared with a hand count; the planted fault capm_offset; and the area row (317.2 um2 with C_mem over C_k).
    * - 13
      - The trip of the monitor cannot stay in its window over mismatch with lvt mirrors of 10 um2. The kit gives pfet_01v8_lvt a matching constant of 10.89 mV um, 3.2 times that of nfet_01v8, so two devices of 10 um2 differ by 4.9 mV. At a gm/I_D of 10 per volt this is about 5% of the mirror current (73 mV on a 1.5 V trip), and in weak inversion about 15%.
      - high

@@ -471,10 +471,15 @@ Each attempt below was run on the schematic with ``signoff sim`` at tt, ss, ff, 
      - This version: the sizer with a reset strength of 4 and a refractory target of 14 ms at the locked and reset corners.
      - M_K of 2 units, M_J of 2.52 um, M_ST of 14 and one unit of M_p2. Every row at all 19 corners, nominally and over the mismatch samples, on the schematic and after extraction, with an area of 317.2 um2 by the project's own generator.
 
+Layout
+------
+
+The block is drawn by the project's own generators and router. C_mem is stacked over the plate C_k, whose nwell, diffusion and poly reach 0.1 um past C_mem's capm on every side, and whose contacts, li1 and met1 all lie outside it. The router keeps li1 and met1 out of capm, and no other device lies under it. The met3 bottom plate of C_mem, on vss, shields mem from the plate.
+
+The kit's rule capm.10 says that capm must not straddle nwell, diff, tap, poly, li1 or met1. The deck that signoff runs does not code it. The project checks it as the kit's older KLayout deck codes it: every edge of those layers that lies inside capm is a marker, that is, the edges of capm AND the layer less capm's own edges, so a shape wholly under capm is marked too, and only a shape that covers capm or stays clear of it is clean. ``python3 -m dielectric_sizer.capm GDS --report FILE`` lists each marker with its layer and place and ends with the count, and ``make`` runs it on every built GDS and fails on any marker or on a report without its count. The neuron has no marker. The layout of the version before the skew mend, which placed C_mem over the transistors and their wires, had 142 (45 on met1, 42 on li1, 36 on poly, 9 on diff, 5 on nwell and 5 on tap) by the same check.
+
 Known limits
 ------------
-
-C_mem is stacked over the plate C_k, whose nwell, diffusion and poly reach 0.1 um past its capm on every side, and the router keeps li1 and met1 out of capm, so the layout is drawn clean of the kit's rule capm.10 as its older KLayout deck codes it. Neither the deck that signoff runs nor Magic's rules check that rule, and the project's own rule script for it is not written yet, so the layout is not checked against it.
 
 The model's leakage on mem differs from an ngspice operating point by up to about 0.08 pA at the hot corners (0.085 pA against 0.006 pA into mem at fs and 70 C, with mem at half of V_sw), mostly in the currents of M_K's stack and of M_C, and the test that compares the two at ss_hot stays in as an expected failure. The sizer therefore chose M_J of 2.52 um, where the simulated ratio at the hot corners still lies between 9.3 and 10.6.
 

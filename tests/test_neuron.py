@@ -421,3 +421,12 @@ def test_replica_refuses_when_a_reset_corner_never_reaches_the_target(tmp_path):
     sizer = TimedSizer(design, tmp_path, [CORNER], [], [FAST], {"tt": {}, "fs_cold": short})
     with pytest.raises(sizing.SizingError, match="no M_ST stack"):
         sizer.size_replica(design)
+
+
+def test_static_current_is_the_off_device_of_each_inverter():
+    model, _ = neuron()
+    off = {name: model.current(name, 0.0, model.vdd) for name in ("M_n1", "M_yp", "M_zn", "M_bp")}
+    assert len(set(off.values())) > 1
+    assert model.static_current() == pytest.approx(sum(off.values()))
+    # an on device of an inverter at rest would carry far more than all of them together
+    assert model.current("M_p1", model.vdd, 1e-3) > 10 * model.static_current()
