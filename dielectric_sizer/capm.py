@@ -83,7 +83,7 @@ def main(argv=None):
         Path(args.report).write_text(text)
     sys.stdout.write(text)
     if count:
-        print(f"{RULE}: {count} marker{'' if count == 1 else 's'} in {args.gds}", file=sys.stderr)
+        print(f"{RULE} violated: {count} marker{'' if count == 1 else 's'} in {args.gds}", file=sys.stderr)
         return 1
     return 0
 

@@ -73,10 +73,10 @@ class _Ngspice(NGspiceSimulator):
     _compatibility_mode = "hsa"
 
 
-def read_corners(path):
-    """The device corners of a limits file or configuration: one for each process and temperature."""
+def read_corners(*paths):
+    """The device corners of limits files or configurations: one for each process and temperature."""
     try:
-        return corner_files.device_corners(corner_files.load(path))
+        return corner_files.device_corners([corner for path in paths for corner in corner_files.load(path)])
     except corner_files.CornerError as error:
         raise CharacterizeError(str(error)) from None
 
@@ -317,8 +317,8 @@ def write_tables(corners, results, out_dir):
     return written
 
 
-def characterize(corners_path, out_dir, run_dir, workers):
-    corners = read_corners(corners_path)
+def characterize(corner_paths, out_dir, run_dir, workers):
+    corners = read_corners(*corner_paths)
     library = model_library()
     unknown = sorted({corner.process for corner in corners} - library_sections(library))
     if unknown:

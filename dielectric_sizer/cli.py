@@ -1,10 +1,8 @@
 import argparse
 import sys
 
-from . import netlist, spec
+from . import blocks, netlist, spec
 
-CORNERS = "signoff/lif_neuron.limits.toml"
-DEVICE_CORNERS = "signoff/lif_neuron_crossings.toml"
 CORNERS_HELP = "limits file or signoff configuration whose [[corner]] tables, and its include's, are used"
 
 
@@ -32,8 +30,10 @@ def _print_misses(found):
 def _size(args):
     from . import sizing
 
+    design = spec.load(args.spec)
+    steps = blocks.module(design.name, "sizing")
     try:
-        sized, _, found = sizing.run(args.spec, args.out, args.corners, args.data)
+        sized, _, found = steps.size(design, args.out, args.corners, args.data)
     except sizing.SizingError as error:
         print("dielectric-sizer: the target can't be met:", file=sys.stderr)
         for reason in error.reasons:
@@ -45,9 +45,8 @@ def _size(args):
 
 
 def _predict(args):
-    from . import sizing
-
-    _, found = sizing.run_predict(args.sized, args.netlist, args.out, args.corners, args.data)
+    design = spec.load(args.sized)
+    _, found = blocks.module(design.name, "sizing").predict(design, args.netlist, args.out, args.corners, args.data)
     _print_misses(found)
     return 0
 
@@ -79,32 +78,34 @@ def main(argv=None):
     command = commands.add_parser("size", help="size the block from its targets and write the netlist")
     command.add_argument("spec")
     command.add_argument("--out", default="build")
-    command.add_argument("--corners", default=CORNERS, help=CORNERS_HELP)
+    command.add_argument("--corners", help=CORNERS_HELP + " (default: the block's signoff/NAME.limits.toml)")
     command.add_argument("--data", default="data/devices")
     command.set_defaults(run=_size)
 
-    command = commands.add_parser("predict", help="predict t_int and t_ref at every corner from a netlist")
+    command = commands.add_parser("predict", help="predict the block's figures at every corner from a netlist")
     command.add_argument("sized")
     command.add_argument("--netlist", required=True)
     command.add_argument("--out", default="build")
-    command.add_argument("--corners", default=CORNERS, help=CORNERS_HELP)
+    command.add_argument("--corners", help=CORNERS_HELP + " (default: the block's signoff/NAME.limits.toml)")
     command.add_argument("--data", default="data/devices")
     command.set_defaults(run=_predict)
 
     command = commands.add_parser("characterize", help="sweep the kit's devices and write the device tables")
-    command.add_argument("--corners", default=DEVICE_CORNERS, help=CORNERS_HELP)
+    command.add_argument("--corners", nargs="+", default=[blocks.crossings(name) for name in blocks.NAMES],
+                         help="limits files or signoff configurations whose [[corner]] tables, and their "
+                              "includes', are used (default: every block's signoff/NAME_crossings.toml)")
     command.add_argument("--out", default="data/devices")
     command.add_argument("--run-dir", default="build/characterize")
     command.add_argument("--workers", type=int, default=6)
     command.set_defaults(run=_characterize)
 
     args = parser.parse_args(argv)
-    from . import corners, devices, neuron, nodecap
+    from . import corners, devices
 
     try:
         return args.run(args) or 0
-    except (spec.SpecError, corners.CornerError, devices.DeviceTableError, neuron.ModelError,
-            nodecap.CapacitanceError) as error:
+    except (spec.SpecError, corners.CornerError, devices.DeviceTableError, devices.ModelError,
+            blocks.BlockError) as error:
         print(f"dielectric-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -27,8 +28,17 @@ BOUNDS = ([-60.0, -0.5, 1.0, -0.5], [5.0, 1.5, 4.0, 1.0])
 JUNCTION_KINDS = {"n": "nfet_01v8", "p": "pfet_01v8"}
 MATCH = 1e-9
 
+# the device tables stop at 5 um, so a wider device scales that width's fit by W/L
+TABLE_WIDTH_MAX = 5.0
+MOS_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+(.*)$", re.I)
+PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
+
 
 class DeviceTableError(ValueError):
+    pass
+
+
+class ModelError(ValueError):
     pass
 
 
@@ -93,6 +103,47 @@ class Model:
 def _scalar_inversion(x):
     half = x / 2
     return (max(half, 0.0) + math.log1p(math.exp(-abs(half)))) ** 2
+
+
+def stack_current(model, units, vgs, vds, w, l):
+    """Weak-inversion current of units equal devices in series with one gate."""
+    if units == 1:
+        return model.current(vgs, vds, w, l)
+    ut = model.ut
+    if vds <= 0:
+        return 0.0
+    share = model.current(vgs, vds / units, w, l)
+    return share * math.expm1(-vds / ut) / math.expm1(-vds / (units * ut)) / units
+
+
+@dataclass(frozen=True)
+class Junction:
+    kind: str
+    area: float
+    perimeter: float
+
+
+def junctions_on(netlist_text, net):
+    """Source and drain junctions that a flat netlist puts on net, from its AD, AS, PD and PS.
+
+    The kit's models leave the gate edge out of the sidewall (permod = 1), so W is taken off each PD and PS.
+    """
+    found = []
+    for line in netlist_text.splitlines():
+        match = MOS_LINE.match(line.strip())
+        if not match:
+            continue
+        drain, _, source, body, model, rest = match.groups()
+        if "fet" not in model:
+            continue
+        values = {key.lower(): float(value) for key, value in PARAMETER.findall(rest)}
+        kind = "p" if model.startswith("pfet") else "n"
+        for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            if terminal == net and terminal != body:
+                if area not in values or perimeter not in values or "w" not in values:
+                    raise ModelError(f"device on {net} lacks W, {area.upper()} or {perimeter.upper()}: {line.strip()}")
+                found.append(Junction(kind, values[area], max(values[perimeter] - values["w"], 0.0)))
+    return found
 
 
 @dataclass

@@ -2,14 +2,13 @@ from pathlib import Path
 
 import jinja2
 
+from . import blocks
 from . import spec as specs
 
 # drawn length of a contacted source or drain and of a plain diffusion between two
 # gates of a stack, in um; the layout generators draw exactly these
 CONTACTED_DIFF_UM = 0.29
 STACKED_DIFF_UM = 0.21
-
-TEMPLATES = Path(__file__).parent / "templates"
 
 
 def _number(value):
@@ -69,7 +68,7 @@ def instance_lines(spec, name, *nets):
 
 def render(spec):
     environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+        loader=jinja2.FileSystemLoader(blocks.folder(spec.name)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )

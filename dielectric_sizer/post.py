@@ -3,20 +3,28 @@ import json
 import math
 import os
 import sys
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-RATE_WINDOW_S = 0.5
-ENERGY_NO_SECOND_SPIKE_FJ = 1000.0
-MISSING_SPIKE_ERROR_PCT = 100.0
-LINEARITY_RUNS = (("0p1", 0.1e-12), ("0p3", 0.3e-12), ("1p", 1e-12), ("3p", 3e-12), ("10p", 10e-12))
-REFERENCE_RUN = "1p"
-PREDICTION = "build/lif_neuron/sizing.json"
+from . import blocks
 
 
 class WaveformError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    """A block's post script: figures from the bench's runs, and where set, figures against the tool's prediction.
+
+    figures takes the run folder and the supply, predicted the figures, the prediction file and the corner.
+    """
+
+    figures: Callable
+    predicted: Callable | None = None
 
 
 def read_wrdata(path, columns):
@@ -72,37 +80,8 @@ def energy_between(time, current, vdd, start, stop):
     return float(-vdd * np.trapezoid(i, t))
 
 
-def rate_figures(run_1p, run_10p, vdd):
-    level = vdd / 2
-    spikes = {}
-    for label, run in (("1p", run_1p), ("10p", run_10p)):
-        times = falling_crossings(run["time"], run["v(na)"], level)
-        spikes[label] = [t for t in times if t <= RATE_WINDOW_S]
-
-    figures = {
-        "spikes_1p": len(spikes["1p"]),
-        "spikes_10p": len(spikes["10p"]),
-    }
-
-    # a missing first spike reads as the whole window, and the ratio then fails its row
-    t_int = {label: times[0] if times else RATE_WINDOW_S for label, times in spikes.items()}
-    figures["t_int_1p_ms"] = 1e3 * t_int["1p"]
-    figures["t_int_10p_ms"] = 1e3 * t_int["10p"]
-    figures["ratio"] = t_int["1p"] / t_int["10p"] if spikes["1p"] and spikes["10p"] else 0.0
-
-    ten = spikes["10p"]
-    figures["refr_ms"] = 1e3 * (ten[1] - ten[0] - t_int["10p"]) if len(ten) >= 2 else 0.0
-
-    one = spikes["1p"]
-    if len(one) >= 2:
-        joules = energy_between(run_1p["time"], run_1p["i(vdd)"], vdd, one[0], one[1])
-        figures["energy_fj"] = 1e15 * joules
-    else:
-        figures["energy_fj"] = ENERGY_NO_SECOND_SPIKE_FJ
-    return figures
-
-
-def read_prediction(path, corner):
+def read_prediction(path, corner, keys):
+    """The figures of keys that sizing.json predicts for the corner, each a positive number."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -115,45 +94,12 @@ def read_prediction(path, corner):
     except (KeyError, TypeError):
         raise WaveformError(f"{path}: no prediction for corner {corner!r}") from None
     prediction = {}
-    for key in ("t_int_1p_ms", "t_int_10p_ms"):
+    for key in keys:
         value = entry.get(key) if isinstance(entry, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise WaveformError(f"{path}: corners.{corner}.{key} is not a positive number: {value!r}")
         prediction[key] = float(value)
     return prediction
-
-
-def prediction_error(figures, prediction):
-    """Largest error of the predicted t_int against the run, in percent; a missing spike reads as 100."""
-    if not figures["spikes_1p"] or not figures["spikes_10p"]:
-        return MISSING_SPIKE_ERROR_PCT
-    errors = [
-        abs(prediction[key] - figures[key]) / figures[key]
-        for key in ("t_int_1p_ms", "t_int_10p_ms")
-    ]
-    return 100 * max(errors)
-
-
-def linearity_figures(runs, vdd):
-    """Largest deviation of I t_int(I) from its value at 1 pA, in percent; a missing spike reads as 100."""
-    charge = {}
-    for label, current in LINEARITY_RUNS:
-        run = runs[label]
-        times = falling_crossings(run["time"], run["v(na)"], vdd / 2)
-        if not times:
-            return {"err_pct": MISSING_SPIKE_ERROR_PCT}
-        charge[label] = current * times[0]
-    reference = charge[REFERENCE_RUN]
-    worst = max(abs(value / reference - 1) for value in charge.values())
-    return {"err_pct": min(100 * worst, MISSING_SPIKE_ERROR_PCT)}
-
-
-def idle_figures(run, vdd):
-    times = falling_crossings(run["time"], run["v(na)"], vdd / 2)
-    return {
-        "spikes": len(times),
-        "mem_peak_mv": 1e3 * float(np.max(run["v(mem)"])),
-    }
 
 
 def _vdd(args):
@@ -167,47 +113,42 @@ def _vdd(args):
         raise WaveformError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dielectric_sizer.post")
-    parser.add_argument("bench", choices=("rate", "idle", "lin"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--prediction", default=PREDICTION)
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = _vdd(args)
-        run_dir = Path(args.dir)
-        if args.bench == "rate":
-            columns = ("v(na)", "i(vdd)")
-            figures = rate_figures(
-                read_wrdata(run_dir / "rate_1p.txt", columns),
-                read_wrdata(run_dir / "rate_10p.txt", columns),
-                vdd,
-            )
-        elif args.bench == "lin":
-            runs = {label: read_wrdata(run_dir / f"lin_{label}.txt", ("v(na)",)) for label, _ in LINEARITY_RUNS}
-            figures = linearity_figures(runs, vdd)
-        else:
-            figures = idle_figures(read_wrdata(run_dir / "idle.txt", ("v(mem)", "v(na)")), vdd)
-    except WaveformError as error:
-        print(f"post: {error}", file=sys.stderr)
-        return 1
-
+def _print(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dielectric_sizer.post")
+    parser.add_argument("block", choices=blocks.NAMES)
+    parser.add_argument("bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--prediction", help="the tool's prediction (default: build/BLOCK/sizing.json)")
+    args = parser.parse_args(argv)
+    benches = blocks.module(args.block, "post").BENCHES
+    if args.bench not in benches:
+        parser.error(f"{args.block} has no bench {args.bench!r} (benches: {', '.join(benches)})")
+    bench = benches[args.bench]
+
+    try:
+        figures = bench.figures(Path(args.dir), _vdd(args))
+    except WaveformError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    _print(figures)
+
     # the measured figures stand even when the prediction can't be read, but the run fails
-    if args.bench == "rate":
+    if bench.predicted is not None:
         try:
             if not args.corner:
                 raise WaveformError("SIGNOFF_CORNER is not set and no --corner was given")
-            error = prediction_error(figures, read_prediction(args.prediction, args.corner))
+            prediction = args.prediction or f"build/{args.block}/sizing.json"
+            _print(bench.predicted(figures, prediction, args.corner))
         except WaveformError as error:
             print(f"post: {error}", file=sys.stderr)
             return 1
-        print(f"pred_err_pct = {error:.6g}")
     return 0
 
 

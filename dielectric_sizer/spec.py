@@ -3,6 +3,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import blocks
+
 MOS_TYPES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 CAP_TYPES = ("cap_mim_m3_1",)
 
@@ -14,44 +16,26 @@ MOS_L_MAX = 20.0
 LVT_L_MIN = 0.35
 MIM_MIN = 1.0
 MIM_MAX = 30.0
-# C_k's plate reaches this far past the capm of C_mem on every side, in um
-PLATE_MARGIN = 0.1
-
-BLOCKS = {
-    "lif_neuron": {
-        "ports": ("vdd", "vss", "mem", "na", "k"),
-        "devices": {
-            "C_mem": ("cap_mim_m3_1",),
-            "M_p1": ("pfet_01v8", "pfet_01v8_lvt"),
-            "M_n1": ("nfet_01v8",),
-            "M_Na": ("pfet_01v8",),
-            "M_Nk": ("pfet_01v8",),
-            "M_yp": ("pfet_01v8",),
-            "M_yn": ("nfet_01v8",),
-            "M_zp": ("pfet_01v8", "pfet_01v8_lvt"),
-            "M_zn": ("nfet_01v8",),
-            "M_bp": ("pfet_01v8", "pfet_01v8_lvt"),
-            "M_bn": ("nfet_01v8",),
-            "M_p2": ("pfet_01v8",),
-            "M_n2": ("nfet_01v8",),
-            "M_ST": ("nfet_01v8",),
-            "M_K": ("nfet_01v8",),
-            "M_C": ("nfet_01v8",),
-            "M_J": ("pfet_01v8",),
-            "C_k": ("pfet_01v8",),
-        },
-        "target": ("t_int_1p_ms", "v_sw_v", "drive_pa", "drive_min_pa", "refractory_ms", "reset_strength",
-                   "leak_min_pa", "leak_max_pa", "area_um2"),
-        "target_names": ("drive_corners", "reset_corners"),
-        "replicas": (("M_ST", "M_K"), ("M_C", "M_K")),
-        # devices whose series stack must equal another's, so that their off currents track
-        "same_stack": (("M_C", "M_K"),),
-    },
-}
 
 
 class SpecError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Schema:
+    """What a block's spec must hold: its ports, its devices with the types each may take, and its targets.
+
+    target lists the numeric targets and target_names the lists of names. A replica must use the unit device
+    of its original, and a device of same_stack must have the stack of its leader.
+    """
+
+    ports: tuple
+    devices: dict
+    target: tuple
+    target_names: tuple = ()
+    replicas: tuple = ()
+    same_stack: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -152,13 +136,13 @@ def parse(text, source="<text>"):
     if not isinstance(block, dict):
         raise SpecError(f"{source}: [block] is missing")
     name = block.get("name")
-    if name not in BLOCKS:
-        raise SpecError(f"block.name = {name!r} is not a known block (known: {', '.join(BLOCKS)})")
-    known = BLOCKS[name]
+    if name not in blocks.NAMES:
+        raise SpecError(f"block.name = {name!r} is not a known block (known: {', '.join(blocks.NAMES)})")
+    known = blocks.module(name).SCHEMA
 
     ports = block.get("ports")
-    if tuple(ports or ()) != known["ports"]:
-        raise SpecError(f"block.ports must be {list(known['ports'])}, not {ports!r}")
+    if tuple(ports or ()) != known.ports:
+        raise SpecError(f"block.ports must be {list(known.ports)}, not {ports!r}")
     vdd = _number(block, "vdd", "block")
     if not 0 < vdd <= 1.8:
         raise SpecError(f"block.vdd = {vdd} lies outside 0 to 1.8 V")
@@ -166,34 +150,34 @@ def parse(text, source="<text>"):
     target = data.get("target")
     if not isinstance(target, dict):
         raise SpecError(f"{source}: [target] is missing")
-    targets = {key: float(_number(target, key, "target")) for key in known["target"]}
-    for key in known.get("target_names", ()):
+    targets = {key: float(_number(target, key, "target")) for key in known.target}
+    for key in known.target_names:
         targets[key] = _names(target, key, "target")
 
     devices = data.get("devices")
     if not isinstance(devices, dict):
         raise SpecError(f"{source}: [devices] is missing")
-    for extra in sorted(set(devices) - set(known["devices"])):
+    for extra in sorted(set(devices) - set(known.devices)):
         raise SpecError(f"devices.{extra} is not a device of {name}")
     parsed = {}
-    for device, allowed in known["devices"].items():
+    for device, allowed in known.devices.items():
         if device not in devices:
             raise SpecError(f"devices.{device} is missing")
         parsed[device] = _device(device, devices[device], allowed)
 
-    # the replica tracks the reset device over the corners only when both use one unit device
-    for replica, original in known.get("replicas", ()):
+    # a replica tracks its original over the corners only when both use one unit device
+    for replica, original in known.replicas:
         a, b = parsed[replica], parsed[original]
         if (a.type, a.w, a.l, a.fingers, a.units) != (b.type, b.w, b.l, b.fingers, b.units):
             raise SpecError(f"devices.{replica} must use the unit of devices.{original} "
                             f"({b.type} {b.w}/{b.l}), not {a.type} {a.w}/{a.l}")
 
-    for follower, leader in known.get("same_stack", ()):
+    for follower, leader in known.same_stack:
         if parsed[follower].stack != parsed[leader].stack:
             raise SpecError(f"devices.{follower}.stack must equal devices.{leader}.stack "
                             f"({parsed[leader].stack}), not {parsed[follower].stack}")
 
-    return Spec(name, known["ports"], float(vdd), targets, parsed, source)
+    return Spec(name, known.ports, float(vdd), targets, parsed, source)
 
 
 def load(path):

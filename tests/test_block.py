@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from dielectric_sizer import spec
+from dielectric_sizer.blocks.lif_neuron import PLATE_MARGIN
 from dielectric_sizer.layout import block, devices
 from dielectric_sizer.layout.rules import LAYERS, rule
 
@@ -66,7 +67,7 @@ def test_mim_lies_on_the_plate_with_its_margin(neuron):
     layout, top = neuron
     plate = next(instance for instance in top.each_inst() if instance.property(1) == "C_k")
     inner = flat(layout, plate.cell, "poly") & flat(layout, plate.cell, "diff") & flat(layout, plate.cell, "nwell")
-    inner = inner.transformed(plate.trans).sized(-block.nm(block.PLATE_MARGIN))
+    inner = inner.transformed(plate.trans).sized(-block.nm(PLATE_MARGIN))
     capm = flat(layout, top, "capm")
     assert capm.count() == 1
     assert (capm - inner).is_empty()
@@ -154,8 +155,8 @@ def test_pfets_of_one_well_share_it_and_other_wells_keep_apart():
     layout = empty_layout()
     first, second = parts(layout, "pfet_01v8", "pfet_01v8")
     wells = first.tagged("vdd"), second.tagged("vdd")
-    shared = block._shift(wells[0], wells[1], 0, merge=True)
-    apart = block._shift(wells[0], second.tagged("k"), 0, merge=True)
+    shared = block.shift(wells[0], wells[1], 0, merge=True)
+    apart = block.shift(wells[0], second.tagged("k"), 0, merge=True)
     well = first.local.extent(("nwell",))
     assert apart == well.right + rule("nwell.2a") - well.left
     assert shared < apart - rule("nwell.2a")

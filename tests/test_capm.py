@@ -99,8 +99,10 @@ def test_report_lists_each_marker_and_ends_with_the_count(tmp_path, capsys):
     lines = report.read_text().splitlines()
     assert lines[-1] == "markers 2"
     assert [line.split()[:2] for line in lines[1:-1]] == [["marker", "met1"]] * 2
-    assert "capm.10: 2 markers" in capsys.readouterr().err
+    assert "capm.10 violated: 2 markers" in capsys.readouterr().err
 
     clean = cases.write(tmp_path / "plate.gds", cases.plate(cases.STEP))
     assert capm.main([str(clean), "--report", str(report)]) == 0
     assert report.read_text().splitlines()[-1] == "markers 0"
+    # the planted fault's entry looks for this phrase, so a clean run must never print it
+    assert "violated" not in "".join(capsys.readouterr())

@@ -74,6 +74,14 @@ def test_corners_of_one_process_and_temperature_share_their_tables(tmp_path):
     assert [c.name for c in characterize.read_corners(write(tmp_path, text))] == ["tt_45C", "ss_-10C"]
 
 
+def test_corners_of_several_files_share_their_tables_in_both_orders(tmp_path):
+    first = write(tmp_path, CORNERS, "first.toml")
+    second = write(tmp_path, '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 45\n'
+                   '[[corner]]\nname = "skew"\nprocess = "sf"\nvdd = 1.8\ntemp = 0\n', "second.toml")
+    assert [c.name for c in characterize.read_corners(first, second)] == ["tt_45C", "ss_-10C", "sf_0C"]
+    assert [c.name for c in characterize.read_corners(second, first)] == ["tt_45C", "sf_0C", "ss_-10C"]
+
+
 def test_corners_of_an_included_file_come_first(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     write(tmp_path, CORNERS, "base.toml")
@@ -107,7 +115,7 @@ def test_missing_corner_file_is_refused(tmp_path):
 def test_missing_pdk_root_is_refused(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(characterize.CharacterizeError, match="PDK_ROOT is not set"):
-        characterize.characterize(LIMITS, tmp_path / "out", tmp_path / "run", 1)
+        characterize.characterize([LIMITS], tmp_path / "out", tmp_path / "run", 1)
     with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
         cli.main(["characterize", "--corners", str(LIMITS), "--out", str(tmp_path / "out")])
     assert not (tmp_path / "out").exists()
@@ -121,14 +129,14 @@ def test_pdk_root_without_the_kit_is_refused(tmp_path, monkeypatch):
 
 def test_corner_file_without_corners_stops_characterize(tmp_path):
     with pytest.raises(characterize.CharacterizeError, match="no \\[\\[corner\\]\\] tables"):
-        characterize.characterize(write(tmp_path, "corner = []\n"), tmp_path / "out", tmp_path / "run", 1)
+        characterize.characterize([write(tmp_path, "corner = []\n")], tmp_path / "out", tmp_path / "run", 1)
     assert not (tmp_path / "out").exists()
 
 
 def test_unknown_process_is_refused(tmp_path):
     limits = write(tmp_path, '[[corner]]\nname = "odd"\nprocess = "nokit"\nvdd = 0.4\ntemp = 27\n')
     with pytest.raises(characterize.CharacterizeError, match="unknown process 'nokit'"):
-        characterize.characterize(limits, tmp_path / "out", tmp_path / "run", 1)
+        characterize.characterize([limits], tmp_path / "out", tmp_path / "run", 1)
 
 
 def test_library_holds_the_locked_processes():

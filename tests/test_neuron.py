@@ -4,10 +4,12 @@ import math
 import pytest
 
 from dielectric_sizer import sizing, spec
+from dielectric_sizer.blocks.lif_neuron import PLATE_MARGIN
+from dielectric_sizer.blocks.lif_neuron import sizing as neuron_sizing
+from dielectric_sizer.blocks.lif_neuron.equations import Neuron, _series
+from dielectric_sizer.blocks.lif_neuron.nodecap import NodeCaps
 from dielectric_sizer.corners import Corner
-from dielectric_sizer.devices import Model, thermal_voltage
-from dielectric_sizer.neuron import Neuron, _series, junctions_on
-from dielectric_sizer.nodecap import NodeCaps
+from dielectric_sizer.devices import Model, junctions_on, thermal_voltage
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,8 +97,8 @@ def figures(**changes):
 
 def test_misses_just_past_each_limit():
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
-    assert sizing.misses(design, {"tt": figures()}, area=399.0) == []
-    assert sizing.misses(design, {"tt": figures(refr_10p_ms=design.target["refractory_ms"])}) == []
+    assert neuron_sizing.misses(design, {"tt": figures()}, area=399.0) == []
+    assert neuron_sizing.misses(design, {"tt": figures(refr_10p_ms=design.target["refractory_ms"])}) == []
     cases = {
         "integration_ratio at tt": figures(ratio=12.01),
         "fires_1p at tt": figures(spikes_1p=1),
@@ -104,17 +106,17 @@ def test_misses_just_past_each_limit():
         "leakage budget at tt": figures(leak_pa=-0.181),
     }
     for row, case in cases.items():
-        found = sizing.misses(design, {"tt": case})
+        found = neuron_sizing.misses(design, {"tt": case})
         assert any(item.startswith(row) for item in found), (row, found)
-    assert sizing.misses(design, {"tt": figures(ratio=7.99)})[0].startswith("integration_ratio")
-    assert sizing.misses(design, {"tt": figures()}, area=400.5)[0].startswith("area")
+    assert neuron_sizing.misses(design, {"tt": figures(ratio=7.99)})[0].startswith("integration_ratio")
+    assert neuron_sizing.misses(design, {"tt": figures()}, area=400.5)[0].startswith("area")
 
 
 def test_misses_name_every_corner_in_both_orders():
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     good, bad = figures(), figures(ratio=13.0)
-    first = sizing.misses(design, {"ss_cold": bad, "ff_hot": good})
-    second = sizing.misses(design, {"ss_cold": good, "ff_hot": bad})
+    first = neuron_sizing.misses(design, {"ss_cold": bad, "ff_hot": good})
+    second = neuron_sizing.misses(design, {"ss_cold": good, "ff_hot": bad})
     assert first == ["integration_ratio at ss_cold: 13"]
     assert second == ["integration_ratio at ff_hot: 13"]
 
@@ -122,19 +124,19 @@ def test_misses_name_every_corner_in_both_orders():
 def test_quiet_row_from_positive_leakage():
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     # 120 fF charged to 0.2 V by 0.1 pA takes 0.24 s, by 0.13 pA 0.18 s
-    assert not any("quiet" in item for item in sizing.misses(design, {"tt": figures(leak_pa=0.1)}))
-    found = sizing.misses(design, {"tt": figures(leak_pa=0.13)})
+    assert not any("quiet" in item for item in neuron_sizing.misses(design, {"tt": figures(leak_pa=0.1)}))
+    found = neuron_sizing.misses(design, {"tt": figures(leak_pa=0.13)})
     assert any(item.startswith("quiet at tt") for item in found)
 
 
 def test_drive_miss_just_past_its_limit():
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     assert design.target["drive_min_pa"] == 1.5
-    assert sizing.misses(design, {"ss_cold": figures(drive_pa=1.5)}) == []
-    found = sizing.misses(design, {"ss_cold": figures(drive_pa=1.49)})
+    assert neuron_sizing.misses(design, {"ss_cold": figures(drive_pa=1.5)}) == []
+    found = neuron_sizing.misses(design, {"ss_cold": figures(drive_pa=1.49)})
     assert found == ["first inverter drive at ss_cold: 1.49 pA at V_sw"]
     # tt is no drive corner, so a weak inverter there is no miss of this row
-    assert sizing.misses(design, {"tt": figures(drive_pa=0.1)}) == []
+    assert neuron_sizing.misses(design, {"tt": figures(drive_pa=0.1)}) == []
 
 
 class SkewedLibrary(Library):
@@ -152,10 +154,10 @@ def test_drive_is_the_least_over_the_drive_corners_in_both_orders(tmp_path):
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     slow = Corner("ss_cold", "ss", 0.4, 0.0)
     library = SkewedLibrary()
-    each = [sizing.Sizer(design, library, [CORNER], tmp_path, [corner]).drive(design) for corner in (CORNER, slow)]
+    each = [neuron_sizing.Sizer(design, library, [CORNER], tmp_path, [corner]).drive(design) for corner in (CORNER, slow)]
     assert each[1] < each[0]
     for order in ([CORNER, slow], [slow, CORNER]):
-        assert sizing.Sizer(design, library, [CORNER], tmp_path, order).drive(design) == pytest.approx(each[1])
+        assert neuron_sizing.Sizer(design, library, [CORNER], tmp_path, order).drive(design) == pytest.approx(each[1])
 
 
 class SizedLibrary(Library):
@@ -170,12 +172,12 @@ def targets(design, **changes):
 def test_inverter_takes_the_smallest_scale_that_reaches_the_drive(tmp_path):
     # the made-up models put V_sw between 0.18 and 0.25 V over the lengths of the table
     design = targets(spec.load(ROOT / "spec" / "lif_neuron.toml"), v_sw_v=0.2)
-    sizer = sizing.Sizer(design, SizedLibrary(), [CORNER], tmp_path, [CORNER])
+    sizer = neuron_sizing.Sizer(design, SizedLibrary(), [CORNER], tmp_path, [CORNER])
     sizer.caps = {CORNER.name: flat_caps()}
     base = sizer.drive(sizer._threshold(design))
     # the drive grows with the scale of both widths, so a target just past the unscaled drive needs the next scale
     sized = sizer.size_inverter(targets(design, drive_pa=1.01 * base, drive_min_pa=0.5 * base))
-    assert sized.devices["M_n1"].w == pytest.approx(design.devices["M_n1"].w * sizing.DRIVE_SCALES[1], abs=0.005)
+    assert sized.devices["M_n1"].w == pytest.approx(design.devices["M_n1"].w * neuron_sizing.DRIVE_SCALES[1], abs=0.005)
     assert sized.devices["M_p1"].w == sized.devices["M_n1"].w * design.devices["M_p1"].w / design.devices["M_n1"].w
     assert sizer.neuron(sized, CORNER).v_sw() == pytest.approx(design.target["v_sw_v"], abs=2e-3)
     assert sizer.drive(sized) >= 1.01 * base
@@ -183,10 +185,10 @@ def test_inverter_takes_the_smallest_scale_that_reaches_the_drive(tmp_path):
 
 def test_inverter_falls_back_to_the_strongest_and_refuses_below_the_least(tmp_path):
     design = targets(spec.load(ROOT / "spec" / "lif_neuron.toml"), v_sw_v=0.2)
-    sizer = sizing.Sizer(design, SizedLibrary(), [CORNER], tmp_path, [CORNER])
+    sizer = neuron_sizing.Sizer(design, SizedLibrary(), [CORNER], tmp_path, [CORNER])
     sizer.caps = {CORNER.name: flat_caps()}
     strongest = sizer.size_inverter(targets(design, drive_pa=1e9, drive_min_pa=1.0))
-    assert strongest.devices["M_n1"].w == pytest.approx(design.devices["M_n1"].w * max(sizing.DRIVE_SCALES), abs=0.005)
+    assert strongest.devices["M_n1"].w == pytest.approx(design.devices["M_n1"].w * max(neuron_sizing.DRIVE_SCALES), abs=0.005)
     with pytest.raises(sizing.SizingError, match="short of"):
         sizer.size_inverter(targets(design, drive_pa=1e9, drive_min_pa=1e9))
 
@@ -247,25 +249,25 @@ def membrane(w, l):
 @pytest.mark.parametrize("w, l", [(6.0, 8.0), (8.0, 6.0)])
 def test_plate_sides_from_the_membrane(w, l):
     design = membrane(w, l)
-    plate = sizing.Sizer.size_plate(design)
+    plate = neuron_sizing.Sizer.size_plate(design)
     # the plate's gate width runs along the capacitor's length, and its gate length along the width
-    assert plate.devices["C_k"].w == pytest.approx(l + 2 * spec.PLATE_MARGIN)
-    assert plate.devices["C_k"].l == pytest.approx(w + 2 * spec.PLATE_MARGIN)
+    assert plate.devices["C_k"].w == pytest.approx(l + 2 * PLATE_MARGIN)
+    assert plate.devices["C_k"].l == pytest.approx(w + 2 * PLATE_MARGIN)
     assert plate.devices["C_k"].type == "pfet_01v8"
     assert {name: d for name, d in plate.devices.items() if name != "C_k"} == \
         {name: d for name, d in design.devices.items() if name != "C_k"}
 
 
 def test_plate_at_the_longest_gate_reads_back():
-    side = spec.MOS_L_MAX - 2 * spec.PLATE_MARGIN
-    plate = sizing.Sizer.size_plate(membrane(side, side))
+    side = spec.MOS_L_MAX - 2 * PLATE_MARGIN
+    plate = neuron_sizing.Sizer.size_plate(membrane(side, side))
     assert spec.parse(sizing.dump(plate)).devices["C_k"].l == spec.MOS_L_MAX
 
 
 def test_plate_under_a_membrane_just_past_the_longest_gate_is_refused():
-    side = spec.MOS_L_MAX - 2 * spec.PLATE_MARGIN + 0.005
+    side = spec.MOS_L_MAX - 2 * PLATE_MARGIN + 0.005
     with pytest.raises(sizing.SizingError, match="longer than the kit's 20.0 um gate"):
-        sizing.Sizer.size_plate(membrane(side, side))
+        neuron_sizing.Sizer.size_plate(membrane(side, side))
 
 
 def test_dump_writes_units_that_read_back():
@@ -284,8 +286,8 @@ def test_measure_takes_every_corner_once(tmp_path, monkeypatch):
     def measure(netlist_path, corner, run_dir):
         measured.append(corner.name)
         return flat_caps()
-    monkeypatch.setattr(sizing.nodecap, "measure", measure)
-    sizer = sizing.Sizer(design, Library(), [CORNER, slow], tmp_path, [slow, skewed], [fast, slow])
+    monkeypatch.setattr(neuron_sizing.nodecap, "measure", measure)
+    sizer = neuron_sizing.Sizer(design, Library(), [CORNER, slow], tmp_path, [slow, skewed], [fast, slow])
     sizer.measure(design)
     assert sorted(measured) == ["fs_cold", "sf_cold", "ss_cold", "tt"]
     assert set(sizer.caps) == set(measured)
@@ -295,21 +297,21 @@ def test_reset_strength_is_the_least_over_the_reset_corners_in_both_orders(tmp_p
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     slow = Corner("ss_cold", "ss", 0.4, 0.0)
     library = SkewedLibrary()
-    each = [sizing.Sizer(design, library, [CORNER], tmp_path, [], [c]).reset_strength(design) for c in (CORNER, slow)]
+    each = [neuron_sizing.Sizer(design, library, [CORNER], tmp_path, [], [c]).reset_strength(design) for c in (CORNER, slow)]
     assert each[0] != pytest.approx(each[1], rel=0.1)
     model = Neuron(design, library, CORNER, None, "")
     assert each[0] == pytest.approx(model.current("M_K", 0.4, model.v_sw()) / 10e-12)
     for order in ([CORNER, slow], [slow, CORNER]):
-        assert sizing.Sizer(design, library, [CORNER], tmp_path, [], order).reset_strength(design) == min(each)
+        assert neuron_sizing.Sizer(design, library, [CORNER], tmp_path, [], order).reset_strength(design) == min(each)
 
 
 def test_reset_strength_without_reset_corners_is_refused(tmp_path):
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     with pytest.raises(sizing.SizingError, match="at least one reset corner"):
-        sizing.Sizer(design, Library(), [CORNER], tmp_path).reset_strength(design)
+        neuron_sizing.Sizer(design, Library(), [CORNER], tmp_path).reset_strength(design)
 
 
-class ResetSizer(sizing.Sizer):
+class ResetSizer(neuron_sizing.Sizer):
     """Reset strength and leakage margin by M_K's stack from tables, the margin greatest with M_J at 0.84 um."""
 
     def __init__(self, design, run_dir, strengths, margins):
@@ -365,10 +367,10 @@ def test_reset_stopped_by_strength_keeps_the_greatest_margin_in_both_orders(tmp_
     assert sizer.asked == [2, 3]
 
 
-LIMIT_S = sizing.FIRES_MARGIN * sizing.WINDOW_S
+LIMIT_S = neuron_sizing.FIRES_MARGIN * neuron_sizing.WINDOW_S
 
 
-class TimedSizer(sizing.Sizer):
+class TimedSizer(neuron_sizing.Sizer):
     """Second spike and refractory period from tables by corner name and M_p2's units or M_ST's stack."""
 
     def __init__(self, design, run_dir, corners, drive_corners, reset_corners, table):
@@ -400,9 +402,9 @@ def test_driver_checks_the_drive_corners_just_past_the_window(tmp_path, late, un
 
 def test_driver_ends_at_the_most_units_when_none_fires_in_time(tmp_path):
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
-    late = {units: math.inf for units in range(1, sizing.MAX_DRIVER_UNITS + 1)}
+    late = {units: math.inf for units in range(1, neuron_sizing.MAX_DRIVER_UNITS + 1)}
     sizer = TimedSizer(design, tmp_path, [CORNER], [SLOW], [], {"tt": {}, "ss_cold": late})
-    assert sizer.size_driver(design).devices["M_p2"].units == sizing.MAX_DRIVER_UNITS
+    assert sizer.size_driver(design).devices["M_p2"].units == neuron_sizing.MAX_DRIVER_UNITS
 
 
 @pytest.mark.parametrize("short, stack", [(0.0, 1), (-0.01, 2)])
@@ -417,7 +419,7 @@ def test_replica_checks_the_reset_corners_just_past_the_target(tmp_path, short, 
 
 def test_replica_refuses_when_a_reset_corner_never_reaches_the_target(tmp_path):
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
-    short = {stack: 0.0 for stack in range(1, sizing.MAX_UNITS + 1)}
+    short = {stack: 0.0 for stack in range(1, neuron_sizing.MAX_UNITS + 1)}
     sizer = TimedSizer(design, tmp_path, [CORNER], [], [FAST], {"tt": {}, "fs_cold": short})
     with pytest.raises(sizing.SizingError, match="no M_ST stack"):
         sizer.size_replica(design)
@@ -430,3 +432,16 @@ def test_static_current_is_the_off_device_of_each_inverter():
     assert model.static_current() == pytest.approx(sum(off.values()))
     # an on device of an inverter at rest would carry far more than all of them together
     assert model.current("M_p1", model.vdd, 1e-3) > 10 * model.static_current()
+
+
+@pytest.mark.parametrize("command", [["size", "spec/lif_neuron.toml"],
+                                     ["predict", "spec/lif_neuron.toml", "--netlist", "none.spice"]])
+def test_corners_default_to_the_block_limits(command, monkeypatch, capsys):
+    from dielectric_sizer import cli, corners
+
+    def load(path):
+        raise corners.CornerError(f"{path}: read")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(neuron_sizing.corner_files, "load", load)
+    assert cli.main(command) == 2
+    assert "signoff/lif_neuron.limits.toml: read" in capsys.readouterr().err

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from dielectric_sizer import corners, devices, netlist, nodecap, post, spec
-from dielectric_sizer.neuron import Neuron
+from dielectric_sizer import corners, devices, netlist, post, spec
+from dielectric_sizer.blocks.lif_neuron import nodecap
+from dielectric_sizer.blocks.lif_neuron.equations import Neuron
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lif_neuron.limits.toml"

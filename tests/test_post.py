@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from dielectric_sizer import post
+from dielectric_sizer.blocks.lif_neuron import post as neuron_post
 
 VDD = 0.4
 
@@ -32,7 +33,7 @@ def run(tmp_path, bench, capsys, prediction=None):
         prediction = tmp_path / "sizing.json"
         if not prediction.exists():
             write_prediction(prediction)
-    code = post.main([bench, "--dir", str(tmp_path), "--vdd", str(VDD),
+    code = post.main(["lif_neuron", bench, "--dir", str(tmp_path), "--vdd", str(VDD),
                       "--corner", "tt", "--prediction", str(prediction)])
     captured = capsys.readouterr()
     figures = {}
@@ -137,8 +138,25 @@ def test_missing_vdd_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     write_run(tmp_path / "rate_1p.txt", [0.030])
     write_run(tmp_path / "rate_10p.txt", [0.003])
-    assert post.main(["rate", "--dir", str(tmp_path)]) == 1
+    assert post.main(["lif_neuron", "rate", "--dir", str(tmp_path)]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def test_unknown_bench_of_the_block_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        post.main(["lif_neuron", "trip", "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert stop.value.code == 2
+    assert "lif_neuron has no bench 'trip' (benches: rate, idle, lin)" in capsys.readouterr().err
+
+
+def test_prediction_defaults_to_the_block_build(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_run(tmp_path / "rate_1p.txt", [0.030, 0.200])
+    write_run(tmp_path / "rate_10p.txt", [0.003, 0.020])
+    (tmp_path / "build" / "lif_neuron").mkdir(parents=True)
+    write_prediction(tmp_path / "build" / "lif_neuron" / "sizing.json", 29.975 * 1.10, 2.975)
+    assert post.main(["lif_neuron", "rate", "--dir", str(tmp_path), "--vdd", str(VDD), "--corner", "tt"]) == 0
+    assert "pred_err_pct = 10" in capsys.readouterr().out
 
 
 def prediction_case(tmp_path, capsys, t_int_1p_ms, t_int_10p_ms):
@@ -193,7 +211,7 @@ def test_bad_prediction_file_fails_but_keeps_figures(tmp_path, capsys, text, mes
 
 def write_linearity(tmp_path, charges):
     """One run per current whose first spike comes after charge / current seconds."""
-    for (label, current), charge in zip(post.LINEARITY_RUNS, charges):
+    for (label, current), charge in zip(neuron_post.LINEARITY_RUNS, charges):
         stop = 0.6
         first = [] if charge is None else [charge / current]
         t, na, _ = spike_train(first, stop=stop, step=2e-5)

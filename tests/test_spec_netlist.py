@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from dielectric_sizer import cli, netlist, spec
+from dielectric_sizer import blocks, cli, netlist, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = (ROOT / "spec" / "lif_neuron.toml").read_text()
@@ -22,6 +22,23 @@ def test_good_spec_gives_every_device():
                                    "M_bp", "M_bn", "M_p2", "M_n2", "M_ST", "M_K", "M_C", "M_J", "C_k"}
     assert design.target["reset_strength"] == 4.0
     assert design.target["reset_corners"] == ("fs_cold", "ss_cold")
+
+
+@pytest.mark.parametrize("name", ["brownout", "LIF_neuron", ""])
+def test_unknown_block_is_refused(name):
+    with pytest.raises(spec.SpecError, match=rf"block\.name = '{name}' is not a known block \(known: lif_neuron\)"):
+        parse_with('name = "lif_neuron"', f'name = "{name}"')
+
+
+@pytest.mark.parametrize("name", blocks.NAMES)
+def test_every_block_has_its_parts_template_and_corner_files(name):
+    assert isinstance(blocks.module(name).SCHEMA, spec.Schema)
+    assert callable(blocks.module(name, "sizing").size) and callable(blocks.module(name, "sizing").predict)
+    assert blocks.module(name, "floorplan").Floorplan
+    assert blocks.module(name, "post").BENCHES
+    assert (blocks.folder(name) / f"{name}.spice.j2").is_file()
+    assert (ROOT / blocks.limits(name)).is_file()
+    assert (ROOT / blocks.crossings(name)).is_file()
 
 
 def test_netlist_ports_devices_and_stacks():

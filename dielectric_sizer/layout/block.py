@@ -6,22 +6,16 @@ import klayout.db as db
 import numpy as np
 
 from .. import netlist
-from ..spec import PLATE_MARGIN
+from ..blocks import module as block_module
 from . import devices
-from .router import Router, RoutingError, via_pad
+from .router import Router, RoutingError
 from .rules import GRID, LAYERS, rule
 
 ROUTED_LAYERS = ("li1", "met1", "met2")
 LABEL_LAYERS = ("met2", "met1")
-PLATE = "C_k"
-MIM = "C_mem"
 
 # routing room around the devices, tried from the least
 MARGINS = (0, 500, 1000, 2000)
-
-# floorplans, each a sequence of sections from the bottom: k is the plate with C_mem on it and the pfets of its
-# well beside it, p the pfets of the vdd well, n the nfets
-ORDERS = ("pnk", "npk", "knp", "kpn", "nkp", "pkn")
 
 # how many of the smallest floorplans are routed without room around them, and in all, before the search gives up
 TRIES = 8
@@ -146,7 +140,7 @@ def _matrices():
 SPACE, WIDTH = _matrices()
 
 
-class _Shapes:
+class Shapes:
     """Boxes of several devices as rows of left, bottom, right, top, with their kinds and the tags of wells."""
 
     def __init__(self, boxes=None, kinds=None, tags=None):
@@ -167,18 +161,18 @@ class _Shapes:
         return len(self.kinds)
 
     def moved(self, dx, dy):
-        return _Shapes(self.boxes + np.array([dx, dy, dx, dy], dtype=np.int64), self.kinds, self.tags)
+        return Shapes(self.boxes + np.array([dx, dy, dx, dy], dtype=np.int64), self.kinds, self.tags)
 
     def tagged(self, tag):
         tags = np.where(self.kinds == NWELL, tag, None).astype(object)
-        return _Shapes(self.boxes, self.kinds, tags)
+        return Shapes(self.boxes, self.kinds, tags)
 
     def joined(self, other):
-        return _Shapes(np.concatenate([self.boxes, other.boxes]), np.concatenate([self.kinds, other.kinds]),
+        return Shapes(np.concatenate([self.boxes, other.boxes]), np.concatenate([self.kinds, other.kinds]),
                        np.concatenate([self.tags, other.tags]))
 
     def select(self, keep):
-        return _Shapes(self.boxes[keep], self.kinds[keep], self.tags[keep])
+        return Shapes(self.boxes[keep], self.kinds[keep], self.tags[keep])
 
     def without(self, kind):
         return self.select(self.kinds != KIND[kind])
@@ -194,7 +188,7 @@ class _Shapes:
         return self._extents[kinds]
 
 
-def _shift(fixed, moving, axis, merge):
+def shift(fixed, moving, axis, merge):
     """Least move of moving along axis (0 for x, 1 for y), away from fixed, that keeps every spacing.
 
     Pairs that may merge are left to fills where merge is set and they overlap across the move by at least
@@ -306,14 +300,14 @@ def _typed(part):
         for box in shapes.get("lvtn", []):
             well += box.enlarged(rule("lvtn.10"), rule("lvtn.10"))
         put("nwell", devices.at_least(well, rule("nwell.1")))
-    return _Shapes.of(typed)
+    return Shapes.of(typed)
 
 
-def _floor(value):
+def grid_floor(value):
     return value // GRID * GRID
 
 
-def _ceil(value):
+def grid_ceil(value):
     return -(-value // GRID) * GRID
 
 
@@ -324,7 +318,7 @@ class _Row:
         self.width = width
         self.tag = tag
         self.parts = []
-        self.shapes = _Shapes()
+        self.shapes = Shapes()
         self.block = self.shapes
         self.diffusion = None
 
@@ -332,14 +326,14 @@ class _Row:
         extent = part.local.extent()
         diffusion = part.local.extent(DIFFUSIONS)
         if not self.parts:
-            return (_ceil(-extent.left), -diffusion.bottom) if extent.width() <= self.width else None
+            return (grid_ceil(-extent.left), -diffusion.bottom) if extent.width() <= self.width else None
 
         # diffusions side by side keep their spacing, which rules out most parts without a full check
         if self.diffusion + rule("difftap.3") - diffusion.left + extent.right > self.width:
             return None
-        dx = _shift(self.shapes, part.tagged(self.tag).moved(0, -diffusion.bottom), 0, merge=True)
+        dx = shift(self.shapes, part.tagged(self.tag).moved(0, -diffusion.bottom), 0, merge=True)
         start = self.parts[-1].dx + self.parts[-1].local.extent().left - extent.left
-        dx = _ceil(max(dx if dx is not None else start, start))
+        dx = grid_ceil(max(dx if dx is not None else start, start))
         if dx + extent.right > self.width:
             return None
         return dx, -diffusion.bottom
@@ -418,92 +412,25 @@ def _fill(parts, stacks, width, tag, make_part, stacks_first):
     return rows
 
 
-class _Macro:
-    """C_k with C_mem centred on its gate and the pfets of its well beside it, placed as one."""
+class Macro:
+    """Parts that a block's floorplan places as one, their wells joined into one of the tag."""
 
     def __init__(self, parts, tag):
         self.parts = parts
-        shapes = _Shapes()
+        shapes = Shapes()
         for part in parts:
             shapes = shapes.joined(part.shapes.tagged(tag))
-        self.shapes = shapes.without("nwell").joined(_Shapes.of({"nwell": [shapes.extent(("nwell",))]}, tag))
+        self.shapes = shapes.without("nwell").joined(Shapes.of({"nwell": [shapes.extent(("nwell",))]}, tag))
 
 
-def _fit_mim(layout, spec, plate):
-    """C_mem's device, orientation and offset on the plate's gate, or LayoutError where it does not fit."""
-    shapes = plate.device.shapes
-    gate = (db.Region(shapes["poly"]) & db.Region(shapes["diff"]) & db.Region(shapes["nwell"])).bbox()
-    margin = nm(PLATE_MARGIN)
-    inner = gate.enlarged(-margin, -margin)
-    size = spec.devices[MIM]
-    w, l = nm(size.w), nm(size.l)
-    for orient, (across, along) in ((db.Trans.R0, (w, l)), (db.Trans.R90, (l, w))):
-        if across <= inner.width() and along <= inner.height():
-            device = devices.mim(layout, w, l)
-            capm = db.Box(0, 0, w, l).transformed(db.Trans(orient))
-            dx = _floor(inner.center().x - across // 2) - capm.left
-            dy = _floor(inner.center().y - along // 2) - capm.bottom
-            return device, db.Trans(orient), dx, dy
-    plate_size = spec.devices[PLATE]
-    raise LayoutError(f"{MIM} of {size.w} by {size.l} um does not fit on the plate {PLATE} of {plate_size.l} by "
-                      f"{plate_size.w} um with {PLATE_MARGIN} um to spare on every side")
-
-
-def _macro(layout, spec, nets, make_part, sides, make_tap, orient):
-    plate_nets = nets[PLATE]
-    if not plate_nets["d"] == plate_nets["s"] == plate_nets["b"]:
-        raise LayoutError(f"the plate {PLATE} joins its drain, source and body, but the netlist gives them apart")
-    size = spec.devices[PLATE]
-
-    # the plate's contacts beside its side column lie far enough out that a via on them clears capm
-    reach = via_pad("met1") // 2 + rule("m1.2") - nm(PLATE_MARGIN)
-    plate = make_part(PLATE, devices.plate(layout, nm(size.w), nm(size.l), reach),
-                      {"s": plate_nets["s"], "g": plate_nets["g"]}, "plate")
-    device, mim_orient, dx, dy = _fit_mim(layout, spec, plate)
-    mim = make_part(MIM, device, nets[MIM], "mim", orient=mim_orient)
-    mim.dx, mim.dy = dx, dy
-    parts = [plate, mim]
-
-    # pfets on the plate's well go up its side from the bottom, and the well's tap as near its middle as they leave
-    tag = plate_nets["b"]
-    fixed = plate.shapes.tagged(tag).joined(mim.shapes.tagged(tag))
-    middle = plate.local.extent(DIFFUSIONS).center().y
-    column = _Shapes()
-    tap = make_tap()
-    for part in sides + [tap]:
-        diffusion = part.local.extent(DIFFUSIONS)
-        part.dy = -diffusion.bottom if part is not tap else _floor(middle - diffusion.center().y)
-        part.dx = _ceil(_shift(fixed, part.tagged(tag).moved(0, part.dy), 0, merge=True))
-        lift = _shift(column, part.shapes.tagged(tag), 1, merge=True)
-        if lift is not None and lift > 0:
-            part.dy += _ceil(lift)
-            part.dx = _ceil(_shift(fixed, part.tagged(tag).moved(0, part.dy), 0, merge=True))
-        column = column.joined(part.shapes.tagged(tag))
-        parts.append(part)
-
-    taps = [tuple(box) for box in tap.shapes.of_kind("ntap")]
-    points = [point for part in parts for box in part.shapes.of_kind("pdiff") for point in _points(box)]
-    if _uncovered(points, taps):
-        raise LayoutError(f"the tap beside {PLATE} does not reach within {LATCHUP / 1000} um of all its diffusion")
-
-    for part in parts:
-        part.orient = orient * part.orient
-        moved = orient * db.Point(part.dx, part.dy)
-        part.dx, part.dy = moved.x, moved.y
-    left = min(part.shapes.extent().left for part in parts)
-    for part in parts:
-        part.dx -= left
-    return _Macro(parts, tag)
-
-
-def _points(box, step=1000):
+def edge_points(box, step=1000):
     """Corners of the box and points along its edges, no further apart than step."""
     xs = np.linspace(box[0], box[2], max(2, int(-(-(box[2] - box[0]) // step)) + 1))
     ys = np.linspace(box[1], box[3], max(2, int(-(-(box[3] - box[1]) // step)) + 1))
     return [(x, y) for x in xs for y in (box[1], box[3])] + [(x, y) for y in ys for x in (box[0], box[2])]
 
 
-def _uncovered(points, taps):
+def uncovered(points, taps):
     """The points further than LATCHUP from every tap."""
     if not points:
         return []
@@ -530,8 +457,8 @@ def _tapped(rows, make_tap, width, tag):
         for row, dy in zip(shapes, offsets):
             moved = row.moved(0, dy)
             taps += [tuple(box) for box in np.concatenate([moved.of_kind("ntap"), moved.of_kind("ptap")])]
-            points += [point for box in moved.of_kind(kind) for point in _points(box)]
-        missing = _uncovered(points, taps)
+            points += [point for box in moved.of_kind(kind) for point in edge_points(box)]
+        missing = uncovered(points, taps)
         if not missing:
             return rows
         if count >= most:
@@ -543,7 +470,7 @@ def _tapped(rows, make_tap, width, tag):
 
         def reached(position, dy):
             box = tap.local.extent(DIFFUSIONS).moved(*position).moved(0, int(dy))
-            return len(missing) - len(_uncovered(missing, [(box.left, box.bottom, box.right, box.top)]))
+            return len(missing) - len(uncovered(missing, [(box.left, box.bottom, box.right, box.top)]))
 
         below = [index for index, dy in enumerate(offsets) if dy <= missing[0][1]]
         alone = below[-1] + 1 if below else 0
@@ -566,7 +493,7 @@ def _stripe(row):
     if wells is None:
         return row.shapes
     stripe = db.Box(min(0, wells.left), wells.bottom, max(row.width, wells.right), wells.top)
-    return row.shapes.without("nwell").joined(_Shapes.of({"nwell": [stripe]}, row.tag))
+    return row.shapes.without("nwell").joined(Shapes.of({"nwell": [stripe]}, row.tag))
 
 
 def _assemble(blocks, cache=None):
@@ -578,18 +505,18 @@ def _assemble(blocks, cache=None):
     offsets = []
     for j, shapes in enumerate(blocks):
         if j == 0:
-            offsets.append(_ceil(-shapes.extent().bottom))
+            offsets.append(grid_ceil(-shapes.extent().bottom))
             continue
         dy = None
         for k in range(max(0, j - 3), j):
             key = (blocks[k], shapes)
             if key not in cache:
-                cache[key] = _shift(blocks[k], shapes, 1, merge=False)
+                cache[key] = shift(blocks[k], shapes, 1, merge=False)
             if cache[key] is not None:
                 dy = offsets[k] + cache[key] if dy is None else max(dy, offsets[k] + cache[key])
         if dy is None:
             dy = offsets[j - 1] + blocks[j - 1].extent().top - shapes.extent().bottom
-        offsets.append(_ceil(dy))
+        offsets.append(grid_ceil(dy))
     extent = db.Box()
     for shapes, dy in zip(blocks, offsets):
         extent += shapes.extent().moved(0, dy)
@@ -656,30 +583,28 @@ def _realize(blocks, shapes, offsets):
 
 
 class _Design:
-    """The block's devices sorted for the floorplans: the plate's well, the vdd pfets and the nfets."""
+    """The block's devices sorted for the floorplans: those of the block's own sections, the vdd pfets and the nfets.
 
-    def __init__(self, spec, layout):
+    The block's floorplan module names the devices that its own sections place, and makes those sections.
+    """
+
+    def __init__(self, spec, layout, floorplan):
         self.spec = spec
         self.layout = layout
         self.nets = terminals(spec)
         self.cache = {}
         self.devices = {}
-        well = self.nets[PLATE]["b"]
-        self.sides, self.p, self.n = [], [], []
+        self.floorplan = floorplan.Floorplan(spec, self.nets)
+        self.p, self.n = [], []
         self.p_stacks, self.n_stacks = [], []
         self.p_well = self.n_body = None
         for name, device in spec.devices.items():
-            if name in (PLATE, MIM):
+            if name in self.floorplan.placed:
                 continue
             if not device.is_mos:
-                raise LayoutError(f"{name} is a capacitor other than {MIM}, which the layout can't place")
+                raise LayoutError(f"{name} is a capacitor that the floorplan of {spec.name} does not place")
             nets = self.nets[name]
             pfet = device.type.startswith("pfet")
-            if pfet and nets["b"] == well:
-                if device.stack > 1:
-                    raise LayoutError(f"{name} is a stack on the well of {PLATE}, which the layout can't place")
-                self.sides.append(name)
-                continue
             if pfet:
                 if self.p_well not in (None, nets["b"]):
                     raise LayoutError(f"{name} has its well on {nets['b']}, a third well the layout can't place")
@@ -724,14 +649,8 @@ class _Design:
             device, net, flavor = devices.tap(self.layout, "n", 290, 410), self.p_well, "ntap"
         return self.part(f"tap:{net}:{number}", device, {"b": net}, flavor)
 
-    def macro(self, orient):
-        sides = [self.mos(name, db.Trans.R90) for name in self.sides]
-        well = self.nets[PLATE]["b"]
-
-        def make_tap():
-            return self.part(f"tap:{well}", devices.tap(self.layout, "n", 290, 410), {"b": well}, "ntap")
-
-        return _macro(self.layout, self.spec, self.nets, self.part, sides, make_tap, orient)
+    def macros(self, orient):
+        return self.floorplan.macros(self, orient)
 
     def make_piece(self, name, device, nets, count, orient):
         return self.mos(name, orient, count, nets)
@@ -757,9 +676,10 @@ def _plans(design):
     """Every floorplan tried, each with its area, smallest first."""
     found = []
     narrowest = design.narrowest()
-    for orient in (db.Trans.R0, db.Trans.R90):
-        macro = design.macro(db.Trans(orient))
-        least = max(macro.shapes.extent().width(), narrowest)
+    floorplan = design.floorplan
+    for orient in floorplan.orients:
+        macros = design.macros(db.Trans(orient))
+        least = max([macro.shapes.extent().width() for macro in macros.values()] + [narrowest])
         for flat in (False, True):
             for stacks_first in (True, False):
                 for width in range(least, least + 6001, 250):
@@ -767,15 +687,16 @@ def _plans(design):
                         sections = design.sections(width, flat, stacks_first)
                     except LayoutError:
                         continue
-                    shapes = {"k": [macro.shapes], "n": [row.block for row in sections["n"]],
-                              "p": [row.block for row in sections["p"]]}
-                    blocks = {"k": [macro], "n": sections["n"], "p": sections["p"]}
+                    shapes = {key: [macro.shapes] for key, macro in macros.items()}
+                    shapes.update(n=[row.block for row in sections["n"]], p=[row.block for row in sections["p"]])
+                    blocks = {key: [macro] for key, macro in macros.items()}
+                    blocks.update(n=sections["n"], p=sections["p"])
                     cache = {}
-                    for order in ORDERS:
+                    for order in floorplan.orders:
                         sequence = [shape for key in order for shape in shapes[key]]
                         offsets, extent = _assemble(sequence, cache)
                         label = f"{order}, {width} nm wide, {'flat' if flat else 'upright'}, " \
-                                f"{'stacks first' if stacks_first else 'stacks last'}, plate {orient}"
+                                f"{'stacks first' if stacks_first else 'stacks last'}, {floorplan.label} {orient}"
                         found.append((extent.width(), extent.height(), label,
                                       [block for key in order for block in blocks[key]], sequence, offsets))
     found.sort(key=lambda item: (item[0] * item[1], item[2]))
@@ -866,7 +787,7 @@ def _insert(top, item):
 
 def plan(spec, layout):
     """The smallest floorplan that routes, with its routes."""
-    design = _Design(spec, layout)
+    design = _Design(spec, layout, block_module(spec.name, "floorplan"))
     tries = []
     for width, height, label, blocks, shapes, offsets in _plans(design):
         for margin in MARGINS:

@@ -1,66 +1,16 @@
 import math
-import re
-from dataclasses import dataclass
 
 import numpy
 from scipy.integrate import quad, solve_ivp
 from scipy.optimize import brentq
 
-from .corners import table_name
+from ...corners import table_name
+from ...devices import TABLE_WIDTH_MAX, ModelError, junctions_on, stack_current
 
 WINDOW_S = 0.5
 MAX_STEP_S = 2e-4
 MAX_EVALUATIONS = 400_000
-# the device tables stop at 5 um, so a wider device scales that width's fit by W/L
-TABLE_WIDTH_MAX = 5.0
-MOS_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+(.*)$", re.I)
-PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
 CHAIN_POINTS = 161
-
-
-class ModelError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Junction:
-    kind: str
-    area: float
-    perimeter: float
-
-
-def junctions_on(netlist_text, net):
-    """Source and drain junctions that a flat netlist puts on net, from its AD, AS, PD and PS.
-
-    The kit's models leave the gate edge out of the sidewall (permod = 1), so W is taken off each PD and PS.
-    """
-    found = []
-    for line in netlist_text.splitlines():
-        match = MOS_LINE.match(line.strip())
-        if not match:
-            continue
-        drain, _, source, body, model, rest = match.groups()
-        if "fet" not in model:
-            continue
-        values = {key.lower(): float(value) for key, value in PARAMETER.findall(rest)}
-        kind = "p" if model.startswith("pfet") else "n"
-        for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            if terminal == net and terminal != body:
-                if area not in values or perimeter not in values or "w" not in values:
-                    raise ModelError(f"device on {net} lacks W, {area.upper()} or {perimeter.upper()}: {line.strip()}")
-                found.append(Junction(kind, values[area], max(values[perimeter] - values["w"], 0.0)))
-    return found
-
-
-def stack_current(model, units, vgs, vds, w, l):
-    """Weak-inversion current of units equal devices in series with one gate."""
-    if units == 1:
-        return model.current(vgs, vds, w, l)
-    ut = model.ut
-    if vds <= 0:
-        return 0.0
-    share = model.current(vgs, vds / units, w, l)
-    return share * math.expm1(-vds / ut) / math.expm1(-vds / (units * ut)) / units
 
 
 class Neuron:
@@ -272,7 +222,6 @@ class Neuron:
         one, ten = figures["t_int_1p_ms"], figures["t_int_10p_ms"]
         figures["ratio"] = one / ten if one and ten else None
         return figures
-
 
 
 def _series(first, second):

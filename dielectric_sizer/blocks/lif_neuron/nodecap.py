@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners as corner_files
+from ... import corners as corner_files
+from .. import BlockError
 
 FREQUENCY = 1e3
 BIASES = {
@@ -19,7 +20,7 @@ SOURCES = {"mem": "vm", "na": "vn", "k": "vk"}
 PRINTED = re.compile(r"^imag\(i\((v[mnk])\)\)\s*=\s*(\S+)\s*$")
 
 
-class CapacitanceError(RuntimeError):
+class CapacitanceError(BlockError):
     pass
 
 

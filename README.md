@@ -16,20 +16,21 @@ On a fresh machine of the project's kind, two commands are needed:
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds every crossing of the study as a corner, and `signoff/lif_neuron_crossings.toml` includes it for the study's mismatch runs. The project's own keys in `signoff/pending` (`study:crossings:CORNER`, `holdout:...`) list what the study and the fresh-seed runs found unmet. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
+The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds every crossing of the study as a corner, and `signoff/lif_neuron_crossings.toml` includes it for the study's mismatch runs. The project's own keys in `signoff/pending` (`study:crossings:CORNER` and `holdout:...`) list what the crossings study and the fresh-seed runs find unmet, and none of them is open in this version. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
 
 ## Commands
 
 | Command | Output |
 |---|---|
-| `dielectric-sizer characterize` | `data/devices/*.csv`: ngspice sweeps of nfet_01v8, pfet_01v8 and pfet_01v8_lvt and their drain junctions at each process and temperature of `signoff/lif_neuron_crossings.toml` (tt, ss, ff, sf and fs at 0 C and 70 C), committed and rerun only when the kit or the corners change |
+| `dielectric-sizer characterize` | `data/devices/*.csv`: ngspice sweeps of nfet_01v8, pfet_01v8 and pfet_01v8_lvt and their drain junctions at each process and temperature of every block's `signoff/NAME_crossings.toml` (tt, ss, ff, sf and fs at 0 C and 70 C for the neuron), committed and rerun only when the kit or the corners change |
 | `dielectric-sizer size spec/lif_neuron.toml` | `build/lif_neuron/sized.toml`, `build/lif_neuron/sizing.json` and `build/netlist/lif_neuron.spice` |
 | `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
 | `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
+| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER` |
 | `python3 -m dielectric_sizer.capm GDS --report FILE` | the project's check of the kit's rule capm.10, coded as the kit's older KLayout deck codes it: each marker with its layer and place, then the count; exit status 1 on any marker and 2 on a file that can't be read |
 
-`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes. `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for every block, and `make crossings` runs the crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for every block, and `make crossings` runs the crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
 
 ## Sizing
 
@@ -47,13 +48,28 @@ The capacitances of mem, na and k are measured with an ngspice AC analysis of th
 
 The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run signoff/lif_neuron.toml` of this version, t_int at 1 pA at tt came out at 52.4 ms against the 45 ms target. The design, its equations, the measured figures at every corner and the recorded attempts are in the chapter "Leaky integrate-and-fire neuron" of the manual.
 
+## Blocks
+
+Each block is a package of `dielectric_sizer/blocks/` that bears the block's name and is listed in `NAMES` in `dielectric_sizer/blocks/__init__.py`. The spec reader, the netlist writer, the placer, the post scripts and the commands `size` and `predict` find the package by the name in the spec's `[block]` table, and a spec of a block that is not listed is refused. A block's package holds these parts:
+
+| Part | Contents |
+|---|---|
+| `__init__.py` | `SCHEMA`: the ports, the devices with the types each may take, the targets, the replicas that must use the unit device of their original, and the devices whose stack must equal another's |
+| `NAME.spice.j2` | the jinja2 netlist template |
+| `sizing.py` | `size` and `predict`, which the commands of those names call with the parsed spec |
+| `floorplan.py` | `Floorplan`: the devices that the block's own sections place, those sections, and the orders in which they are stacked with the rows of nfets (`n`) and of vdd pfets (`p`) that the placer fills |
+| `post.py` | `BENCHES`: the figures of each bench, by its name |
+
+The neuron's package also holds its equations (`equations.py`) and the measurement of the capacitances of mem, na and k (`nodecap.py`).
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, neuron equations and solver, layout generators, router, post scripts |
+| `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, sizing helpers, layout generators, placer and router, post-script plumbing, capm.10 check and command line |
+| `dielectric_sizer/blocks/` | one package for each block (section Blocks) |
+| `dielectric_sizer/blocks/lif_neuron/` | the neuron: its spec schema, equations, node capacitances, sizing steps, floorplan, bench figures and netlist template |
 | `data/devices/` | device tables written by `dielectric-sizer characterize` |
-| `dielectric_sizer/templates/` | jinja2 netlist templates |
 | `spec/` | the sizes and targets of each block |
 | `benches/` | ngspice testbenches run by signoff |
 | `signoff/` | signoff configurations, copies of the locked limits, the pending list |
