@@ -153,4 +153,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run as -m, this file is __main__, while the blocks raise the WaveformError of dielectric_sizer.post
+    from dielectric_sizer.post import main as package_main
+
+    sys.exit(package_main())

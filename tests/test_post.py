@@ -1,4 +1,7 @@
 import json
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -249,3 +252,12 @@ def test_linearity_missing_run_fails(tmp_path, capsys):
     assert code == 1
     assert "lin_3p.txt" in err
     assert figures == {}
+
+
+def test_post_run_as_a_module_reports_a_missing_file_without_a_traceback(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "dielectric_sizer.post", "lif_neuron", "idle", "--dir",
+                             str(tmp_path), "--vdd", "0.4"], capture_output=True, text=True,
+                            cwd=Path(__file__).resolve().parents[1])
+    assert result.returncode == 1
+    assert result.stderr.startswith("post: ") and "idle.txt" in result.stderr
+    assert "Traceback" not in result.stderr
