@@ -120,6 +120,11 @@ def _row(low, high, size, space, margin, what):
     return [start + i * (size + space) for i in range(count)]
 
 
+def _contact_end(cut, diff_enclosure):
+    """Length of diffusion from its end to the gate that holds a contact column, or poly.7 if that is longer."""
+    return max(rule("licon.11") + cut + diff_enclosure, rule("poly.7"))
+
+
 def _check_fit(name, value, need):
     if value < need:
         raise RuleError(f"{value} nm is below the contact fit of {name} ({need} nm)")
@@ -160,7 +165,7 @@ def mos(layout, kind, w, l, fingers=1, stack=1, body=True, compact=False):
     li_enclosure = rule("li.5")
     li_space = rule("li.3")
 
-    end = max(to_gate + cut + diff_enclosure, rule("poly.7"))
+    end = _contact_end(cut, diff_enclosure)
     if stack > 1:
         pitch = l + rule("poly.2")
         gates = stack
@@ -268,7 +273,7 @@ def plate(layout, w, l, reach=0):
     li_enclosure = rule("li.5")
     li_space = rule("li.3")
 
-    end = max(rule("licon.11") + cut + diff_enclosure, rule("poly.7"))
+    end = _contact_end(cut, diff_enclosure)
     right = end + l + max(end, on_grid(reach + cut // 2 + diff_enclosure))
     sketch = _Sketch()
     sketch.add("diff", db.Box(0, 0, right, w))

@@ -142,9 +142,10 @@ class Sizer:
         """
         if not self.reset_corners:
             raise SizingError(["the reset strength needs at least one reset corner"])
+        text = netlist.render(design)
         least = math.inf
         for corner in self.reset_corners:
-            model = Neuron(design, self.library, corner, None, netlist.render(design))
+            model = Neuron(design, self.library, corner, None, text)
             least = min(least, model.current("M_K", corner.vdd, model.v_sw()) / 10e-12)
         return least
 
