@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BLOCKS = lif_neuron
+BLOCKS = lif_neuron brownout
 
 # corners of the neuron's crossings study, beyond the five locked ones
 CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh \
@@ -8,7 +8,7 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-.PHONY: all install build signoff unit test clean crossings $(BLOCKS:%=build-%)
+.PHONY: all install build signoff unit test clean crossings crossings-brownout $(BLOCKS:%=build-%)
 
 all: install build signoff
 
@@ -19,14 +19,19 @@ build: $(BLOCKS:%=build-%)
 
 # sized netlist, layout, the capm.10 check, extraction, then the prediction from the extracted netlist;
 # the check fails on any marker, and a run that leaves no count in its report fails too
-$(BLOCKS:%=build-%): build-%: spec/%.toml
+build-lif_neuron: spec/lif_neuron.toml
 	$(PYTHON) -m dielectric_sizer.cli size $<
-	$(PYTHON) -m dielectric_sizer.cli layout build/$*/sized.toml
-	rm -f build/capm/$*.txt
-	$(PYTHON) -m dielectric_sizer.capm build/gds/$*.gds --report build/capm/$*.txt
-	grep -qx 'markers 0' build/capm/$*.txt
-	signoff extract signoff/$*.toml $*
-	$(PYTHON) -m dielectric_sizer.cli predict build/$*/sized.toml --netlist build/extracted/$*.spice --corners signoff/$*_crossings.toml
+	$(PYTHON) -m dielectric_sizer.cli layout build/lif_neuron/sized.toml
+	rm -f build/capm/lif_neuron.txt
+	$(PYTHON) -m dielectric_sizer.capm build/gds/lif_neuron.gds --report build/capm/lif_neuron.txt
+	grep -qx 'markers 0' build/capm/lif_neuron.txt
+	signoff extract signoff/lif_neuron.toml lif_neuron
+	$(PYTHON) -m dielectric_sizer.cli predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice \
+		--corners signoff/lif_neuron_crossings.toml
+
+# the monitor has no layout yet: the divider solved, its netlist and its predictions from the schematic
+build-brownout: spec/brownout.toml
+	$(PYTHON) -m dielectric_sizer.cli size $<
 
 # every block is signed off even after one fails, and the pending list is printed either way
 signoff: build
@@ -39,6 +44,12 @@ signoff: build
 crossings: build-lif_neuron
 	signoff sim signoff/lif_neuron_crossings.toml idle rate --samples 30 --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 		--out build/crossings
+
+# the monitor's crossings study on its schematic, outside CI
+BROWNOUT_CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
+crossings-brownout: build-brownout
+	signoff sim signoff/brownout_crossings.toml trip --schematic --samples 30 \
+		--corner $(subst $(space),$(comma),$(BROWNOUT_CROSSINGS)) --out build/crossings-brownout
 
 unit:
 	$(PYTHON) -m pytest -q

@@ -55,8 +55,28 @@ def _mos_lines(device, drain, gate, source, body):
     return lines
 
 
+def _resistor_lines(device, first, last, body):
+    """A stack of equal segments in series from first to last, named as in the layout from first."""
+    nodes = [first] + [f"{device.name.lower()}_{i}" for i in range(1, device.stack)] + [last]
+    tag = (lambda i: f"_{i + 1}") if device.stack > 1 else (lambda i: "")
+    return [
+        f"X{device.name}{tag(i)} {nodes[i]} {nodes[i + 1]} {body} {device.model} w={_number(device.w)} "
+        f"l={_number(device.l)}"
+        for i in range(device.stack)
+    ]
+
+
+def _bjt_lines(device, collector, base, emitter):
+    tag = (lambda i: f"_{i + 1}") if device.units > 1 else (lambda i: "")
+    return [f"X{device.name}{tag(i)} {collector} {base} {emitter} {device.model}" for i in range(device.units)]
+
+
 def instance_lines(spec, name, *nets):
     device = spec.devices[name]
+    if device.is_resistor or device.is_bjt:
+        if len(nets) != 3:
+            raise specs.SpecError(f"{name} needs three nets")
+        return (_resistor_lines if device.is_resistor else _bjt_lines)(device, *nets)
     if device.is_mos:
         if len(nets) != 4:
             raise specs.SpecError(f"{name} needs four nets")

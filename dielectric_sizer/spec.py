@@ -7,6 +7,8 @@ from . import blocks
 
 MOS_TYPES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 CAP_TYPES = ("cap_mim_m3_1",)
+RES_TYPES = ("res_xhigh_po",)
+BJT_TYPES = ("pnp_05v5_W0p68L0p68",)
 
 # smallest and largest drawn sizes, in um, that the kit's models bin
 MOS_W_MIN = 0.42
@@ -16,6 +18,12 @@ MOS_L_MAX = 20.0
 LVT_L_MIN = 0.35
 MIM_MIN = 1.0
 MIM_MAX = 30.0
+# the widths that the kit draws res_xhigh_po in, and the segment lengths accepted here
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_L_MIN = 0.5
+RES_L_MAX = 500.0
+# the vertical pnp comes in one drawn size
+PNP_SIDE = 0.68
 
 
 class SpecError(ValueError):
@@ -51,6 +59,14 @@ class Device:
     @property
     def is_mos(self):
         return self.type in MOS_TYPES
+
+    @property
+    def is_resistor(self):
+        return self.type in RES_TYPES
+
+    @property
+    def is_bjt(self):
+        return self.type in BJT_TYPES
 
     @property
     def model(self):
@@ -118,6 +134,17 @@ def _device(name, table, allowed):
         _in_range(l, MIM_MIN, MIM_MAX, f"{where}.l")
         if fingers != 1 or stack != 1 or units != 1:
             raise SpecError(f"{where}: a capacitor takes no fingers, stack or units")
+    elif kind in RES_TYPES:
+        if w not in RES_WIDTHS:
+            raise SpecError(f"{where}.w = {w} is not a width of {kind} ({', '.join(map(str, RES_WIDTHS))} um)")
+        _in_range(l, RES_L_MIN, RES_L_MAX, f"{where}.l")
+        if fingers != 1 or units != 1:
+            raise SpecError(f"{where}: a resistor takes no fingers or units, only a stack of equal segments")
+    elif kind in BJT_TYPES:
+        if w != PNP_SIDE or l != PNP_SIDE:
+            raise SpecError(f"{where}: {kind} is drawn {PNP_SIDE} by {PNP_SIDE} um, not {w} by {l}")
+        if fingers != 1 or stack != 1:
+            raise SpecError(f"{where}: a bipolar takes no fingers or stack, only units in parallel")
     else:
         _in_range(w, MOS_W_MIN, MOS_W_MAX, f"{where}.w")
         _in_range(l, LVT_L_MIN if kind == "pfet_01v8_lvt" else MOS_L_MIN, MOS_L_MAX, f"{where}.l")

@@ -24,9 +24,9 @@ def test_good_spec_gives_every_device():
     assert design.target["reset_corners"] == ("fs_cold", "ss_cold")
 
 
-@pytest.mark.parametrize("name", ["brownout", "LIF_neuron", ""])
+@pytest.mark.parametrize("name", ["monitor", "LIF_neuron", ""])
 def test_unknown_block_is_refused(name):
-    with pytest.raises(spec.SpecError, match=rf"block\.name = '{name}' is not a known block \(known: lif_neuron\)"):
+    with pytest.raises(spec.SpecError, match=rf"block\.name = '{name}' is not a known block \(known: lif_neuron, brownout\)"):
         parse_with('name = "lif_neuron"', f'name = "{name}"')
 
 
@@ -34,7 +34,6 @@ def test_unknown_block_is_refused(name):
 def test_every_block_has_its_parts_template_and_corner_files(name):
     assert isinstance(blocks.module(name).SCHEMA, spec.Schema)
     assert callable(blocks.module(name, "sizing").size) and callable(blocks.module(name, "sizing").predict)
-    assert blocks.module(name, "floorplan").Floorplan
     assert blocks.module(name, "post").BENCHES
     assert (blocks.folder(name) / f"{name}.spice.j2").is_file()
     assert (ROOT / blocks.limits(name)).is_file()
@@ -261,3 +260,9 @@ def test_compensator_stack_equal_to_the_reset_is_accepted():
 def test_mim_plate_for_k_is_refused():
     with pytest.raises(spec.SpecError, match=r"devices\.C_k\.type = 'cap_mim_m3_1' is not allowed"):
         parse_with('[devices.C_k]\ntype = "pfet_01v8"', '[devices.C_k]\ntype = "cap_mim_m3_1"')
+
+
+def test_neuron_has_a_floorplan_and_the_monitor_not_yet():
+    assert blocks.module("lif_neuron", "floorplan").Floorplan
+    with pytest.raises(blocks.BlockError, match="brownout has no floorplan yet"):
+        blocks.module("brownout", "floorplan")

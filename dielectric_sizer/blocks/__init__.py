@@ -2,13 +2,15 @@ import importlib
 from pathlib import Path
 
 # every block that the spec reader knows, each a package of this folder
-NAMES = ("lif_neuron",)
+NAMES = ("lif_neuron", "brownout")
 
 
 def module(name, part=None):
     """A known block's package, or one of its modules: sizing, floorplan or post."""
     if name not in NAMES:
         raise KeyError(f"{name!r} is not a known block")
+    if part and not (folder(name) / f"{part}.py").is_file():
+        raise BlockError(f"{name} has no {part} yet")
     return importlib.import_module(f"{__name__}.{name}" + (f".{part}" if part else ""))
 
 
