@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 36m {vdd} 40m {vdd} 52m 1.2 64m {vdd} 66m {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5u 66m 0 20u
+tran 10u 66m 0 100u
 wrdata trip.txt v(vdd) v(pgood) v(xdut.ref) i(vdd)
 .endc
 .end
