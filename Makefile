@@ -29,7 +29,7 @@ build-lif_neuron: spec/lif_neuron.toml
 	$(PYTHON) -m dielectric_sizer.cli predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice \
 		--corners signoff/lif_neuron_crossings.toml
 
-# the monitor has no layout yet: the divider solved, its netlist and its predictions from the schematic
+# the monitor has no layout yet: its sizing, netlist and predictions from the schematic
 build-brownout: spec/brownout.toml
 	$(PYTHON) -m dielectric_sizer.cli size $<
 

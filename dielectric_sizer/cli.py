@@ -33,20 +33,25 @@ def _size(args):
     design = spec.load(args.spec)
     steps = blocks.module(design.name, "sizing")
     try:
-        sized, _, found = steps.size(design, args.out, args.corners, args.data)
+        sized, predicted, found = steps.size(design, args.out, args.corners, args.data)
     except sizing.SizingError as error:
         print("dielectric-sizer: the target can't be met:", file=sys.stderr)
         for reason in error.reasons:
             print(f"  {reason}", file=sys.stderr)
         return 3
     print(f"{args.out}/{sized.name}/sizing.json")
+    for line in getattr(steps, "summary", lambda _: ())(predicted):
+        print(line)
     _print_misses(found)
     return 0
 
 
 def _predict(args):
     design = spec.load(args.sized)
-    _, found = blocks.module(design.name, "sizing").predict(design, args.netlist, args.out, args.corners, args.data)
+    steps = blocks.module(design.name, "sizing")
+    predicted, found = steps.predict(design, args.netlist, args.out, args.corners, args.data)
+    for line in getattr(steps, "summary", lambda _: ())(predicted):
+        print(line)
     _print_misses(found)
     return 0
 

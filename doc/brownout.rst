@@ -1,7 +1,7 @@
 Brown-out monitor
 =================
 
-The monitor watches its own 1.8 V supply and drives pgood low while the supply lies below its trip point. It needs no reference or bias from outside. A divider of equal res_xhigh_po segments gives a fraction of the supply on tap, a current-mode bandgap core gives the reference ref near 0.6 V, and a comparator with an nfet input pair and lvt loads compares the two. The lowest segment of the divider is shorted while pgood is low, which sets the hysteresis.
+The monitor watches its own 1.8 V supply and drives pgood low while the supply lies below its trip point. It needs no reference or bias from outside. A divider of equal res_xhigh_po segments gives a fraction of the supply on tap, a current-mode bandgap core gives the reference ref near 0.74 V, and a comparator with an nfet input pair and lvt loads compares the two. The lowest segment of the divider is shorted while pgood is low, which sets the hysteresis.
 
 Ports
 -----
@@ -20,18 +20,37 @@ Ports
      - ground
    * - pgood
      - output
-     - high while the supply is above the release point
+     - high while the supply is above the release point, low below the trip point and during power-up
 
 Circuit
 -------
 
-The core runs three equal pfet_01v8_lvt mirrors from one gate line pg. The first feeds Q_1, a single vertical pnp, at node a. The second feeds R_1 over Q_2, eight such pnp in parallel, at node b. An amplifier of an nfet pair with an lvt mirror load holds a at b through pg, so R_1 carries I = U_T ln(8) / R_1, a current proportional to absolute temperature. Its tail is a resistor, so that it works before the core does. The third mirror feeds ref, where R_5 to ground lies beside R_4 over Q_3, which gives
+Core
+~~~~
 
-    V_ref = R_5 / (R_4 + R_5) (V_BE3 + I R_4).
+The core is a current-mode (Banba) bandgap. Three equal pfet_01v8_lvt mirrors M_p1, M_p2 and M_p3 share the gate line pg. M_p1 feeds node a, where Q_1, a single vertical pnp_05v5_W0p68L0p68, lies beside R_2a. M_p2 feeds node b, where R_1 over Q_2, eight such pnp in parallel, lies beside R_2b. The amplifier, an nfet pair M_a1 and M_a2 with the lvt mirror load M_l1 and M_l2 and the resistor tail R_at, holds a at b through pg. Each branch then carries
 
-The sum in the bracket is the classic bandgap voltage near 1.2 V when R_4 / R_1 is about 10.6, so that the rise of I R_4 with temperature cancels the fall of V_BE3, and R_5 / (R_4 + R_5) scales it to about 0.6 V. Each branch of the core needs only one mirror's saturation voltage above a base-emitter voltage, about 0.85 V at 0 C, which leaves room below the trip.
+    I = U_T ln(8) / R_1 + V_BE1 / R_2a,
 
-The start-up pulls pg down through M_s2 while kr is low. kr sits on six nfet diodes fed by a copy of the core current, so it rises to the rail once the core runs and turns M_s2 off, after which the start-up draws nothing. The output stage pulls o up with another copy of the core current and down with M_o2 from the comparator, and M_q2 holds o low while kr is low. C_o slows the rise of o to about 100 us, so pgood waits for ref to settle at start-up. The first inverter after o reads o as low until o is near the rail, so pgood stays low while the supply is too low for any of this to work.
+a current proportional to absolute temperature through R_1 and one that falls with temperature through R_2a. M_p3 copies it into R_3, so that
+
+    V_ref = R_3 (U_T ln(8) / R_1 + V_BE1 / R_2a).
+
+The two terms cancel in temperature when R_2a / R_1 is near 10. The resistor tail lets the amplifier work before the core does. C_c, an lvt pfet used as a capacitor on pg, sets the amplifier's dominant pole and slows the turn-on of the core at start-up.
+
+Each branch needs one base-emitter voltage and the drop of its mirror stack, so the core regulates from about 1.1 V at ss_cold. The comparator compares at ref, well below the trip.
+
+Start-up and the ready signal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core also holds a stable state with no current. While pgood is low, M_ku, a long pfet_01v8 with its source on pgb and its gate on ref, lifts kr as long as ref has not risen, and M_s then pulls pg down until the core runs. Once ref stands, M_kd holds kr at 0 V. Because the source of M_ku is pgb, the start-up draws nothing while pgood is high.
+
+The output node o is pulled up by M_o1, a copy of the core current, and down by M_o2 from the comparator. Two keepers hold o low until the reference is ready. M_qr does so while kr is high, that is while ref has not risen. M_qd does so while kp is high. kp is an inverter of pg (M_du, a copy of the core current, against M_dd), and it is high while the amplifier has pulled pg low because the mirrors lack headroom, which is the case in dropout although ref may already have risen part of the way. C_o slows the rise of o. The first inverter after o (M_i1 over the long M_i2) reads o as low until o is near the rail, and M_i3 with M_i4 drives pgood.
+
+Divider and comparator
+~~~~~~~~~~~~~~~~~~~~~~
+
+The divider is R_top over R_bot over R_sw, all of one unit segment. M_h shorts R_sw while pgood is low. The comparator's c falls when tap rises above ref, and o then rises.
 
 The falling trip point is
 
@@ -46,4 +65,187 @@ Shorting a segment of R_top instead would put the release below the trip, and th
 Sizing
 ------
 
-``dielectric-sizer size spec/brownout.toml`` splits the divider's equal segments into R_top, R_bot and R_sw so that the hysteresis reaches ``hysteresis_mv`` with the trip nearest ``v_trip_v`` for a reference of ``v_ref_v``. It then reads ref and the supply current from an ngspice operating point of the netlist at every corner at 1.8 V, and predicts the trip, release and hysteresis there. The divider and the comparator input pair and the core's mirrors use one unit device each, and the spec reader refuses a replica of another unit. The mismatch sizing of the mirrors and of the pair from the kit's matching constants, the dropout report of each branch and the supply current of each branch are not part of the tool yet, and the sizes of the core, comparator and output stage are set by hand in the spec.
+``dielectric-sizer size spec/brownout.toml`` sizes the monitor in four steps.
+
+1. Flat reference: the counts of R_2a and R_2b (equal) are set by secant steps so that ref is equal at 0 C and 70 C at tt. Each trial settles the netlist after a power-up ramp at both temperatures.
+2. Matching: the spread of ref and the comparator's input offset are predicted from the kit's matching constants (the parameters sw_mm_* of the kit's models_global.spice). A probed copy of the netlist has a 0 V source in series with the gate of every MOS, at the first end of every resistor stack and at the emitter of every pnp, and ngspice's DC sensitivity analysis gives the derivative of ref and of c to each source. Each derivative is multiplied by the device's own sigma (A_VT over the square root of its gate area, the resistor's relative sigma times the voltage across it, U_T times the pnp's relative saturation-current sigma) and the products are added in squares. The comparator is probed with its tap input moved onto ref, so that it sits balanced. The spread of the trip point adds the divider's own mismatch. At ss_cold, where the spread is widest, the mirrors M_p1 to M_p3 and M_l1, M_l2 and the comparator loads grow in stack and the pairs M_a1, M_a2 and M_c1, M_c2 in width, the largest share first, until the trip window holds four sigma of the trip point.
+3. Trip point: R_3 and the divider split are chosen together, ref staying between 0.6 V and 0.75 V, for the trip nearest ``v_trip_v`` with at least ``hysteresis_mv`` of hysteresis. A segment of R_3 moves the trip by less than a segment of the divider, so the two together land closer than the divider alone.
+4. Report: at every corner of the limits file the tool settles the netlist, and writes to ``build/brownout/sizing.json`` ref, the trip, release and hysteresis, the supply current and that of each branch, the spread of ref, of the comparator offset and of the trip point, and the dropout supply of each branch. At the sf and fs corners of ``signoff/brownout_crossings.toml`` it reports the dropout and the currents too. It prints one line for each corner and the rows it expects to miss.
+
+The dropout supply of a branch is the lowest supply at which the branch keeps its headroom, read from the settled node voltages and the saturation voltages of its devices: the mirror's output node plus the drop across its stack, and for the amplifier the larger of the load's gate voltage and the mirror's gate voltage, each above the tail and the input pair's saturation voltage. The core branches and the amplifier form one loop and take the largest of their figures, and ref and the comparator take that of the loop too.
+
+The operating points are taken from a short power-up ramp (5 ms up, 2 ms held), because ngspice's operating point at gmin=1e-15 can settle on a solution with nets below ground, which no supply ramp reaches. Every net must lie within 0.1 V of the rails.
+
+Sizes
+-----
+
+The spec gives the starting sizes and the sizer sets the segment counts of R_2a, R_2b, R_3 and the divider. The sized design (``build/brownout/sized.toml`` of this version) has these sizes, lengths in um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - Size
+   * - M_p1, M_p2, M_p3
+     - pfet_01v8_lvt
+     - 2/20, stack of 4
+   * - M_l1, M_l2
+     - pfet_01v8_lvt
+     - 2/20, stack of 4
+   * - M_a1, M_a2
+     - nfet_01v8
+     - 20/10
+   * - Q_1, Q_2
+     - pnp_05v5_W0p68L0p68
+     - one against eight
+   * - R_1, R_2a, R_2b, R_3
+     - res_xhigh_po
+     - segments of 0.35/160: 2, 22, 22 and 13
+   * - R_at, R_ct
+     - res_xhigh_po
+     - 5 segments of 0.35/160 each
+   * - C_c
+     - pfet_01v8_lvt
+     - 10/10
+   * - M_ku, M_kd, M_s
+     - pfet_01v8, nfet_01v8
+     - 0.42/16, 4/1, 0.42/8
+   * - M_du, M_dd
+     - pfet_01v8_lvt, nfet_01v8
+     - 0.5/20 stack of 4, 0.42/1
+   * - R_top, R_bot, R_sw
+     - res_xhigh_po
+     - segments of 0.35/160: 14, 13 and 1
+   * - M_c1, M_c2
+     - nfet_01v8
+     - 8/8
+   * - M_cl1, M_cl2
+     - pfet_01v8_lvt
+     - 2/20
+   * - M_o1, M_o2, M_qr, M_qd, C_o
+     - lvt pfet and nfet_01v8
+     - 0.5/20 stack of 4, 1/4, 1/0.5, 1/0.5, 12/12
+   * - M_i1, M_i2, M_i3, M_i4
+     - pfet_01v8, nfet_01v8
+     - 4/0.35, 0.42/8, 0.42/1, 0.42/1
+
+The flattening step tried 22 and 26 segments of R_2a, whose slopes of ref from 0 C to 70 C at tt were -0.48 mV and +10.2 mV, and kept 22. The matching step predicted a trip sigma of 23.8 mV at ss_cold with the starting sizes, 6.3 sigma inside the window, so no device grew.
+
+Measured figures
+----------------
+
+The figures below come from the whole ``signoff run signoff/brownout.toml`` of this version on the schematic (the monitor has no layout yet), with the trip bench at 0.05 V/ms. Predicted figures are those of ``dielectric-sizer size`` in the same build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip, predicted / bench (V)
+     - Release, predicted / bench (V)
+     - Hysteresis, predicted / bench (mV)
+     - Power-up (V)
+     - Held low (mV)
+     - Supply, predicted / bench (uA)
+   * - tt
+     - 1.476 / 1.481
+     - 1.533 / 1.542
+     - 56.8 / 60.8
+     - 1.542
+     - 1.44
+     - 0.288 / 0.288
+   * - ss_cold
+     - 1.477 / 1.481
+     - 1.534 / 1.541
+     - 56.8 / 60.2
+     - 1.541
+     - 0.012
+     - 0.246 / 0.246
+   * - ss_hot
+     - 1.476 / 1.484
+     - 1.532 / 1.543
+     - 56.8 / 59.5
+     - 1.543
+     - 0.016
+     - 0.248 / 0.248
+   * - ff_cold
+     - 1.473 / 1.479
+     - 1.530 / 1.538
+     - 56.7 / 58.5
+     - 1.538
+     - 0.028
+     - 0.341 / 0.341
+   * - ff_hot
+     - 1.472 / 1.484
+     - 1.529 / 1.541
+     - 56.6 / 57.4
+     - 1.540
+     - 0.012
+     - 0.343 / 0.343
+
+No corner shows an extra edge of pgood. The bench trips 4 to 12 mV above the prediction, which takes the comparator as ideal. The supply current is that of the settled operating point against the mean over the hold at the top of the bench's first ramp.
+
+Reference and dropout
+~~~~~~~~~~~~~~~~~~~~~
+
+The predicted reference lies between 0.7362 V (ff_hot) and 0.7385 V (ss_cold) at the five corners and between 0.7366 V and 0.7376 V at sf and fs. The dropout supply of the core, which the amplifier sets, and of the comparator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core and amplifier (V)
+     - ref and comparator (V)
+   * - tt
+     - 0.999
+     - 1.014
+   * - ss_cold
+     - 1.096
+     - 1.096
+   * - ss_hot
+     - 0.972
+     - 1.015
+   * - ff_cold
+     - 1.002
+     - 1.023
+   * - ff_hot
+     - 0.889
+     - 1.071
+   * - sf_cold
+     - 1.186
+     - 1.186
+   * - sf_hot
+     - 1.062
+     - 1.062
+   * - fs_cold
+     - 0.977
+     - 1.021
+   * - fs_hot
+     - 0.884
+     - 1.066
+
+Every branch works at 1.30 V at ss_cold and sf_cold. The report was compared with an ngspice DC sweep of the supply at ss_cold, where each branch's current left a 5% band of its value at 1.8 V within 0.05 V of the reported supply.
+
+At ss_cold the supply current of 0.246 uA splits into 42 nA in each of the three core branches, 31 nA in the amplifier, 33 nA in the comparator, 10 nA in the dropout detector and 47 nA in the divider; the start-up, the output copy and the inverters draw below 0.1 nA. At ff_hot the split is 57 nA in each core branch, 36 nA, 57 nA, 16 nA and 64 nA.
+
+Mismatch
+~~~~~~~~
+
+The predicted sigma of ref at ss_cold was compared with 30 seeds of ngspice's own mismatch at that corner (tests/test_brownout_matching.py): 9.18 mV predicted against 9.06 mV measured for the starting sizes (which the sizer keeps apart from the segment counts). The predicted sigma of the trip point is 18.5 mV (ff_hot) to 21.9 mV (ss_cold). The largest shares of the spread of ref at ss_cold are those of M_p2, M_p3, Q_1 and M_p1, followed by the amplifier's loads and pair.
+
+Over 150 mismatch samples (30 at each corner) in the whole run, the monitor met every row in 145. Among the measured samples the trip lay between 1.433 V and 1.531 V, the release between 1.491 V and 1.592 V, the hysteresis between 57.0 mV and 63.9 mV, the power-up point between 1.492 V and 1.592 V, and ref at the falling trip between 0.719 V and 0.769 V. Five samples fail:
+
+- ff_hot samples 9 and 17: the core never starts (ref stays below 0.19 V), while pgood rises at 0.90 V and stays high. The start-up and the keeper M_qr act only while pgood is low, because M_ku takes its source from pgb, so once o has risen on the small current of the stalled core nothing holds it low again. This is a functional failure of the design: pgood must never rise without a reference.
+- ff_cold sample 22: the core settles at full current (16.6 uA, ref 40 mV below the supply), so pgood never rises.
+- ff_cold sample 29 and ss_cold sample 1: ngspice stops on a time step too small. In earlier trials such runs jumped within one step to states with nets kilovolts outside the rails, where the kit's res_xhigh_po model makes its resistance negative; the post script refuses any run whose pgood or ref leaves the rails by more than 0.1 V.
+
+The mismatch rows therefore stay open. A trial that took M_ku's source to vdd, so that the start-up acts whatever pgood does, and shortened M_s to 2 um raised the failures to 18 of 155 samples (pgood high near 0.85 V in six ff_hot samples, and more runs leaving the rails), and was not kept.
+
+Known limits
+------------
+
+- The monitor has no layout, so every row is held to the schematic only.
+- A stalled core can raise pgood (above). The start-up must act whenever ref is low, and the output must need the reference to rise.
+- ngspice leaves the physical solution in about 1% of the mismatch runs with the kit's res_xhigh_po model; a tighter tolerance and a step of at most 50 us brought this from about 6% to about 1% of the runs, and smaller steps did not help further.
+- The bench trips 4 to 12 mV above the prediction because the prediction takes the comparator as ideal.
+- No Verilog-A model of the monitor exists yet, so model_trip and model_hysteresis are not measured.

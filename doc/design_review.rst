@@ -16,17 +16,17 @@ The plan was reviewed once before design work began, against the requirements, t
      - The hysteresis has the wrong sense or is four times too small (A, B). With a 1.2 V reference and a 1.5 V trip, shorting a segment of R_top while pgood is low puts the release 20 to 30 mV below the trip, so pgood chatters. Shorting a segment of R_bot sized by the earlier formula gives only 5 to 8 mV.
      - high
      - The lowest segment of R_bot is shorted while pgood is low, and the hysteresis is V_trip R_sw R_top / ((R_top + R_bot)(R_bot - R_sw)).
-     - To come with the brown-out monitor (order of work, step 7): a unit test of the formula against a hand value in both senses, and the trip rows hysteresis and clean_edges.
+     - tests/test_brownout_sizing.py: the formula against a hand value, the sense of the release, and a switch across R_top refused; the trip rows hysteresis and clean_edges, met on the schematic at the five corners in the whole run of the monitor (the layout follows).
    * - 2
      - A 1.2 V bandgap compared at 1.2 V has no headroom at the trip (A, B, C). At ss_cold a pfet_01v8 diode needs 0.9 to 1.0 V, an nfet 0.6 V and a pnp 0.72 V, so the core and the comparator stop working before a 1.5 V trip.
      - high
      - A sub-volt current-mode reference near 0.6 to 0.75 V, lvt mirrors and loads, and an nfet pair comparing at that level. Every branch works at 1.30 V at ss_cold, and the tool reports the dropout supply of each branch at every corner.
-     - To come with the brown-out monitor (step 7): the dropout report with its unit test, and the reference printed by the trip bench at the falling trip.
+     - The tool's dropout report of each branch at every corner and at sf and fs (at most 1.186 V, at sf_cold), tests/test_brownout_dropout.py, which compares it with an ngspice DC sweep at ss_cold, and ref_fall_v of the trip bench.
    * - 3
      - pgood can rise at power-up before the reference regulates (B). With the tap at 0.8 vdd above an unsettled reference, pgood rises near 0.8 V, and a startup row with only a maximum would pass.
      - high
      - pgood is low by default and rises only once the reference is ready. The locked rows power_up (startup_v from 1.35 to 1.71 V) and held_low (pgood at most 200 mV for vdd from 0.8 to 1.3 V) have mismatch rows too.
-     - To come with the brown-out monitor (step 7): the trip rows power_up, held_low and their mismatch rows.
+     - The trip rows power_up and held_low, met on the schematic at the five corners, and their mismatch rows, which still fail: two ff_hot samples whose core never starts raise pgood at 0.9 V (brown-out manual, section Mismatch).
    * - 4
      - Benches fail at their own edges (B). With the net of M_K open the neuron latches after one spike, interval measures fail, the run is voided, and a voided run catches no fault. The clean design can reach the same state at ss_cold.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed once before design work began, against the requirements, t
      - Both stretch budgets close only at tt (C). The crossover current of the first inverter costs about 70 fJ at tt and 2 pJ at ff_hot per spike. The 0.5 uA of the monitor reaches 0.72 uA at ff_hot with res low.
      - medium
      - The first inverter is current-starved (peak crossover current at most 10 pA at tt). The monitor's current is split at ff_hot with res low, about 0.36 uA at nominal, with a divider of at least 17 MOhm.
-     - The stretch row energy_per_spike of the rate bench, measured at every corner and still missed; supply_current comes with the trip bench of the monitor.
+     - The stretch row energy_per_spike of the rate bench, measured at every corner and still missed; the stretch row supply_current of the trip bench, met on the schematic at the five corners (0.25 to 0.34 uA), and the tool's current of each branch of the monitor.
 
 Two limits were found after the review in a trial of the replica of finding 9, and the plan states both. A replica built from a unit length other than that of M_K does not track it (0.42/20 units against 0.42/4 units spread 80 times over the corners). A diode-connected M_ST leaves k at rest where its current equals the leakage of M_p2, so M_K then sinks 1/a times that leakage from mem, and with an lvt M_p2 the neuron never fired. The spec reader refuses a replica whose unit differs from that of M_K and an lvt M_p2, and tests/test_spec_netlist.py holds both cases. The leakage of a regular M_p2 at rest enters the tool only through its integrated neuron model.
 
@@ -95,7 +95,7 @@ The plan was changed after the first closed neuron failed at the skewed corners,
      - The trip of the monitor cannot stay in its window over mismatch with lvt mirrors of 10 um2. The kit gives pfet_01v8_lvt a matching constant of 10.89 mV um, 3.2 times that of nfet_01v8, so two devices of 10 um2 differ by 4.9 mV. At a gm/I_D of 10 per volt this is about 5% of the mirror current (73 mV on a 1.5 V trip), and in weak inversion about 15%.
      - high
      - The mirrors that set V_ref or the PTAT ratio are sized from the kit's matching constants for a ratio error of at most about 1.5%. The dropout criterion holds at ss_cold and at sf_cold. The crossings of the monitor are run on the schematic before its layout is drawn.
-     - To come with the brown-out monitor: the tool's mismatch sizing compared with a 30-seed run at one corner, and trip_falling_mc at every corner.
+     - The tool's mismatch prediction from the kit's constants, compared with 30 seeds at ss_cold in tests/test_brownout_matching.py, the dropout report at ss_cold and sf_cold, and trip_falling_mc at every corner (trip between 1.433 and 1.531 V in the 145 samples that ran and started; the row stays open for the failures named under finding 3). The monitor's crossings on its schematic are recorded in the brown-out manual.
    * - 14
      - The plan had made the cause of the neuron's ratio misses at the slow and cold corners into a design rule. At ss_cold M_n1 (0.42/1) carries 0.47 pA at V_sw, while na needs about 3.6 pA to follow mem at 10 pA. The spike at 10 pA thus lags by about 1.1 ms, and the ratio drops to 7.92 at ss with the passives low at 0 C and to 7.82 at ss_cold on a 0.38 V supply. The rule that capped the crossover current at 10 pA at tt rules out the cure.
      - high

@@ -35,7 +35,7 @@ def write_trip(path, edges=(), bumps=(), corners=CORNERS, columns="time v(vdd) v
     for time, volts in bumps.items():
         pgood[t == time] = volts
 
-    ref = 0.6 + 0.02 * supply
+    ref = np.minimum(0.6 + 0.02 * supply, supply)
     current = np.where((t >= 38e-3) & (t <= 40e-3), HOLD_CURRENT, OTHER_CURRENT)
     rows = [columns] + [" ".join(f"{value:.9e}" for value in row) for row in zip(t, supply, pgood, ref, current)]
     path.write_text("\n".join(rows) + "\n")
@@ -157,6 +157,27 @@ def test_bad_run_fails_without_figures(tmp_path, capsys, write, message):
     assert code == 1
     assert figures == {}
     assert message in err
+
+
+@pytest.mark.parametrize("column, volts, failed", [
+    ("v(xdut.ref)", 1.9001, True), ("v(xdut.ref)", 1.8999, False), ("v(pgood)", -0.1001, True),
+    ("v(pgood)", -0.0999, False)])
+def test_a_run_outside_the_rails_fails(tmp_path, capsys, column, volts, failed):
+    write_trip(tmp_path / "trip.txt", trip_edges())
+    lines = (tmp_path / "trip.txt").read_text().splitlines()
+    index = 1 + lines[0].split().index(column) - 1
+    # one sample on the hold at the top of the first ramp
+    row = next(i for i, line in enumerate(lines[1:], 1) if abs(float(line.split()[0]) - 38e-3) < STEP / 2)
+    fields = lines[row].split()
+    fields[index] = f"{volts:.9e}"
+    lines[row] = " ".join(fields)
+    (tmp_path / "trip.txt").write_text("\n".join(lines) + "\n")
+    code, figures, err = run(tmp_path, capsys)
+    if failed:
+        assert code == 1 and figures == {}
+        assert "outside the rails" in err
+    else:
+        assert code == 0, err
 
 
 def test_run_folder_and_supply_from_the_environment(tmp_path, capsys, monkeypatch):

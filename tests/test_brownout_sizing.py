@@ -56,23 +56,59 @@ def test_divider_solve_refuses_a_hysteresis_out_of_reach():
         sizing.solve_divider(10, 0.62, 1.45, 1e6)
 
 
-def test_operating_point_output_parsed_and_garbled_refused():
-    assert sizing.parse_operating_point("v(xdut.ref) = 6.2e-01\ni(vdd) = -3.4e-07\n", "tt") == (0.62, 3.4e-07)
-    with pytest.raises(sizing.OperatingPointError, match="no i\\(vdd\\)"):
-        sizing.parse_operating_point("v(xdut.ref) = 6.2e-01\n", "tt")
-    with pytest.raises(sizing.OperatingPointError, match="no v\\(xdut.ref\\)"):
-        sizing.parse_operating_point("nothing here\n", "tt")
-
-
 def test_misses_just_past_each_limit():
-    base = {"fall_v": 1.45, "rise_v": 1.49, "hyst_mv": 40.0}
+    base = {"fall_v": 1.45, "rise_v": 1.49, "hyst_mv": 40.0, "idd_ua": 0.4}
     assert sizing.misses({"tt": base}) == []
     cases = [("fall_v", 1.3499, "trip_falling"), ("fall_v", 1.6501, "trip_falling"),
-             ("rise_v", 1.7101, "release"), ("hyst_mv", 19.99, "hysteresis")]
+             ("rise_v", 1.7101, "release"), ("hyst_mv", 19.99, "hysteresis"),
+             ("idd_ua", 0.5001, "supply_current (stretch)")]
     for key, value, row in cases:
         found = sizing.misses({"tt": dict(base, **{key: value})})
         assert len(found) == 1 and found[0].startswith(f"{row} at tt")
-    assert sizing.misses({"tt": dict(base, fall_v=1.35, rise_v=1.71, hyst_mv=20.0)}) == []
+    assert sizing.misses({"tt": dict(base, fall_v=1.35, rise_v=1.71, hyst_mv=20.0, idd_ua=0.5)}) == []
+
+
+@pytest.mark.parametrize("fall, sigma_mv, row", [
+    (1.50, 50.001, "trip_falling_mc"), (1.40, 16.7, "trip_falling_mc"), (1.60, 16.7, "trip_falling_mc")])
+def test_mismatch_misses_at_three_sigma(fall, sigma_mv, row):
+    figures = {"fall_v": fall, "rise_v": 1.55, "hyst_mv": 40.0, "sigma_trip_mv": sigma_mv}
+    found = sizing.misses({"ss_cold": figures}, spread_corners=("ss_cold",))
+    assert [item.split(" at ")[0] for item in found] == [row]
+    assert sizing.misses({"ss_cold": dict(figures, sigma_trip_mv=16.6)}, spread_corners=("ss_cold",)) == []
+    # a corner outside the spread corners is not judged on its spread
+    assert sizing.misses({"ss_cold": figures}) == []
+
+
+def test_release_mismatch_miss_just_past_its_limit():
+    figures = {"fall_v": 1.50, "rise_v": 1.65, "hyst_mv": 40.0, "sigma_trip_mv": 20.001}
+    found = sizing.misses({"tt": figures}, spread_corners=("tt",))
+    assert found == ["release_mc at tt: 1.71 V at three sigma"]
+
+
+@pytest.mark.parametrize("corner, volts, missed", [
+    ("ss_cold", 1.3001, True), ("sf_cold", 1.3001, True), ("ss_cold", 1.30, False), ("ff_hot", 1.45, False)])
+def test_dropout_misses_only_at_the_cold_slow_corners(corner, volts, missed):
+    found = sizing.dropout_misses({corner: {"dropout_v": {"core_a": 1.0, "comparator": volts}}})
+    assert (found == [f"dropout of comparator at {corner}: {volts:.3g} V"]) is missed
+    assert missed or found == []
+
+
+def test_output_solve_moves_ref_and_the_divider_together():
+    sized = sizing.solve_output(design(), 0.597, 1.50, 35.0)
+    top, bottom, switch = sizing.divider_counts(sized)
+    ref = 0.597 * sized.devices["R_3"].stack / design().devices["R_3"].stack
+    assert sizing.REF_RANGE[0] <= ref <= sizing.REF_RANGE[1]
+    assert 1e3 * sizing.hysteresis(ref, top, bottom, switch) >= 35.0
+    # at least as close as the divider alone brings it at the present R_3
+    total = sum(sizing.divider_counts(design())[:2])
+    alone_top, alone_bottom, alone_switch = sizing.solve_divider(total, 0.597, 1.50, 35.0)
+    alone = sizing.trip(0.597, alone_top, alone_bottom + alone_switch)
+    assert abs(sizing.trip(ref, top, bottom) - 1.50) <= abs(alone - 1.50)
+
+
+def test_output_solve_refuses_a_reference_out_of_range():
+    with pytest.raises(SizingError, match="ref between 0.6 and 0.75"):
+        sizing.solve_output(design(), 0.2, 1.50, 35.0)
 
 
 def test_monitor_netlist_has_its_divider_pair_and_segments():
@@ -82,7 +118,7 @@ def test_monitor_netlist_has_its_divider_pair_and_segments():
     assert re.search(r"^XQ_1 vss vss a sky130_fd_pr__pnp_05v5_W0p68L0p68$", text, re.M)
     top = design().devices["R_top"].stack
     assert len(re.findall(r"^XR_top_\d+ ", text, re.M)) == top
-    assert re.search(rf"^XR_top_{top} r_top_{top - 1} tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=40$", text, re.M)
+    assert re.search(rf"^XR_top_{top} r_top_{top - 1} tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=160$", text, re.M)
     assert re.search(r"^XR_sw s1 vss vss ", text, re.M)
     assert re.search(r"^XM_h s1 pgb vss vss ", text, re.M)
 
@@ -115,4 +151,4 @@ def test_bipolar_refusals(table, message):
 
 def test_divider_segments_must_share_their_unit():
     with pytest.raises(spec.SpecError, match="devices.R_bot must use the unit of devices.R_top"):
-        parse_with("R_bot", 'type = "res_xhigh_po"\nw = 0.35\nl = 41.0\nstack = 23\n')
+        parse_with("R_bot", 'type = "res_xhigh_po"\nw = 0.35\nl = 161.0\nstack = 23\n')

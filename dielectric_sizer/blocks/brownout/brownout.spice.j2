@@ -3,39 +3,38 @@
 
 .subckt {{ spec.name }} {{ spec.ports | join(' ') }}
 
-* core: equal lvt mirrors into Q_1 and into R_1 over eight Q_2, and the scaled bandgap branch into R_5
-* beside R_4 over Q_3, so that ref = R_5 / (R_4 + R_5) (V_BE3 + I R_4)
+* core: equal lvt mirrors into Q_1 beside R_2a and into R_1 over eight Q_2 beside R_2b; the amplifier
+* holds a at b, so each branch carries U_T ln(8) / R_1 + V_BE1 / R_2a, and the third mirror gives
+* ref = R_3 (U_T ln(8) / R_1 + V_BE1 / R_2a)
 {{ inst('M_p1', 'a', 'pg', 'vdd', 'vdd') }}
 {{ inst('M_p2', 'b', 'pg', 'vdd', 'vdd') }}
 {{ inst('M_p3', 'ref', 'pg', 'vdd', 'vdd') }}
 {{ inst('Q_1', 'vss', 'vss', 'a') }}
+{{ inst('R_2a', 'a', 'vss', 'vss') }}
 {{ inst('R_1', 'b', 'e2', 'vss') }}
 {{ inst('Q_2', 'vss', 'vss', 'e2') }}
-{{ inst('R_4', 'ref', 'e3', 'vss') }}
-{{ inst('Q_3', 'vss', 'vss', 'e3') }}
-{{ inst('R_5', 'ref', 'vss', 'vss') }}
+{{ inst('R_2b', 'b', 'vss', 'vss') }}
+{{ inst('R_3', 'ref', 'vss', 'vss') }}
 
-* core amplifier: holds a at b through pg, its tail a resistor so that it works before the core does
+* core amplifier: holds a at b through pg, its tail a resistor so that it works before the core does;
+* C_c on pg sets its dominant pole and slows the core's turn-on at start-up
 {{ inst('M_a1', 'd1', 'b', 't', 'vss') }}
 {{ inst('M_a2', 'pg', 'a', 't', 'vss') }}
 {{ inst('M_l1', 'd1', 'd1', 'vdd', 'vdd') }}
 {{ inst('M_l2', 'pg', 'd1', 'vdd', 'vdd') }}
 {{ inst('R_at', 't', 'vss', 'vss') }}
+{{ inst('C_c', 'vdd', 'pg', 'vdd', 'vdd') }}
 
-* bias copy of the core current
-{{ inst('M_p4', 'nb', 'pg', 'vdd', 'vdd') }}
-{{ inst('M_nb', 'nb', 'nb', 'vss', 'vss') }}
+* start-up: while pgood is low and ref has not risen, M_ku lifts kr and M_s pulls pg down; once ref
+* stands, M_kd holds kr at 0 V and M_ku, its source on pgb, draws nothing while pgood is high
+{{ inst('M_ku', 'kr', 'ref', 'pgb', 'vdd') }}
+{{ inst('M_kd', 'kr', 'ref', 'vss', 'vss') }}
+{{ inst('M_s', 'pg', 'kr', 'vss', 'vss') }}
 
-* start-up: pulls pg down until kr, six diodes on a copy of the core current, turns M_s2 off
-{{ inst('M_p6', 'kr', 'pg', 'vdd', 'vdd') }}
-{{ inst('M_k1', 'kr', 'kr', 'k2', 'vss') }}
-{{ inst('M_k2', 'k2', 'k2', 'k3', 'vss') }}
-{{ inst('M_k3', 'k3', 'k3', 'k4', 'vss') }}
-{{ inst('M_k4', 'k4', 'k4', 'k5', 'vss') }}
-{{ inst('M_k5', 'k5', 'k5', 'k6', 'vss') }}
-{{ inst('M_k6', 'k6', 'k6', 'vss', 'vss') }}
-{{ inst('M_s2', 'sm', 'kr', 'pg', 'vdd') }}
-{{ inst('M_s1', 'sm', 'vdd', 'vss', 'vss') }}
+* dropout detector: kp, an inverter of pg on a copy of the core current, is high while the amplifier has
+* pulled pg low because the mirrors lack headroom
+{{ inst('M_du', 'kp', 'pg', 'vdd', 'vdd') }}
+{{ inst('M_dd', 'kp', 'pg', 'vss', 'vss') }}
 
 * divider of equal segments; R_sw, its lowest segment, is shorted while pgood is low
 {{ inst('R_top', 'vdd', 'tap', 'vss') }}
@@ -50,11 +49,12 @@
 {{ inst('M_cl2', 'c', 'c1', 'vdd', 'vdd') }}
 {{ inst('R_ct', 'ct', 'vss', 'vss') }}
 
-* output: o rises on a copy of the core current, slowed by C_o, and is held low while kr is low
+* output: o rises on a copy of the core current, slowed by C_o; M_qr holds it low while kr is high
+* (ref not risen) and M_qd while kp is high (core in dropout)
 {{ inst('M_o1', 'o', 'pg', 'vdd', 'vdd') }}
 {{ inst('M_o2', 'o', 'c', 'vss', 'vss') }}
-{{ inst('M_q2', 'qm', 'kr', 'o', 'vdd') }}
-{{ inst('M_q1', 'qm', 'vdd', 'vss', 'vss') }}
+{{ inst('M_qr', 'o', 'kr', 'vss', 'vss') }}
+{{ inst('M_qd', 'o', 'kp', 'vss', 'vss') }}
 {{ inst('C_o', 'vss', 'o', 'vss', 'vss') }}
 
 * inverters to pgood; the first reads o as low until o is near the rail

@@ -10,6 +10,8 @@ WINDOW_HIGH_V = 1.3
 # vdd within this of its top or bottom counts as held there, and a ramp must move it by at least RAMP_MIN_V
 FLAT_V = 1e-4
 RAMP_MIN_V = 0.1
+# a run with pgood or ref further than this outside the rails left the physical solution
+RAIL_MARGIN_V = 0.1
 
 
 @dataclass(frozen=True)
@@ -77,8 +79,19 @@ def mean_between(time, values, start, stop):
     return float(np.trapezoid(np.interp(t, time, values), t) / (stop - start))
 
 
+def check_rails(run):
+    supply = run["v(vdd)"]
+    for name in ("v(pgood)", "v(xdut.ref)"):
+        outside = (run[name] > supply + RAIL_MARGIN_V) | (run[name] < -RAIL_MARGIN_V)
+        if outside.any():
+            first = int(np.argmax(outside))
+            raise WaveformError(f"{name} is {run[name][first]:.4g} V at {1e3 * run['time'][first]:.4g} ms, "
+                                f"outside the rails of 0 and {supply[first]:.4g} V")
+
+
 def trip_figures(run, vdd):
     time, supply = run["time"], run["v(vdd)"]
+    check_rails(run)
     span = ramps(time, supply)
     window = (supply >= WINDOW_LOW_V) & (supply <= WINDOW_HIGH_V)
     if not window.any():

@@ -1,0 +1,124 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ... import corners as corner_files
+from .. import BlockError
+
+# the monitor's DC operating point is taken from a short power-up ramp, because ngspice's op at
+# gmin=1e-15 can converge to a solution with nodes below ground, which no supply ramp reaches
+RAMP_MS = 5.0
+HOLD_MS = 2.0
+STEP_US = 20.0
+# a settled net further than this outside the rails marks a run that left the physical solution
+RAIL_MARGIN_V = 0.1
+SETTLE_TIMEOUT_S = 300
+LAST = re.compile(r"^last_(\S+)\s*=\s*(\S+)\s*$", re.M)
+
+
+class SettleError(BlockError):
+    pass
+
+
+def subcircuit_nets(text, ports):
+    """Every net inside the subcircuit other than its ports, in first-seen order."""
+    nets = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0][0] not in "XxVv":
+            continue
+        for word in words[1:]:
+            if "=" in word or word.startswith("sky130_fd_pr__") or word == "0":
+                break
+            if word not in ports and word not in nets:
+                nets.append(word)
+    return nets
+
+
+def _tag(net):
+    return net.replace(".", "_")
+
+
+def settle_deck(block, corner, netlist_path, ports, nets):
+    ramp = RAMP_MS * 1e-3
+    stop = (RAMP_MS + HOLD_MS) * 1e-3
+    lines = [f"* operating point of {block} at {corner.name}, settled after a power-up ramp"]
+    lines += corner_files.model_lines(corner)
+    lines += [
+        ".option gmin=1e-15 method=gear",
+        f".temp {corner.temp:g}",
+        f".include {Path(netlist_path).resolve()}",
+        f"xdut {' '.join('0' if p == 'vss' else p for p in ports)} {block}",
+        f"vdd vdd 0 pwl(0 0 {ramp:g} {corner.vdd:g})",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP_US:g}u {stop:g} 0 {STEP_US:g}u",
+        "let final = length(time) - 1",
+        "let last_idd = -i(vdd)[final]",
+        "print last_idd",
+    ]
+    for net in nets:
+        lines += [f"let last_{_tag(net)} = v(xdut.{net})[final]", f"print last_{_tag(net)}"]
+    for port in ports:
+        if port not in ("vss", "vdd"):
+            lines += [f"let last_{_tag(port)} = v({port})[final]", f"print last_{_tag(port)}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_settled(text, nets, ports, corner_name):
+    printed = {}
+    for key, value in LAST.findall(text):
+        try:
+            printed[key.lower()] = float(value)
+        except ValueError:
+            raise SettleError(f"{corner_name}: ngspice printed last_{key} = {value}, not a number") from None
+    wanted = ["idd"] + [_tag(net) for net in nets] + [_tag(p) for p in ports if p not in ("vss", "vdd")]
+    missing = [key for key in wanted if key.lower() not in printed]
+    if missing:
+        raise SettleError(f"{corner_name}: ngspice printed no final value of {missing[0]}")
+    values = {net: printed[_tag(net).lower()] for net in nets}
+    values.update({p: printed[_tag(p).lower()] for p in ports if p not in ("vss", "vdd")})
+    return values, printed["idd"]
+
+
+def settle(block, netlist_path, corner, ports, run_dir):
+    """Node voltages and supply current of the block at the corner's supply, after a power-up ramp."""
+    if shutil.which("ngspice") is None:
+        raise SettleError("ngspice is not on PATH")
+    run_dir = Path(run_dir) / corner.name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    nets = subcircuit_nets(Path(netlist_path).read_text(), ports)
+    (run_dir / "settle.sp").write_text(settle_deck(block, corner, netlist_path, ports, nets))
+    try:
+        result = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=run_dir, capture_output=True, text=True,
+                                timeout=SETTLE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SettleError(f"{corner.name}: the power-up ramp took over {SETTLE_TIMEOUT_S} s") from None
+    (run_dir / "settle.out").write_text(result.stdout)
+    values, current = parse_settled(result.stdout, nets, ports, corner.name)
+    check_rails(values, corner)
+    return values, current
+
+
+def check_rails(values, corner):
+    for net, volts in values.items():
+        if not -RAIL_MARGIN_V <= volts <= corner.vdd + RAIL_MARGIN_V:
+            raise SettleError(f"{corner.name}: {net} settled at {volts:.4g} V, outside the rails of "
+                              f"0 and {corner.vdd:g} V")
+
+
+def nodeset_lines(values, ports):
+    """.nodeset lines that start ngspice's op from a settled state."""
+    pairs = [f"v({net if net in ports else 'xdut.' + net})={value:.6g}" for net, value in values.items()]
+    return [".nodeset " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]

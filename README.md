@@ -1,6 +1,6 @@
 # dielectric-sizer
 
-dielectric-sizer sizes analog blocks on the SkyWater SKY130 process (sky130A) from their equations, writes their SPICE netlists, draws and routes their layouts with klayout.db and hands them over as IP. The first block is a leaky integrate-and-fire neuron (`lif_neuron`) on a 0.4 V rail that integrates picoampere currents. A brown-out monitor for the 1.8 V supply follows.
+dielectric-sizer sizes analog blocks on the SkyWater SKY130 process (sky130A) from their equations, writes their SPICE netlists, draws and routes their layouts with klayout.db and hands them over as IP. The first block is a leaky integrate-and-fire neuron (`lif_neuron`) on a 0.4 V rail that integrates picoampere currents. The second is a brown-out monitor (`brownout`) of the 1.8 V supply, with its own bandgap reference; it exists as a schematic, and its layout is not drawn yet.
 
 ## Set-up
 
@@ -11,6 +11,7 @@ On a fresh machine of the project's kind, two commands are needed:
 | `make` | installs the Python packages, builds every netlist and layout from its spec, and runs `signoff run` on every block |
 | `make test` | runs everything that CI runs: the install, the unit tests, the builds and the sign-off runs, then prints `signoff/pending` |
 | `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at each skewed, passive and supply crossing, with the mismatch rows at 30 samples there, which `signoff run` takes only at the five locked corners |
+| `make crossings-brownout` | sizes the monitor and runs its trip bench on the schematic at its crossings (sf and fs, ss with the passives low, ff with them high, each at 0 C and 70 C) with 30 mismatch samples each, outside CI |
 
 `make` installs from PyPI: numpy, scipy, spicelib, jinja2, klayout and pytest. The machine's own tools are used where they lie: ngspice 45, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
 
@@ -24,13 +25,14 @@ The project needs the `signoff` command of the machine. It judges each block fro
 |---|---|
 | `dielectric-sizer characterize` | `data/devices/*.csv`: ngspice sweeps of nfet_01v8, pfet_01v8 and pfet_01v8_lvt and their drain junctions at each process and temperature of every block's `signoff/NAME_crossings.toml` (tt, ss, ff, sf and fs at 0 C and 70 C for the neuron), committed and rerun only when the kit or the corners change |
 | `dielectric-sizer size spec/lif_neuron.toml` | `build/lif_neuron/sized.toml`, `build/lif_neuron/sizing.json` and `build/netlist/lif_neuron.spice` |
+| `dielectric-sizer size spec/brownout.toml` | the same for the monitor, with one line a corner of the predicted trip, release, hysteresis, reference, supply current, spread of the trip point and dropout supply |
 | `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
 | `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
 | `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER` |
 | `python3 -m dielectric_sizer.capm GDS --report FILE` | the project's check of the kit's rule capm.10, coded as the kit's older KLayout deck codes it: each marker with its layer and place, then the count; exit status 1 on any marker and 2 on a file that can't be read |
 
-`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for every block, and `make crossings` runs the crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for the neuron, and size alone for the monitor until its layout exists. `make crossings` runs the neuron's crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
 
 ## Sizing
 
@@ -60,7 +62,7 @@ Each block is a package of `dielectric_sizer/blocks/` that bears the block's nam
 | `floorplan.py` | `Floorplan`: the devices that the block's own sections place, those sections, and the orders in which they are stacked with the rows of nfets (`n`) and of vdd pfets (`p`) that the placer fills |
 | `post.py` | `BENCHES`: the figures of each bench, by its name |
 
-The neuron's package also holds its equations (`equations.py`) and the measurement of the capacitances of mem, na and k (`nodecap.py`).
+The neuron's package also holds its equations (`equations.py`) and the measurement of the capacitances of mem, na and k (`nodecap.py`). The monitor's holds the settled operating point after a power-up ramp (`settle.py`), the spread of its reference and comparator from the kit's matching constants (`matching.py`) and the dropout supply and current of each branch (`dropout.py`). Its sizing is described in the chapter "Brown-out monitor" of the manual; the monitor has no floorplan yet.
 
 ## Repository
 
@@ -69,6 +71,7 @@ The neuron's package also holds its equations (`equations.py`) and the measureme
 | `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, sizing helpers, layout generators, placer and router, post-script plumbing, capm.10 check and command line |
 | `dielectric_sizer/blocks/` | one package for each block (section Blocks) |
 | `dielectric_sizer/blocks/lif_neuron/` | the neuron: its spec schema, equations, node capacitances, sizing steps, floorplan, bench figures and netlist template |
+| `dielectric_sizer/blocks/brownout/` | the monitor: its spec schema, sizing steps, operating points, matching and dropout reports, bench figures and netlist template |
 | `data/devices/` | device tables written by `dielectric-sizer characterize` |
 | `spec/` | the sizes and targets of each block |
 | `benches/` | ngspice testbenches run by signoff |
