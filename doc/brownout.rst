@@ -110,7 +110,7 @@ The spec gives the starting sizes and the sizer sets the segment counts of R_2a,
      - 10/10
    * - M_ku, M_kd, M_s
      - pfet_01v8, nfet_01v8
-     - 0.42/16, 4/1, 0.42/8
+     - 0.42/16, 0.42/4, 0.42/8
    * - M_du, M_dd
      - pfet_01v8_lvt, nfet_01v8
      - 0.5/20 stack of 4, 0.42/1
@@ -150,14 +150,14 @@ The figures below come from the whole ``signoff run signoff/brownout.toml`` of t
    * - tt
      - 1.476 / 1.481
      - 1.533 / 1.542
-     - 56.8 / 60.8
+     - 56.8 / 60.7
      - 1.542
-     - 1.44
+     - 1.81
      - 0.288 / 0.288
    * - ss_cold
      - 1.477 / 1.481
      - 1.534 / 1.541
-     - 56.8 / 60.2
+     - 56.8 / 59.7
      - 1.541
      - 0.012
      - 0.246 / 0.246
@@ -165,21 +165,21 @@ The figures below come from the whole ``signoff run signoff/brownout.toml`` of t
      - 1.476 / 1.484
      - 1.532 / 1.543
      - 56.8 / 59.5
-     - 1.543
+     - 1.544
      - 0.016
      - 0.248 / 0.248
    * - ff_cold
-     - 1.473 / 1.479
+     - 1.473 / 1.478
      - 1.530 / 1.538
-     - 56.7 / 58.5
+     - 56.7 / 59.9
      - 1.538
-     - 0.028
+     - 0.90
      - 0.341 / 0.341
    * - ff_hot
      - 1.472 / 1.484
      - 1.529 / 1.541
      - 56.6 / 57.4
-     - 1.540
+     - 1.541
      - 0.012
      - 0.343 / 0.343
 
@@ -226,26 +226,99 @@ The predicted reference lies between 0.7362 V (ff_hot) and 0.7385 V (ss_cold) at
 
 Every branch works at 1.30 V at ss_cold and sf_cold. The report was compared with an ngspice DC sweep of the supply at ss_cold, where each branch's current left a 5% band of its value at 1.8 V within 0.05 V of the reported supply.
 
-At ss_cold the supply current of 0.246 uA splits into 42 nA in each of the three core branches, 31 nA in the amplifier, 33 nA in the comparator, 10 nA in the dropout detector and 47 nA in the divider; the start-up, the output copy and the inverters draw below 0.1 nA. At ff_hot the split is 57 nA in each core branch, 36 nA, 57 nA, 16 nA and 64 nA.
+At ss_cold the supply current of 0.246 uA splits into 42 nA in each of the three core branches, 31 nA in the amplifier, 33 nA in the comparator, 10 nA in the dropout detector and 47 nA in the divider. The start-up, the output copy and the inverters draw below 0.1 nA. At ff_hot the split is 57 nA in each core branch, 36 nA in the amplifier, 57 nA in the comparator, 16 nA in the detector and 64 nA in the divider.
+
+Crossings
+~~~~~~~~~
+
+The crossings of ``signoff/brownout_crossings.toml`` were run on the schematic with ``make crossings-brownout`` (outside CI), nominally and with 30 mismatch samples each. Every row is met nominally at all eight:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trip (V)
+     - Release (V)
+     - Hysteresis (mV)
+     - Power-up (V)
+     - Held low (mV)
+     - Supply (uA)
+   * - sf_cold
+     - 1.479
+     - 1.537
+     - 58.0
+     - 1.537
+     - 0.009
+     - 0.293
+   * - sf_hot
+     - 1.484
+     - 1.542
+     - 58.0
+     - 1.542
+     - 0.012
+     - 0.295
+   * - fs_cold
+     - 1.481
+     - 1.541
+     - 59.8
+     - 1.541
+     - 0.011
+     - 0.281
+   * - fs_hot
+     - 1.484
+     - 1.542
+     - 58.5
+     - 1.542
+     - 0.015
+     - 0.283
+   * - ss_cold_rclow
+     - 1.479
+     - 1.536
+     - 57.8
+     - 1.536
+     - 0.012
+     - 0.330
+   * - ss_hot_rclow
+     - 1.478
+     - 1.538
+     - 60.1
+     - 1.539
+     - 1.65
+     - 0.331
+   * - ff_cold_rchigh
+     - 1.481
+     - 1.542
+     - 61.1
+     - 1.542
+     - 1.50
+     - 0.255
+   * - ff_hot_rchigh
+     - 1.489
+     - 1.546
+     - 57.4
+     - 1.546
+     - 0.012
+     - 0.258
+
+Over the 240 mismatch samples, every sample that ran to the end met every row except ss_cold_rclow sample 4, whose run ended drawing 1.46 mA with ref at 0 V, about 4000 times the monitor's normal current, and which is counted as a failure with the broken runs below; the post script's checks of the rails and of current driven back into the supply do not catch it. The trip lay between 1.430 V and 1.526 V, the release between 1.488 V and 1.588 V, the hysteresis between 54.9 mV and 63.0 mV and the power-up point between 1.488 V and 1.588 V. Five more runs gave no value: four stopped on a time step too small and one left the rails.
+
+The first run of the crossings found the start-up too weak at ff_hot with the passives high: nominally and in 10 of 30 samples the core stayed near zero current, because M_kd, then 4/1, sank more leakage at that corner than M_ku could source while ref was near 0.1 V, so kr stayed low, and pgood rose at 0.9 V on the stalled core. The same failure had shown in two ff_hot samples of the locked corners, and a third failure there left the core at full current. M_kd was made 0.42/4, which still holds kr at 0 V once ref stands, and all 14 failing cases then ran clean.
 
 Mismatch
 ~~~~~~~~
 
-The predicted sigma of ref at ss_cold was compared with 30 seeds of ngspice's own mismatch at that corner (tests/test_brownout_matching.py): 9.18 mV predicted against 9.06 mV measured for the starting sizes (which the sizer keeps apart from the segment counts). The predicted sigma of the trip point is 18.5 mV (ff_hot) to 21.9 mV (ss_cold). The largest shares of the spread of ref at ss_cold are those of M_p2, M_p3, Q_1 and M_p1, followed by the amplifier's loads and pair.
+The predicted sigma of ref at ss_cold was compared with 30 seeds of ngspice's own mismatch at that corner (tests/test_brownout_matching.py): 9.18 mV predicted against 9.06 mV measured. The predicted sigma of the trip point is 18.5 mV (ff_hot) to 21.9 mV (ss_cold). The largest shares of the spread of ref at ss_cold are those of M_p2, M_p3, Q_1 and M_p1, followed by the amplifier's loads and pair.
 
-Over 150 mismatch samples (30 at each corner) in the whole run, the monitor met every row in 145. Among the measured samples the trip lay between 1.433 V and 1.531 V, the release between 1.491 V and 1.592 V, the hysteresis between 57.0 mV and 63.9 mV, the power-up point between 1.492 V and 1.592 V, and ref at the falling trip between 0.719 V and 0.769 V. Five samples fail:
+Numerical failures
+~~~~~~~~~~~~~~~~~~
 
-- ff_hot samples 9 and 17: the core never starts (ref stays below 0.19 V), while pgood rises at 0.90 V and stays high. The start-up and the keeper M_qr act only while pgood is low, because M_ku takes its source from pgb, so once o has risen on the small current of the stalled core nothing holds it low again. This is a functional failure of the design: pgood must never rise without a reference.
-- ff_cold sample 22: the core settles at full current (16.6 uA, ref 40 mV below the supply), so pgood never rises.
-- ff_cold sample 29 and ss_cold sample 1: ngspice stops on a time step too small. In earlier trials such runs jumped within one step to states with nets kilovolts outside the rails, where the kit's res_xhigh_po model makes its resistance negative; the post script refuses any run whose pgood or ref leaves the rails by more than 0.1 V.
-
-The mismatch rows therefore stay open. A trial that took M_ku's source to vdd, so that the start-up acts whatever pgood does, and shortened M_s to 2 um raised the failures to 18 of 155 samples (pgood high near 0.85 V in six ff_hot samples, and more runs leaving the rails), and was not kept.
+A few mismatch runs leave the physical solution in ngspice: within one time step some nets jump far outside the rails, or the run stops on a time step too small, often at the start-up or at a comparator edge. In one such run the nets of R_top stood 11 kV below ground, where the voltage coefficient of the kit's res_xhigh_po model makes its resistance negative, and with the kit's resistors replaced by linear ones the failing runs all ran clean. A tighter tolerance (reltol of 1e-4) and a time step of at most 50 us brought the share of such runs from about 6% to 1 to 2.5% (2 of 150 at the locked corners, 6 of 240 at the crossings); a step of 20 us, gear integration, rshunt and trtol did not remove the rest. The post script refuses a run whose pgood or ref leaves the rails by more than 0.1 V or that drives more than 1 uA back into the supply, so such a run gives no value rather than a figure. The mismatch rows therefore stay open, with the broken runs named in the pending list.
 
 Known limits
 ------------
 
 - The monitor has no layout, so every row is held to the schematic only.
-- A stalled core can raise pgood (above). The start-up must act whenever ref is low, and the output must need the reference to rise.
-- ngspice leaves the physical solution in about 1% of the mismatch runs with the kit's res_xhigh_po model; a tighter tolerance and a step of at most 50 us brought this from about 6% to about 1% of the runs, and smaller steps did not help further.
+- While pgood is high the start-up is off, because M_ku takes its source from pgb. A core that stops while pgood is high is not restarted until pgood falls. A trial that took M_ku's source to vdd raised the failures to 18 of 155 samples and was not kept.
+- 1 to 2.5% of the mismatch runs break in ngspice with the kit's res_xhigh_po model (above).
 - The bench trips 4 to 12 mV above the prediction because the prediction takes the comparator as ideal.
 - No Verilog-A model of the monitor exists yet, so model_trip and model_hysteresis are not measured.

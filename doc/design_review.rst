@@ -26,7 +26,7 @@ The plan was reviewed once before design work began, against the requirements, t
      - pgood can rise at power-up before the reference regulates (B). With the tap at 0.8 vdd above an unsettled reference, pgood rises near 0.8 V, and a startup row with only a maximum would pass.
      - high
      - pgood is low by default and rises only once the reference is ready. The locked rows power_up (startup_v from 1.35 to 1.71 V) and held_low (pgood at most 200 mV for vdd from 0.8 to 1.3 V) have mismatch rows too.
-     - The trip rows power_up and held_low, met on the schematic at the five corners, and their mismatch rows, which still fail: two ff_hot samples whose core never starts raise pgood at 0.9 V (brown-out manual, section Mismatch).
+     - The trip rows power_up and held_low, met on the schematic at the five corners and the eight crossings, and their mismatch rows, met in every sample that ran; the keepers M_qr and M_qd hold pgood low until ref stands and the core leaves dropout (brown-out manual, sections Start-up and the ready signal, and Crossings, which also records a start-up too weak at ff_hot that the crossings found and that was mended).
    * - 4
      - Benches fail at their own edges (B). With the net of M_K open the neuron latches after one spike, interval measures fail, the run is voided, and a voided run catches no fault. The clean design can reach the same state at ss_cold.
      - medium
@@ -95,7 +95,7 @@ The plan was changed after the first closed neuron failed at the skewed corners,
      - The trip of the monitor cannot stay in its window over mismatch with lvt mirrors of 10 um2. The kit gives pfet_01v8_lvt a matching constant of 10.89 mV um, 3.2 times that of nfet_01v8, so two devices of 10 um2 differ by 4.9 mV. At a gm/I_D of 10 per volt this is about 5% of the mirror current (73 mV on a 1.5 V trip), and in weak inversion about 15%.
      - high
      - The mirrors that set V_ref or the PTAT ratio are sized from the kit's matching constants for a ratio error of at most about 1.5%. The dropout criterion holds at ss_cold and at sf_cold. The crossings of the monitor are run on the schematic before its layout is drawn.
-     - The tool's mismatch prediction from the kit's constants, compared with 30 seeds at ss_cold in tests/test_brownout_matching.py, the dropout report at ss_cold and sf_cold, and trip_falling_mc at every corner (trip between 1.433 and 1.531 V in the 145 samples that ran and started; the row stays open for the failures named under finding 3). The monitor's crossings on its schematic are recorded in the brown-out manual.
+     - The tool's mismatch prediction from the kit's constants, compared with 30 seeds at ss_cold in tests/test_brownout_matching.py, the dropout report at ss_cold and sf_cold, and trip_falling_mc at every corner (trip between 1.434 and 1.528 V in the 148 of 150 samples that ran; the row stays open for the two runs that ngspice breaks). The monitor's crossings on its schematic are recorded in the brown-out manual.
    * - 14
      - The plan had made the cause of the neuron's ratio misses at the slow and cold corners into a design rule. At ss_cold M_n1 (0.42/1) carries 0.47 pA at V_sw, while na needs about 3.6 pA to follow mem at 10 pA. The spike at 10 pA thus lags by about 1.1 ms, and the ratio drops to 7.92 at ss with the passives low at 0 C and to 7.82 at ss_cold on a 0.38 V supply. The rule that capped the crossover current at 10 pA at tt rules out the cure.
      - high

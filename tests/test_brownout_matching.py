@@ -52,8 +52,10 @@ def test_probes_one_source_a_device_with_its_sigma(design):
     assert len(re.findall(r"^XM_p1_\d+ \S+ mm_m_p1 ", probed, re.M)) == mirror.stack
     assert by_device["M_p1"].sigma == pytest.approx(
         1.089e-2 / math.sqrt(mirror.w * mirror.l * mirror.stack))
-    # the comparator's input moves onto ref, so the pair sits balanced
+    # the comparator's input moves onto ref, so the pair sits balanced, and the start-up is held off
     assert "V_mm_m_c2 mm_m_c2 ref 0" in probed
+    assert re.search(r"^XM_ku \S+ mm_m_ku vss vdd ", probed, re.M)
+    assert "pgb" not in " ".join(line for line in probed.splitlines() if line.startswith("XM_ku"))
     # eight pnp in parallel share one emitter source
     assert by_device["Q_2"].sigma == pytest.approx(1.662e-2 / math.sqrt(8))
     resistor = design.devices["R_1"]

@@ -51,3 +51,13 @@ def test_a_net_outside_the_rails_is_refused(volts, settled):
     else:
         with pytest.raises(settle.SettleError, match="c settled at"):
             settle.check_rails({"ref": 0.6, "c": volts}, corner)
+
+
+@pytest.mark.parametrize("ref, kept", [(0.74339, True), (0.73341, True), (0.74341, False), (0.73339, False)])
+def test_an_op_away_from_the_settled_ref_is_refused(ref, kept):
+    corner = Corner("ss_cold", "ss", 1.8, 0.0)
+    if kept:
+        settle.check_state(ref, {"ref": 0.7384}, corner, "op")
+    else:
+        with pytest.raises(settle.SettleError, match="away from the settled"):
+            settle.check_state(ref, {"ref": 0.7384}, corner, "op")

@@ -152,3 +152,27 @@ def test_bipolar_refusals(table, message):
 def test_divider_segments_must_share_their_unit():
     with pytest.raises(spec.SpecError, match="devices.R_bot must use the unit of devices.R_top"):
         parse_with("R_bot", 'type = "res_xhigh_po"\nw = 0.35\nl = 161.0\nstack = 23\n')
+
+
+def spec_text_with(device, table):
+    text = (ROOT / "spec" / "brownout.toml").read_text()
+    start = text.index(f"[devices.{device}]")
+    end = text.index("\n[", start + 1)
+    return text[:start] + (f"[devices.{device}]\n" + table if table else "") + text[end:]
+
+
+@pytest.mark.parametrize("text, named", [
+    (lambda: spec_text_with("R_3", ""), "devices.R_3 is missing"),
+    (lambda: spec_text_with("R_1", 'type = "res_xhigh_po"\nw = 0.5\nl = 160.0\nstack = 2\n'), "devices.R_1.w"),
+    (lambda: spec_text_with("M_c1", 'type = "nfet_01v8"\nw = 8.0\nl = 20.5\n'), "devices.M_c1.l"),
+    (lambda: (ROOT / "spec" / "brownout.toml").read_text().replace("v_trip_v = 1.5\n", ""), "target.v_trip_v"),
+    (lambda: spec_text_with("Q_1", 'type = "pnp_nokit"\nw = 0.68\nl = 0.68\n'), "pnp_nokit"),
+])
+def test_size_refuses_a_bad_spec_naming_the_key(tmp_path, capsys, text, named):
+    from dielectric_sizer import cli
+
+    path = tmp_path / "brownout.toml"
+    path.write_text(text())
+    assert cli.main(["size", str(path), "--out", str(tmp_path / "build")]) == 2
+    assert named in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

@@ -148,7 +148,7 @@ def _header(block, corner, netlist_path, ports, values, title):
     lines = [f"* {title} of {block} at {corner.name}"]
     lines += corner_files.model_lines(corner)
     lines += [
-        ".option gmin=1e-15",
+        settle.OP_OPTIONS,
         f".temp {corner.temp:g}",
         f".include {Path(netlist_path).resolve()}",
         f"xdut {' '.join('0' if p == 'vss' else p for p in ports)} {block}",
@@ -260,6 +260,7 @@ def branch_report(design, netlist_path, corner, run_dir, values):
     got = {key: printed[item] for key, item in items.items()}
 
     volts = {net: got[("v", net)] for net in NODES}
+    settle.check_state(volts["ref"], values, corner, "operating point of the branch report")
     saturation = {name: abs(got[("vdsat", name)]) for name in PAIRS}
     # a stack saturates when its drain-side segment does, with the other segments' drop above it
     for device, _ in MIRRORS.values():

@@ -24,6 +24,9 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 SENS_TIMEOUT_S = 300
 INSTANCE = re.compile(r"^X(\S+)\s")
 COMPARATOR = ("M_c1", "M_c2", "M_cl1", "M_cl2")
+# the balanced comparator leaves pgood undecided, and through pgb the start-up would then pull on pg and
+# hold ref; the probed netlist takes M_ku's source to ground, as pgood high does
+TIES = (("M_ku", "pgb", "vss"),)
 PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -68,14 +71,14 @@ def _device_of(instance, devices):
     return None
 
 
-def probe_netlist(text, design, constants, input_device="M_c2", input_net="ref"):
+def probe_netlist(text, design, constants, input_device="M_c2", input_net="ref", ties=TIES):
     """The netlist with a 0 V source on every device that the kit mismatches, and the sigma each stands for.
 
     A MOS gets a source in series with its gate, common to its stack segments or units, worth its V_T
     mismatch. A resistor stack gets one at its first end, worth its relative mismatch times the voltage
     across it. A pnp gets one at its emitter, worth U_T times its relative saturation-current mismatch,
     which the caller scales by U_T. The gate of input_device is moved to input_net, so that the comparator
-    sits balanced and its source is the input.
+    sits balanced and its source is the input, and each tie (device, net, new net) moves a pin.
     """
     devices = design.devices
     lines = text.splitlines()
@@ -89,6 +92,9 @@ def probe_netlist(text, design, constants, input_device="M_c2", input_net="ref")
             continue
         device = devices[name]
         fields = line.split()
+        for tied, net, new in ties:
+            if name == tied:
+                fields = [new if field == net else field for field in fields]
         tag = name.lower()
         if device.is_mos:
             gate = input_net if name == input_device else fields[2]
@@ -140,7 +146,7 @@ def sens_deck(block, corner, netlist_path, probes, ports, output, nodesets=()):
     lines = [f"* mismatch sensitivities of {output} in {block} at {corner.name}"]
     lines += corner_files.model_lines(corner)
     lines += [
-        ".option gmin=1e-15",
+        settle.OP_OPTIONS,
         f".temp {corner.temp:g}",
         f".include {Path(netlist_path).resolve()}",
         f"xdut {' '.join('0' if p == 'vss' else p for p in ports)} {block}",
@@ -150,7 +156,7 @@ def sens_deck(block, corner, netlist_path, probes, ports, output, nodesets=()):
         "set num_threads=1",
         "op",
     ]
-    across = sorted({_node(net, ports) for probe in probes for net in probe.across} - {"0"})
+    across = sorted({_node(net, ports) for probe in probes for net in probe.across} - {"0"} | {"xdut.ref"})
     lines += [f"print v({node})" for node in across]
     lines += [f"sens v(xdut.{output})"]
     for probe in probes:
@@ -240,5 +246,9 @@ def sensitivities(design, netlist_path, corner, run_dir, constants=None, values=
             raise MatchingError(f"{corner.name}: the sensitivity run of {output} took over {SENS_TIMEOUT_S} s"
                                 ) from None
         (run_dir / f"sens_{output}.out").write_text(result.stdout)
+        found = re.search(r"^v\(xdut\.ref\)\s*=\s*(\S+)", result.stdout, re.M)
+        if not found:
+            raise MatchingError(f"{corner.name}: the sensitivity run of {output} printed no ref")
+        settle.check_state(float(found.group(1)), values, corner, f"sensitivity run of {output}")
         texts[output] = result.stdout
     return probes, parse_sens(texts, probes, design.ports, corner.name)

@@ -10,8 +10,10 @@ WINDOW_HIGH_V = 1.3
 # vdd within this of its top or bottom counts as held there, and a ramp must move it by at least RAMP_MIN_V
 FLAT_V = 1e-4
 RAMP_MIN_V = 0.1
-# a run with pgood or ref further than this outside the rails left the physical solution
+# a run with pgood or ref further than this outside the rails, or one that drives more than this current
+# back into vdd, left the physical solution; the monitor's own capacitance returns far less on the ramps
 RAIL_MARGIN_V = 0.1
+RETURN_MAX_A = 1e-6
 
 
 @dataclass(frozen=True)
@@ -87,6 +89,11 @@ def check_rails(run):
             first = int(np.argmax(outside))
             raise WaveformError(f"{name} is {run[name][first]:.4g} V at {1e3 * run['time'][first]:.4g} ms, "
                                 f"outside the rails of 0 and {supply[first]:.4g} V")
+    returned = run["i(vdd)"] > RETURN_MAX_A
+    if returned.any():
+        first = int(np.argmax(returned))
+        raise WaveformError(f"the monitor drives {1e6 * run['i(vdd)'][first]:.4g} uA back into vdd at "
+                            f"{1e3 * run['time'][first]:.4g} ms")
 
 
 def trip_figures(run, vdd):

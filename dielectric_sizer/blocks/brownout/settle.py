@@ -13,6 +13,11 @@ HOLD_MS = 2.0
 STEP_US = 20.0
 # a settled net further than this outside the rails marks a run that left the physical solution
 RAIL_MARGIN_V = 0.1
+# an op started from the settled state must keep ref within this of it; with the start-up off while
+# pgood is high, ngspice's first plain iteration can drop the core into its state near zero current,
+# so ops skip it and go to gmin stepping from the nodesets
+STATE_MARGIN_V = 5e-3
+OP_OPTIONS = ".option gmin=1e-15 noopiter"
 SETTLE_TIMEOUT_S = 300
 LAST = re.compile(r"^last_(\S+)\s*=\s*(\S+)\s*$", re.M)
 
@@ -122,3 +127,10 @@ def nodeset_lines(values, ports):
     """.nodeset lines that start ngspice's op from a settled state."""
     pairs = [f"v({net if net in ports else 'xdut.' + net})={value:.6g}" for net, value in values.items()]
     return [".nodeset " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+
+
+def check_state(ref, values, corner, what):
+    """Refuse an op whose ref has left the settled one, as when the core fell into its other state."""
+    if abs(ref - values["ref"]) > STATE_MARGIN_V:
+        raise SettleError(f"{corner.name}: the {what} found ref at {ref:.4g} V, away from the settled "
+                          f"{values['ref']:.4g} V")
