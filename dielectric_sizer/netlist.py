@@ -71,6 +71,17 @@ def _bjt_lines(device, collector, base, emitter):
     return [f"X{device.name}{tag(i)} {collector} {base} {emitter} {device.model}" for i in range(device.units)]
 
 
+def device_of(instance, names):
+    """The device among names that an instance name written here belongs to: the name itself, or the name
+    with the number of its segment or unit."""
+    if instance in names:
+        return instance
+    head, _, tail = instance.rpartition("_")
+    if head in names and tail.isdigit():
+        return head
+    return None
+
+
 def instance_lines(spec, name, *nets):
     device = spec.devices[name]
     if device.is_resistor or device.is_bjt:

@@ -266,3 +266,9 @@ def test_neuron_has_a_floorplan_and_the_monitor_not_yet():
     assert blocks.module("lif_neuron", "floorplan").Floorplan
     with pytest.raises(blocks.BlockError, match="brownout has no floorplan yet"):
         blocks.module("brownout", "floorplan")
+
+
+@pytest.mark.parametrize("instance, owner", [
+    ("M_p1", "M_p1"), ("M_p1_3", "M_p1"), ("R_2a_12", "R_2a"), ("M_p1_x", None), ("M_p", None), ("Q_9", None)])
+def test_instances_map_back_to_their_device(instance, owner):
+    assert netlist.device_of(instance, ("M_p1", "R_2a", "Q_1")) == owner

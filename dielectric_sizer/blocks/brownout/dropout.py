@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ... import corners as corner_files
+from ... import netlist
 from .. import BlockError
 from . import settle
 
@@ -42,15 +42,6 @@ class DropoutError(BlockError):
     pass
 
 
-def _owner(instance, names):
-    if instance in names:
-        return instance
-    head, _, tail = instance.rpartition("_")
-    if head in names and tail.isdigit():
-        return head
-    return None
-
-
 def _inner(name, net):
     return net.startswith(f"{name.lower()}_")
 
@@ -60,7 +51,7 @@ def instances(text, names):
     found = {name: [] for name in names}
     for line in text.splitlines():
         match = INSTANCE.match(line)
-        owner = _owner(match.group(1), found) if match else None
+        owner = netlist.device_of(match.group(1), found) if match else None
         if owner:
             found[owner].append(line.split())
     missing = [name for name, lines in found.items() if not lines]
@@ -92,7 +83,7 @@ def probe_netlist(text, branches=BRANCHES):
     out = []
     for line in text.splitlines():
         match = INSTANCE.match(line)
-        name = _owner(match.group(1), names) if match else None
+        name = netlist.device_of(match.group(1), names) if match else None
         if name is None:
             out.append(line)
             continue
@@ -145,15 +136,7 @@ def report_items(text, ports):
 
 
 def _header(block, corner, netlist_path, ports, values, title):
-    lines = [f"* {title} of {block} at {corner.name}"]
-    lines += corner_files.model_lines(corner)
-    lines += [
-        settle.OP_OPTIONS,
-        f".temp {corner.temp:g}",
-        f".include {Path(netlist_path).resolve()}",
-        f"xdut {' '.join('0' if p == 'vss' else p for p in ports)} {block}",
-        f"vdd vdd 0 {corner.vdd:g}",
-    ]
+    lines = settle.deck_header(f"{title} of {block} at {corner.name}", block, corner, netlist_path, ports)
     return lines + settle.nodeset_lines(values, ports)
 
 

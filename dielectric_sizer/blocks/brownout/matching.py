@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ... import corners as corner_files
+from ... import netlist
 from .. import BlockError
 from . import settle
 
@@ -62,15 +62,6 @@ def kit_constants(text=None):
     return constants
 
 
-def _device_of(instance, devices):
-    if instance in devices:
-        return instance
-    head, _, tail = instance.rpartition("_")
-    if head in devices and tail.isdigit():
-        return head
-    return None
-
-
 def probe_netlist(text, design, constants, input_device="M_c2", input_net="ref", ties=TIES):
     """The netlist with a 0 V source on every device that the kit mismatches, and the sigma each stands for.
 
@@ -86,7 +77,7 @@ def probe_netlist(text, design, constants, input_device="M_c2", input_net="ref",
     out = []
     for line in lines:
         match = INSTANCE.match(line)
-        name = _device_of(match.group(1), devices) if match else None
+        name = netlist.device_of(match.group(1), devices) if match else None
         if name is None or not (devices[name].is_mos or devices[name].is_resistor or devices[name].is_bjt):
             out.append(line)
             continue
@@ -143,14 +134,9 @@ def _node(net, ports):
 
 def sens_deck(block, corner, netlist_path, probes, ports, output, nodesets=()):
     """ngspice's DC sensitivity of one node to every probe, and the voltages across the resistor stacks."""
-    lines = [f"* mismatch sensitivities of {output} in {block} at {corner.name}"]
-    lines += corner_files.model_lines(corner)
+    lines = settle.deck_header(f"mismatch sensitivities of {output} in {block} at {corner.name}", block, corner,
+                               netlist_path, ports)
     lines += [
-        settle.OP_OPTIONS,
-        f".temp {corner.temp:g}",
-        f".include {Path(netlist_path).resolve()}",
-        f"xdut {' '.join('0' if p == 'vss' else p for p in ports)} {block}",
-        f"vdd vdd 0 {corner.vdd:g}",
         *nodesets,
         ".control",
         "set num_threads=1",
