@@ -119,6 +119,18 @@ def model_lines(corner):
     return lines
 
 
+def deck_header(title, block, corner, netlist_path, ports, options=".option gmin=1e-15", supply=None):
+    """Title, the corner's models, the block on its ports and its supply, ahead of a deck's own lines."""
+    lines = [f"* {title}"] + model_lines(corner)
+    return lines + [
+        options,
+        f".temp {corner.temp:g}",
+        f".include {Path(netlist_path).resolve()}",
+        f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} {block}",
+        f"vdd vdd 0 {supply or f'{corner.vdd:g}'}",
+    ]
+
+
 MIM_PARAMETER = re.compile(r"^\.param\s+sw_cap_mim_(ca|dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}")
 
 

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from ... import corners as corner_files
 from ... import netlist
 from .. import BlockError
 from . import settle
@@ -136,7 +137,8 @@ def report_items(text, ports):
 
 
 def _header(block, corner, netlist_path, ports, values, title):
-    lines = settle.deck_header(f"{title} of {block} at {corner.name}", block, corner, netlist_path, ports)
+    lines = corner_files.deck_header(f"{title} of {block} at {corner.name}", block, corner, netlist_path, ports,
+                                     settle.OP_OPTIONS)
     return lines + settle.nodeset_lines(values, ports)
 
 

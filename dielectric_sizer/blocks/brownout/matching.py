@@ -6,6 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ... import corners as corner_files
 from ... import netlist
 from .. import BlockError
 from . import settle
@@ -134,8 +135,8 @@ def _node(net, ports):
 
 def sens_deck(block, corner, netlist_path, probes, ports, output, nodesets=()):
     """ngspice's DC sensitivity of one node to every probe, and the voltages across the resistor stacks."""
-    lines = settle.deck_header(f"mismatch sensitivities of {output} in {block} at {corner.name}", block, corner,
-                               netlist_path, ports)
+    lines = corner_files.deck_header(f"mismatch sensitivities of {output} in {block} at {corner.name}", block,
+                                     corner, netlist_path, ports, settle.OP_OPTIONS)
     lines += [
         *nodesets,
         ".control",

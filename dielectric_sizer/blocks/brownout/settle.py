@@ -54,24 +54,12 @@ def _tag(net):
     return net.replace(".", "_")
 
 
-def deck_header(title, block, corner, netlist_path, ports, supply=None, options=OP_OPTIONS):
-    """Title, the corner's models, the block on its ports and the supply, ahead of a deck's own lines."""
-    lines = [f"* {title}"] + corner_files.model_lines(corner)
-    return lines + [
-        options,
-        f".temp {corner.temp:g}",
-        f".include {Path(netlist_path).resolve()}",
-        f"xdut {' '.join('0' if p == 'vss' else p for p in ports)} {block}",
-        f"vdd vdd 0 {supply or f'{corner.vdd:g}'}",
-    ]
-
-
 def settle_deck(block, corner, netlist_path, ports, nets):
     ramp = RAMP_MS * 1e-3
     stop = (RAMP_MS + HOLD_MS) * 1e-3
-    lines = deck_header(f"operating point of {block} at {corner.name}, settled after a power-up ramp", block,
-                        corner, netlist_path, ports, f"pwl(0 0 {ramp:g} {corner.vdd:g})",
-                        ".option gmin=1e-15 method=gear")
+    lines = corner_files.deck_header(f"operating point of {block} at {corner.name}, settled after a power-up "
+                                     "ramp", block, corner, netlist_path, ports, ".option gmin=1e-15 method=gear",
+                                     f"pwl(0 0 {ramp:g} {corner.vdd:g})")
     lines += [
         ".control",
         "set num_threads=1",

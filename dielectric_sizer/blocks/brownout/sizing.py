@@ -82,8 +82,6 @@ def solve_divider(total, v_ref, v_trip, hysteresis_mv):
     for switch in SWITCH_SEGMENTS:
         for bottom in range(switch + 1, total):
             top = total - bottom
-            if top < 1:
-                continue
             point = trip(v_ref, top, bottom)
             width = 1e3 * hysteresis(v_ref, top, bottom, switch)
             if width < hysteresis_mv:

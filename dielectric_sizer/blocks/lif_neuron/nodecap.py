@@ -51,15 +51,8 @@ class NodeCaps:
 def deck(netlist, block, corner):
     vdd = corner.vdd
     held = {"mem": 0.0, "na": vdd, "k": 0.0}
-    lines = [f"* node capacitance of {block} at {corner.name}"]
-    lines += corner_files.model_lines(corner)
-    lines += [
-        ".option gmin=1e-15",
-        f".temp {corner.temp:g}",
-        f".include {Path(netlist).resolve()}",
-        f"xdut vdd 0 mem na k {block}",
-        f"vdd vdd 0 {vdd:g}",
-    ]
+    lines = corner_files.deck_header(f"node capacitance of {block} at {corner.name}", block, corner, netlist,
+                                     ("vdd", "vss", "mem", "na", "k"))
     lines += [f"{SOURCES[node]} {node} 0 dc {held[node]:g} ac 0" for node in SOURCES]
     lines += [".control", "set num_threads=1"]
     for node, biases in BIASES.items():
