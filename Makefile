@@ -4,6 +4,8 @@ BLOCKS = lif_neuron brownout
 # corners of the neuron's crossings study, beyond the five locked ones
 CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh \
 	ss_cold_038 ss_cold_042 ff_hot_038 ff_hot_042 sf_cold_038 sf_cold_rclow
+# the monitor's matched groups: the comparator pair, the divider's halves, the core's resistor pair and its pnp pair
+BROWNOUT_CENTROIDS = --pair M_c1=M_c2 --pair R_top=R_bot,R_sw --pair R_2a=R_2b --pair Q_1=Q_2
 comma = ,
 empty =
 space = $(empty) $(empty)
@@ -29,9 +31,15 @@ build-lif_neuron: spec/lif_neuron.toml
 	$(PYTHON) -m dielectric_sizer.cli predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice \
 		--corners signoff/lif_neuron_crossings.toml
 
-# the monitor has no layout yet: its sizing, netlist and predictions from the schematic
+# sized netlist, layout, the common-centroid check of the matched groups, then extraction; the monitor has no
+# capm, so it needs no capm.10 check
 build-brownout: spec/brownout.toml
 	$(PYTHON) -m dielectric_sizer.cli size $<
+	$(PYTHON) -m dielectric_sizer.cli layout build/brownout/sized.toml
+	rm -f build/centroid/brownout.txt
+	$(PYTHON) -m dielectric_sizer.centroid build/gds/brownout.gds $(BROWNOUT_CENTROIDS) --report build/centroid/brownout.txt
+	grep -qx 'violations 0' build/centroid/brownout.txt
+	signoff extract signoff/brownout.toml brownout
 
 # every block is signed off even after one fails, and the pending list is printed either way
 signoff: build

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout.reader import top_cell
 from .layout.rules import LAYERS
 
 RULE = "capm.10"
@@ -13,21 +14,6 @@ LAYERS_UNDER = ("nwell", "diff", "tap", "poly", "li1", "met1")
 
 class CapmError(RuntimeError):
     pass
-
-
-def _top(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CapmError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CapmError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CapmError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
 
 
 def _region(layout, cell, name):
@@ -43,7 +29,7 @@ def markers(path):
     This is the coding of the kit's older KLayout deck: the edges of capm AND layer, less capm's own edges. A
     shape wholly under capm is marked, and only a shape that covers capm, or stays clear of it, is clean.
     """
-    layout, top = _top(path)
+    layout, top = top_cell(path, CapmError)
     capm = _region(layout, top, "capm")
     found = []
     if capm.is_empty():

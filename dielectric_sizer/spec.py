@@ -70,6 +70,9 @@ class Device:
 
     @property
     def model(self):
+        # the kit's layout extraction names a res_xhigh_po by its drawn width, so the netlist does too
+        if self.is_resistor:
+            return f"sky130_fd_pr__{self.type}_{self.w:g}".replace(".", "p")
         return f"sky130_fd_pr__{self.type}"
 
 

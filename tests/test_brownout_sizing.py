@@ -118,7 +118,7 @@ def test_monitor_netlist_has_its_divider_pair_and_segments():
     assert re.search(r"^XQ_1 vss vss a sky130_fd_pr__pnp_05v5_W0p68L0p68$", text, re.M)
     top = design().devices["R_top"].stack
     assert len(re.findall(r"^XR_top_\d+ ", text, re.M)) == top
-    assert re.search(rf"^XR_top_{top} r_top_{top - 1} tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=160$", text, re.M)
+    assert re.search(rf"^XR_top_{top} r_top_{top - 1} tap vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=160$", text, re.M)
     assert re.search(r"^XR_sw s1 vss vss ", text, re.M)
     assert re.search(r"^XM_h s1 pgb vss vss ", text, re.M)
 

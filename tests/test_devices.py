@@ -5,13 +5,6 @@ from dielectric_sizer.layout import devices
 from dielectric_sizer.layout.rules import GRID, LAYERS, RuleError, rule
 
 
-@pytest.fixture
-def layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
 def region(device, layer):
     layout = device.cell.layout()
     return db.Region(device.cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()

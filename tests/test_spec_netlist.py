@@ -262,10 +262,11 @@ def test_mim_plate_for_k_is_refused():
         parse_with('[devices.C_k]\ntype = "pfet_01v8"', '[devices.C_k]\ntype = "cap_mim_m3_1"')
 
 
-def test_neuron_has_a_floorplan_and_the_monitor_not_yet():
-    assert blocks.module("lif_neuron", "floorplan").Floorplan
-    with pytest.raises(blocks.BlockError, match="brownout has no floorplan yet"):
-        blocks.module("brownout", "floorplan")
+def test_every_block_has_a_floorplan_and_a_missing_part_is_refused():
+    for name in blocks.NAMES:
+        assert blocks.module(name, "floorplan").Floorplan
+    with pytest.raises(blocks.BlockError, match="brownout has no nodecap yet"):
+        blocks.module("brownout", "nodecap")
 
 
 @pytest.mark.parametrize("instance, owner", [

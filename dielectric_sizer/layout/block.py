@@ -24,9 +24,12 @@ ALL_TRIES = 16
 # most distance from any diffusion to a tap of its well or substrate, short of the kit's 15 um
 LATCHUP = 14000
 
+# a tap strip stops this far short of its section's width, room for its implant and well
+STRIP_MARGIN = 2000
+
 DIFFUSIONS = ("ndiff", "pdiff", "ntap", "ptap")
 KINDS = DIFFUSIONS + ("poly", "polycon", "diffcon", "npc", "nsdm", "psdm", "lvtn", "gate", "lvtgate", "li1",
-                      "nwell", "capm", "metal")
+                      "nwell", "capm", "metal", "keep")
 METALS = ("met2", "met3", "met4")
 
 
@@ -36,12 +39,17 @@ class LayoutError(RuntimeError):
 
 @dataclass
 class Placed:
+    """A device in the block. Terminals in joined are wired already and only kept clear by the router; groups
+    gives a terminal the pin group of metal that other devices share with it."""
+
     name: str
     device: devices.Device
     nets: dict
     dx: int
     dy: int
     orient: db.Trans = field(default_factory=db.Trans)
+    joined: frozenset = frozenset()
+    groups: dict = field(default_factory=dict)
 
     @property
     def trans(self):
@@ -74,6 +82,8 @@ def terminals(spec):
             raise LayoutError(f"{name} has no instance in the netlist")
         if device.is_mos:
             found[name] = {"d": own[0][1], "g": own[0][2], "s": own[-1][3], "b": own[0][4]}
+        elif device.is_bjt:
+            found[name] = {"c": own[0][1], "b": own[0][2], "e": own[0][3]}
         else:
             found[name] = {"top": own[0][1], "bottom": own[0][2]}
     return found
@@ -119,6 +129,7 @@ def _spacing_pairs():
     add("nwell", "nwell", "nwell.2a", "nwell.1")
     for kind in KINDS:
         add("capm", kind, 0)
+        add("keep", kind, 0)
     return pairs
 
 
@@ -241,6 +252,8 @@ class _Part:
     dx: int = 0
     dy: int = 0
     cache: dict = field(default_factory=dict, repr=False)
+    joined: frozenset = frozenset()
+    groups: dict = field(default_factory=dict)
 
     @property
     def local(self):
@@ -275,13 +288,19 @@ def _typed(part):
         box = polygon.bbox().enlarged(-half, -half)
         put("polycon" if any(box.overlaps(other) for other in poly) else "diffcon", box)
 
+    # a mixed part, such as the pnp, takes the type of each diffusion from the implant over it
     p_type = part.flavor in ("p", "plate", "ntap")
+    p_implant = db.Region(shapes.get("psdm", []))
+
+    def is_p(box):
+        return p_type if part.flavor != "mixed" else (db.Region(box) - p_implant).is_empty()
+
     for layer, boxes in shapes.items():
         for box in boxes:
             if layer == "diff":
-                put("pdiff" if p_type else "ndiff", box)
+                put("pdiff" if is_p(box) else "ndiff", box)
             elif layer == "tap":
-                put("ntap" if p_type else "ptap", box)
+                put("ntap" if is_p(box) else "ptap", box)
             elif layer == "licon":
                 continue
             elif layer in KINDS:
@@ -413,14 +432,22 @@ def _fill(parts, stacks, width, tag, make_part, stacks_first):
 
 
 class Macro:
-    """Parts that a block's floorplan places as one, their wells joined into one of the tag."""
+    """Parts that a block's floorplan places as one, their wells joined into one of the tag.
 
-    def __init__(self, parts, tag):
+    Without a tag every part keeps its wells apart, each tagged with the part's name, and keep lists boxes
+    that no other section may overlap.
+    """
+
+    def __init__(self, parts, tag, keep=()):
         self.parts = parts
         shapes = Shapes()
         for part in parts:
-            shapes = shapes.joined(part.shapes.tagged(tag))
-        self.shapes = shapes.without("nwell").joined(Shapes.of({"nwell": [shapes.extent(("nwell",))]}, tag))
+            shapes = shapes.joined(part.shapes.tagged(tag if tag is not None else part.name))
+        if tag is not None and shapes.extent(("nwell",)) is not None:
+            shapes = shapes.without("nwell").joined(Shapes.of({"nwell": [shapes.extent(("nwell",))]}, tag))
+        if keep:
+            shapes = shapes.joined(Shapes.of({"keep": list(keep)}))
+        self.shapes = shapes
 
 
 def edge_points(box, step=1000):
@@ -448,17 +475,12 @@ def _tapped(rows, make_tap, width, tag):
     """The rows with taps added until every diffusion lies within LATCHUP of one."""
     kind = "pdiff" if tag else "ndiff"
     count = 0
-    most = len(rows) + 2
+    most = (len(rows) + 2) * max(1, -(-width // LATCHUP))
     cache = {}
     while True:
         shapes = [row.block for row in rows]
         offsets = _assemble(shapes, cache)[0] if rows else []
-        taps, points = [], []
-        for row, dy in zip(shapes, offsets):
-            moved = row.moved(0, dy)
-            taps += [tuple(box) for box in np.concatenate([moved.of_kind("ntap"), moved.of_kind("ptap")])]
-            points += [point for box in moved.of_kind(kind) for point in edge_points(box)]
-        missing = uncovered(points, taps)
+        missing = _uncovered_rows(shapes, offsets, kind)
         if not missing:
             return rows
         if count >= most:
@@ -467,6 +489,13 @@ def _tapped(rows, make_tap, width, tag):
         # the tap goes where it reaches most of what is missing, in a row of its own only where that reaches more
         tap = make_tap(count + 1)
         count += 1
+
+        # a strip across a wide section is a row of its own, between the rows where it leaves least uncovered
+        if tap.local.extent(DIFFUSIONS).width() > 2 * LATCHUP:
+            row = _Row(width, tag)
+            row.add(tap)
+            rows.insert(min(range(len(rows) + 1), key=lambda index: _left_uncovered(rows, index, row, kind)), row)
+            continue
 
         def reached(position, dy):
             box = tap.local.extent(DIFFUSIONS).moved(*position).moved(0, int(dy))
@@ -485,6 +514,22 @@ def _tapped(rows, make_tap, width, tag):
             rows.insert(alone, row)
         else:
             rows[best[2]].add(tap)
+
+
+def _uncovered_rows(shapes, offsets, kind):
+    """The points of the rows' diffusions of kind that lie out of every tap's reach."""
+    taps, points = [], []
+    for block, dy in zip(shapes, offsets):
+        moved = block.moved(0, dy)
+        taps += [tuple(box) for box in np.concatenate([moved.of_kind("ntap"), moved.of_kind("ptap")])]
+        points += [point for box in moved.of_kind(kind) for point in edge_points(box)]
+    return uncovered(points, taps)
+
+
+def _left_uncovered(rows, index, row, kind):
+    """How many points of the diffusions of kind lie out of a tap's reach with row inserted at index."""
+    shapes = [item.block for item in rows[:index] + [row] + rows[index:]]
+    return len(_uncovered_rows(shapes, _assemble(shapes)[0], kind))
 
 
 def _stripe(row):
@@ -567,7 +612,8 @@ def _realize(blocks, shapes, offsets):
     wells = {}
     for block, block_shapes, offset in zip(blocks, shapes, offsets):
         for part in block.parts:
-            parts.append(Placed(part.name, part.device, part.nets, part.dx, part.dy + offset, part.orient))
+            parts.append(Placed(part.name, part.device, part.nets, part.dx, part.dy + offset, part.orient,
+                                part.joined, part.groups))
             owned.append(part.shapes.moved(0, offset))
         moved = block_shapes.moved(0, offset)
         for tag, box in zip(moved.tags[moved.kinds == NWELL], moved.of_kind("nwell")):
@@ -642,11 +688,13 @@ class _Design:
         widths += [self.mos(name, count=1).local.extent().width() for name in self.n_stacks + self.p_stacks]
         return max(widths, default=0)
 
-    def tap(self, key, number):
+    def tap(self, key, number, width=0):
+        """A tap of the section's substrate or well; in a section wider than two tap reaches, a strip across it."""
+        length = grid_floor(width - STRIP_MARGIN) if width > 2 * LATCHUP else 410
         if key == "n":
-            device, net, flavor = devices.tap(self.layout, "p", 290, 410), self.n_body, "ptap"
+            device, net, flavor = devices.tap(self.layout, "p", 290, length), self.n_body, "ptap"
         else:
-            device, net, flavor = devices.tap(self.layout, "n", 290, 410), self.p_well, "ntap"
+            device, net, flavor = devices.tap(self.layout, "n", 290, length), self.p_well, "ntap"
         return self.part(f"tap:{net}:{number}", device, {"b": net}, flavor)
 
     def macros(self, orient):
@@ -668,7 +716,7 @@ class _Design:
             parts = [self.turned(name, flat, width) for name in names]
             stacks = [(name, self.spec.devices[name], self.nets[name]) for name in stack_names]
             rows = _fill(parts, stacks, width, tag, self.make_piece, stacks_first)
-            found[key] = _tapped(rows, lambda number, key=key: self.tap(key, number), width, tag)
+            found[key] = _tapped(rows, lambda number, key=key: self.tap(key, number, width), width, tag)
         return found
 
 
@@ -721,16 +769,22 @@ def _route(layout, placed, area=None, keep_out=()):
     for layer, box in keep_out:
         router.block(layer, box)
 
-    for item in placed:
+    # a device drawn as several instances of one name, such as a cross-quad, has pin groups of each instance
+    for index, item in enumerate(placed):
         for terminal, shapes in item.device.pins.items():
             net = item.nets.get(terminal)
             if net is None:
                 raise LayoutError(f"{item.name} has no net for its terminal {terminal}")
             for layer in ROUTED_LAYERS:
                 boxes = [item.moved(box) for pin_layer, box in shapes if pin_layer == layer]
+                if terminal in item.joined:
+                    for box in boxes:
+                        router.block(layer, box, net)
+                    continue
                 for number, group in enumerate(_touching(boxes)):
+                    key = item.groups.get(terminal, (index, item.name, terminal, number))
                     for box in group:
-                        router.pin(net, layer, box, (item.name, terminal, number))
+                        router.pin(net, layer, box, key)
         _check_all_pins(layout, item)
 
     return router.route()

@@ -44,6 +44,9 @@ LAYERS = {
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
     "capm": (89, 44),
+    "urpm": (79, 20),
+    "polyres": (66, 13),
+    "pnpid": (82, 44),
     "prbndry": (235, 4),
 }
 
@@ -144,6 +147,18 @@ RULES = {r.name: r for r in (
     Rule("lvtn.4b", 180),
     Rule("lvtn.10", 380),
     Rule("capm.8", 140),
+
+    # res_xhigh_po
+    Rule("licon.1b", 190),
+    Rule("licon.1c", 2000),
+    Rule("licon.2c", 510),
+    Rule("poly.9", 480),
+    Rule("rpm.1b", 350),
+    Rule("rpm.3", 200),
+    Rule("rpm.4", 110),
+    Rule("rpm.5", 95),
+    Rule("urpm.1a", 1270),
+    Rule("urpm.2", 840),
 )}
 
 
