@@ -135,7 +135,7 @@ The flattening step tried 22 and 26 segments of R_2a, whose slopes of ref from 0
 Measured figures
 ----------------
 
-The figures below come from the whole ``signoff run signoff/brownout.toml`` of this version on the schematic (the monitor has no layout yet), with the trip bench at 0.05 V/ms. Predicted figures are those of ``dielectric-sizer size`` in the same build.
+The figures below come from the whole ``signoff run signoff/brownout.toml`` of this version on the extracted layout, with the trip bench at 0.05 V/ms. Predicted figures are those of ``dielectric-sizer size`` in the same build, which works on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -148,42 +148,44 @@ The figures below come from the whole ``signoff run signoff/brownout.toml`` of t
      - Held low (mV)
      - Supply, predicted / bench (uA)
    * - tt
-     - 1.476 / 1.481
-     - 1.533 / 1.542
-     - 56.8 / 60.7
-     - 1.542
-     - 1.81
-     - 0.288 / 0.288
+     - 1.476 / 1.484
+     - 1.533 / 1.543
+     - 56.8 / 59.3
+     - 1.543
+     - 0.027
+     - 0.288 / 0.287
    * - ss_cold
      - 1.477 / 1.481
-     - 1.534 / 1.541
-     - 56.8 / 59.7
-     - 1.541
-     - 0.012
+     - 1.534 / 1.542
+     - 56.8 / 60.7
+     - 1.542
+     - 0.029
      - 0.246 / 0.246
    * - ss_hot
-     - 1.476 / 1.484
-     - 1.532 / 1.543
-     - 56.8 / 59.5
+     - 1.476 / 1.482
+     - 1.532 / 1.544
+     - 56.8 / 61.9
      - 1.544
-     - 0.016
+     - 7.21
      - 0.248 / 0.248
    * - ff_cold
-     - 1.473 / 1.478
-     - 1.530 / 1.538
-     - 56.7 / 59.9
-     - 1.538
-     - 0.90
+     - 1.473 / 1.479
+     - 1.530 / 1.539
+     - 56.7 / 60.0
+     - 1.539
+     - 1.40
      - 0.341 / 0.341
    * - ff_hot
-     - 1.472 / 1.484
+     - 1.472 / 1.482
      - 1.529 / 1.541
-     - 56.6 / 57.4
+     - 56.6 / 59.1
      - 1.541
-     - 0.012
+     - 4.02
      - 0.343 / 0.343
 
-No corner shows an extra edge of pgood. The bench trips 4 to 12 mV above the prediction, which takes the comparator as ideal. The supply current is that of the settled operating point against the mean over the hold at the top of the bench's first ramp.
+Over the 30 mismatch samples at each corner, the 148 runs that gave a value met every row: the trip lay between 1.442 V and 1.522 V, the release between 1.502 V and 1.585 V, the hysteresis between 56.0 mV and 63.8 mV, the power-up point between 1.502 V and 1.585 V and held low at most 6.7 mV, with no extra edge. Two runs gave no value (section Numerical failures). On the schematic of the previous version the same rows read 1.481 V to 1.484 V for the trip and 57.4 mV to 60.7 mV for the hysteresis, so the extracted wiring moves the trip by at most 3 mV.
+
+No corner shows an extra edge of pgood. The bench trips 4 to 10 mV above the prediction, which takes the comparator as ideal. The supply current is that of the settled operating point against the mean over the hold at the top of the bench's first ramp.
 
 Reference and dropout
 ~~~~~~~~~~~~~~~~~~~~~
@@ -312,13 +314,42 @@ The predicted sigma of ref at ss_cold was compared with 30 seeds of ngspice's ow
 Numerical failures
 ~~~~~~~~~~~~~~~~~~
 
-A few mismatch runs leave the physical solution in ngspice: within one time step some nets jump far outside the rails, or the run stops on a time step too small, often at the start-up or at a comparator edge. In one such run the nets of R_top stood 11 kV below ground, where the voltage coefficient of the kit's res_xhigh_po model makes its resistance negative, and with the kit's resistors replaced by linear ones the failing runs all ran clean. A tighter tolerance (reltol of 1e-4) and a time step of at most 50 us brought the share of such runs from about 6% to 1 to 2.5% (2 of 150 at the locked corners, 6 of 240 at the crossings); a step of 20 us, gear integration, rshunt and trtol did not remove the rest. The post script refuses a run whose pgood or ref leaves the rails by more than 0.1 V or that drives more than 1 uA back into the supply, so such a run gives no value rather than a figure. The mismatch rows therefore stay open, with the broken runs named in the pending list.
+A few mismatch runs leave the physical solution in ngspice: within one time step some nets jump far outside the rails, or the run stops on a time step too small, often at the start-up or at a comparator edge. In one such run the nets of R_top stood 11 kV below ground, where the voltage coefficient of the kit's res_xhigh_po model makes its resistance negative, and with the kit's resistors replaced by linear ones the failing runs all ran clean. A tighter tolerance (reltol of 1e-4) and a time step of at most 50 us brought the share of such runs from about 6% to 1 to 2.5% (2 of 150 at the locked corners, 6 of 240 at the crossings); a step of 20 us, gear integration, rshunt and trtol did not remove the rest. The post script refuses a run whose pgood or ref leaves the rails by more than 0.1 V or that drives more than 1 uA back into the supply, so such a run gives no value rather than a figure. The mismatch rows therefore stay open, with the broken runs named in the pending list. On the extracted netlist of this version, 2 of the 150 runs at the locked corners stop in this way (ss_cold sample 1 and ss_hot sample 6, each on an overflow in a power of the res_xhigh_po model's expression), and no run stops on a time step or leaves the rails.
+
+Layout
+------
+
+The monitor is drawn by the project's own generators, placer and router (``dielectric-sizer layout build/brownout/sized.toml``), and measures 81.1 by 226.3 um (18352 um2). From the top down it holds the resistor rows, the pnp array beside the comparator pair, the nfet rows and the pfet rows of the vdd well.
+
+Every res_xhigh_po segment is one straight bar 0.35 um wide, with a 0.19 by 2.0 um contact slot in each head. The poly resistor marker runs from one slot to the other, so it is exactly the segment's length, and Magic extracts sky130_fd_pr__res_xhigh_po_0p35 with the netlist's l. The netlist names the resistor by its width for the same reason. The segments stand side by side at a pitch of 0.70 um, which licon.2c sets between the facing slots, under one urpm, psdm and npc each, because separate implants of single segments at that pitch break npc.2. A chain runs up its even segments and down its odd ones. Neighbouring columns are joined on li1 between their heads, and every other link leaves both heads on li1 stubs to a met1 bar on a level of its own chain, so the links of two chains cross only as li1 under met1. Links of nets that only the chain uses are hidden from the router.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Columns, left to right
+   * - divider
+     - two dummies, R_top against R_bot and R_sw in the pattern A B B A seven times, two dummies
+   * - core
+     - two dummies, R_2a against R_2b in the pattern A B B A eleven times, R_3, R_1, R_at, R_ct, two dummies
+
+Each half of an A B B A interleave has the same mean column, so the halves share their centroid. The dummies are full segments with both heads on vss.
+
+The pnp array holds Q_1 in the centre of the eight units of Q_2, at a pitch of 3.43 um (nwell.2a between the bases), where the collector rings of neighbouring units merge. Li1 bridges join every base ring to its collector ring and to the next unit's, so all bases and collectors of the array are one pin on vss. The comparator pair is a cross-quad of half-width units (two nfet_01v8 of 4/8 for each of M_c1 and M_c2, on the diagonals), with a dummy of the same size at both ends of each row, every terminal of a dummy on vss, inside a p tap guard ring. In sections wider than two tap reaches, the placer draws the substrate and well taps as strips across the section, so every diffusion lies within 14 um of a tap.
+
+Every device instance carries its schematic instance name as GDS property 1 (``R_top_3``, ``Q_2_5``, ``M_c1``), and dummies, links and fills carry names of their own. The project's common-centroid check reads them:
+
+    ``python3 -m dielectric_sizer.centroid GDS --pair M_c1=M_c2 --pair R_top=R_bot,R_sw [--report FILE]``
+
+The centroid of a group is the mean of its instances' bounding-box centres in top coordinates, weighted by the boxes' areas, and a pair fails where its centroids lie more than one grid step (5 nm) apart. The check prints one line a pair and the count of violations, and exits with 1 on a violation and with 2 on a GDS that can't be read, a device without an instance or an instance without a name. ``make`` runs it on the built monitor for the comparator pair, the divider's halves, R_2a against R_2b and Q_1 against Q_2, and every offset is 0.000 nm in this version. The planted fault divider_centroid_offset moves the divider's lower half one column to the right, and the check reports an offset of 1400 nm.
+
+The monitor has no MIM capacitor, so the capm.10 check does not apply to it.
 
 Known limits
 ------------
 
-- The monitor has no layout, so every row is held to the schematic only.
-- While pgood is high the start-up is off, because M_ku takes its source from pgb. A core that stops while pgood is high is not restarted until pgood falls. A trial that took M_ku's source to vdd raised the failures to 18 of 155 samples and was not kept.
+- While pgood is high the start-up is off, because M_ku takes its source from pgb. A core that stops while pgood is high is never restarted, and pgood stays high, because o then floats near the rail and none of its pull-downs turns on (design review, fourth round, finding 32). A trial that took M_ku's source to vdd raised the failures to 18 of 155 samples and was not kept.
 - 1 to 2.5% of the mismatch runs break in ngspice with the kit's res_xhigh_po model (above).
-- The bench trips 4 to 12 mV above the prediction because the prediction takes the comparator as ideal.
+- The bench trips 4 to 10 mV above the prediction because the prediction takes the comparator as ideal.
+- The sizer works on the schematic, and the extracted wiring is not fed back into its predictions.
 - No Verilog-A model of the monitor exists yet, so model_trip and model_hysteresis are not measured.

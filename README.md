@@ -1,6 +1,6 @@
 # dielectric-sizer
 
-dielectric-sizer sizes analog blocks on the SkyWater SKY130 process (sky130A) from their equations, writes their SPICE netlists, draws and routes their layouts with klayout.db and hands them over as IP. The first block is a leaky integrate-and-fire neuron (`lif_neuron`) on a 0.4 V rail that integrates picoampere currents. The second is a brown-out monitor (`brownout`) of the 1.8 V supply, with its own bandgap reference; it exists as a schematic, and its layout is not drawn yet.
+dielectric-sizer sizes analog blocks on the SkyWater SKY130 process (sky130A) from their equations, writes their SPICE netlists, draws and routes their layouts with klayout.db and hands them over as IP. The first block is a leaky integrate-and-fire neuron (`lif_neuron`) on a 0.4 V rail that integrates picoampere currents. The second is a brown-out monitor (`brownout`) of the 1.8 V supply, with its own bandgap reference.
 
 ## Set-up
 
@@ -31,8 +31,9 @@ The project needs the `signoff` command of the machine. It judges each block fro
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
 | `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER` |
 | `python3 -m dielectric_sizer.capm GDS --report FILE` | the project's check of the kit's rule capm.10, coded as the kit's older KLayout deck codes it: each marker with its layer and place, then the count; exit status 1 on any marker and 2 on a file that can't be read |
+| `python3 -m dielectric_sizer.centroid GDS --pair A=B,C ... --report FILE` | the project's common-centroid check: for each pair of device groups, the area-weighted centroids of their instances (found by the schematic name in GDS property 1) and their offset, then the count of pairs more than 5 nm apart; exit status 1 on any such pair and 2 on a file, device or name that can't be read |
 
-`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for the neuron, and size alone for the monitor until its layout exists. `make crossings` runs the neuron's crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for the neuron, and size, layout, the common-centroid check and `signoff extract` for the monitor. `make crossings` runs the neuron's crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
 
 ## Sizing
 
@@ -62,13 +63,13 @@ Each block is a package of `dielectric_sizer/blocks/` that bears the block's nam
 | `floorplan.py` | `Floorplan`: the devices that the block's own sections place, those sections, and the orders in which they are stacked with the rows of nfets (`n`) and of vdd pfets (`p`) that the placer fills |
 | `post.py` | `BENCHES`: the figures of each bench, by its name |
 
-The neuron's package also holds its equations (`equations.py`) and the measurement of the capacitances of mem, na and k (`nodecap.py`). The monitor's holds the settled operating point after a power-up ramp (`settle.py`), the spread of its reference and comparator from the kit's matching constants (`matching.py`) and the dropout supply and current of each branch (`dropout.py`). Its sizing is described in the chapter "Brown-out monitor" of the manual; the monitor has no floorplan yet.
+The neuron's package also holds its equations (`equations.py`) and the measurement of the capacitances of mem, na and k (`nodecap.py`). The monitor's holds the settled operating point after a power-up ramp (`settle.py`), the spread of its reference and comparator from the kit's matching constants (`matching.py`) and the dropout supply and current of each branch (`dropout.py`). Its sizing and layout are described in the chapter "Brown-out monitor" of the manual.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, sizing helpers, layout generators, placer and router, post-script plumbing, capm.10 check and command line |
+| `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, sizing helpers, layout generators (MOS, MIM, res_xhigh_po segment, vertical pnp, guard ring, resistor rows), placer and router, post-script plumbing, capm.10 and common-centroid checks, and command line |
 | `dielectric_sizer/blocks/` | one package for each block (section Blocks) |
 | `dielectric_sizer/blocks/lif_neuron/` | the neuron: its spec schema, equations, node capacitances, sizing steps, floorplan, bench figures and netlist template |
 | `dielectric_sizer/blocks/brownout/` | the monitor: its spec schema, sizing steps, operating points, matching and dropout reports, bench figures and netlist template |
