@@ -2,8 +2,10 @@ PYTHON ?= python3
 BLOCKS = lif_neuron brownout
 
 # corners of the neuron's crossings study, beyond the five locked ones
-CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh \
-	ss_cold_038 ss_cold_042 ff_hot_038 ff_hot_042 sf_cold_038 sf_cold_rclow
+CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh sf_cold_rclow \
+	tt_cold_038 tt_cold_042 tt_hot_038 tt_hot_042 ss_cold_038 ss_cold_042 ss_hot_038 ss_hot_042 \
+	ff_cold_038 ff_cold_042 ff_hot_038 ff_hot_042 sf_cold_038 sf_cold_042 sf_hot_038 sf_hot_042 \
+	fs_cold_038 fs_cold_042 fs_hot_038 fs_hot_042
 # the monitor's matched groups: the comparator pair, the divider's halves, the core's resistor pair and its pnp pair
 BROWNOUT_CENTROIDS = --pair M_c1=M_c2 --pair R_top=R_bot,R_sw --pair R_2a=R_2b --pair Q_1=Q_2
 comma = ,

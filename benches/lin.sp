@@ -1,4 +1,5 @@
-* linearity bench of lif_neuron: time to the first spike from rest at 0.1, 0.3, 1, 3 and 10 pA
+* linearity bench of lif_neuron: time to the first spike from rest at 0.1, 0.3, 1, 3 and 10 pA; the 0.1 pA run
+* lasts a fixed 1.5 s, past the first spike at every corner where the net leakage lets the neuron fire at all
 .param iin=0.1p
 xdut vdd 0 mem na k lif_neuron
 vdd vdd 0 {vdd}
@@ -8,7 +9,7 @@ iin 0 mem pwl(0 0 1u {iin})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100u 600m 0 200u
+tran 100u 1500m 0 200u
 wrdata lin_0p1.txt v(na)
 alterparam iin=0.3p
 reset

@@ -181,3 +181,58 @@ The mend of the neuron at the skewed corners changed its topology (section Topol
      - medium
      - M_K is not widened. The compensator stays, because without it the ratio at sf and 70 C rose from 10.79 to 11.99.
      - integration_ratio at every corner, and the expected failure of the leakage test that compares the tool's model with an ngspice operating point at ss_hot.
+
+Fourth round
+------------
+
+After the neuron was mended at the skewed corners and the monitor was built on its schematic, each block was reviewed once more against the requirements, the plan and the block's manual and netlist, with runs of the sized and extracted netlists for each failing case and a hold-out run at points the project had not run (fresh mismatch seeds, temperatures between the ends, passives against skewed transistors, inputs outside the rated range, fast supply ramps). Every finding below was accepted and the plan was changed. The rows of the monitor's findings 30 to 33, 36, 39 and 40 come with the work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The refractory period fails under mismatch at fs, 0 C on a 0.38 V rail. Nominally 12.2 ms, and 7 of 30 samples fell below 10 ms (7.96 ms at worst), because the 2-unit M_K carries 52.9 pA with its gate at 0.40 V but only 30.2 pA (3.0 times the input) at 0.38 V, and the reset strength was sized on the 0.40 V rail only.
+     - high
+     - The replica is sized for 14 ms also at fs_cold_038 (refractory_corners), which takes M_ST from 14 to 18 units, while M_K keeps its 2 units because more of it adds off current at sf and 70 C. fs_cold_038 is a corner of the neuron's configuration, and every process corner at both temperature ends on 0.38 V and 0.42 V is a crossing of the study, with 30 mismatch samples each.
+     - refractory at fs_cold_038 in CI, and the crossings study (neuron manual, section Crossings).
+   * - 26
+     - The neuron has no rest point at fs and 70 C. On the extracted netlist the net current into mem is +0.33 pA at 0 V and +0.06 pA at 175 mV, against +0.006 pA on the schematic, so from 0.2 V the neuron fired after 0.94 s with no input, while the 0.2 s quiet row passes.
+     - high
+     - A rest bench sweeps mem by a DC source and the project's own rows rest_leak and rest_leak_mc hold the net current into mem negative from V_sw/2 up to the onset of the sodium feedback. The tool reports the mean over the ramp and the rest point from the extracted netlist at every corner.
+     - rest_leak and rest_leak_mc, which stay pending at ss_hot and fs_hot after four recorded attempts (neuron manual, section Attempts on the rest point), and the test of the model's net current against an ngspice DC sweep at ff_hot.
+   * - 27
+     - The manual gave the wrong cause of the energy per spike. Ammeters on each branch at tt put 1092 of 1181 fJ in the first inverter's crossover, 118 fJ in the buffer and about 100 fJ in C_k's charge.
+     - low
+     - The manual names the three terms, and the energy row becomes a study.
+     - The neuron manual, sections Measured figures and Known limits; the branch bench comes with the energy study.
+   * - 28
+     - Above the rated input the neuron leaves its rails. At 50 pA mem reached 0.76 V at ss_cold, forward biasing the pfet drains on mem, and at 85 pA it latched after one spike.
+     - low
+     - The manual gives the largest input that still resets at every corner.
+     - The range bench of the crossings study (neuron manual, section Input range).
+   * - 29
+     - The linearity bench ran 0.6 s, shorter than t_int at 0.1 pA at seven corners, so their 100% recorded the window.
+     - low
+     - The 0.1 pA run lasts a fixed 1.5 s, and 100 stands where no spike comes.
+     - The lin bench at every corner of the configuration (neuron manual, section Measured figures).
+   * - 34
+     - The rest point and the ratio pull apart at the hot skewed corners. fs_hot needs more sink at V_sw/2, while sf_hot's worst sample already sits near d = -0.12 pA, and more M_K or less M_C acts through the nfet, four times stronger at sf_hot.
+     - high
+     - The rest point is sought from devices that track the pfet, and each change is accepted only on 30 samples at fs_hot and sf_hot (and ss_hot and ff_hot).
+     - The four recorded attempts of the neuron manual (section Attempts on the rest point), which show the ratio's mismatch tail at ff_hot and sf_hot passing 12 wherever the rest point held at fs_hot and ss_hot.
+   * - 37
+     - The linearity window conflicts with the rest point. t_int(0.1 pA) = t_int(1 pA)(1 + d)/(0.1 + d), 1.3 s at d = -0.05 pA and no spike below d = -0.1 pA.
+     - low
+     - A fixed 1.5 s window, 100 where no spike comes, and the manual names the corners.
+     - The lin bench (neuron manual, section Measured figures).
+   * - 38
+     - The new rules push CI past 60 minutes if they run as transients over mismatch.
+     - medium
+     - The rest point is a DC sweep, and its mismatch row runs at the five locked corners; the crossings stay in the study outside CI.
+     - The CPU time of every whole ``.ci/run``, given in the closing note of each change.

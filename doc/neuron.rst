@@ -103,7 +103,7 @@ The sizes below are those that ``dielectric-sizer size spec/lif_neuron.toml`` ch
      - charges k from nb during a spike, its well on k
    * - M_ST
      - nfet_01v8
-     - 14 x 0.42 / 4 (stack)
+     - 18 x 0.42 / 4 (stack)
      - k k kd vss
      - replica of M_K that discharges k
    * - M_n2
@@ -149,7 +149,7 @@ The threshold and I_0 of the unit device cancel, which leaves n U_T (from 31 mV 
 
 C_k is the one MOS plate under C_mem, a pfet_01v8 in accumulation whose gate, diffusion and well reach 0.1 um past C_mem's capm on every side. It gives about 0.7 pF at no area beyond C_mem's own, so a replica of 14 units gives the refractory period. The compensator M_C, a copy of M_K's stack from vdd to mem with its gate on mem, returns part of M_K's off current at the hot corners. Its source sits on mem, so the body effect cuts its current as mem rises, and it returns far less than a copy with its source on ground would, but without it the ratio at sf and 70 C rose from 10.8 to 12.0 in the schematic trials.
 
-At rest the chain draws the off current of M_n1, M_yp, M_zn and M_bp, which the tool reports as static_pa at every corner. It is about 0.6 pA at tt, 50 pA at ff_hot and 150 pA at fs and 70 C, where the lvt pfets leak most, and it is what puts energy_per_spike far above its stretch bar at the hot corners.
+At rest the chain draws the off current of M_n1, M_yp, M_zn and M_bp, which the tool reports as static_pa at every corner. It is about 0.6 pA at tt, 50 pA at ff_hot and 150 pA at fs and 70 C, where the lvt pfets leak most.
 
 Design equations
 ----------------
@@ -160,19 +160,19 @@ In weak inversion the current of the first inverter at V_sw is I_sw = sqrt(I_0n 
 
 The integration time is close to (C_mem + C_par) V_sw / (I_in + I_leak). The tool integrates mem, na and k with node capacitances measured by an ngspice AC analysis of the netlist (after extraction, of the extracted netlist), so t_int includes the onset of M_Na, the leakage on mem at each voltage of the ramp, and the lag of na behind mem. That lag made t_int at 10 pA about 1.1 ms longer than a tenth of t_int at 1 pA at ss_cold with the earlier 0.42/1 M_n1, and is about 0.4 ms with the present first inverter.
 
-The integration ratio r = t_int(1 pA) / t_int(10 pA) equals (10 + d)/(1 + d) for a net leakage d into mem in pA, so the window of 8 to 12 allows d from -0.18 to +0.29 pA, and the quiet row bounds it to about +0.1 pA. M_K's off current grows with the process corner, while the drain junctions grow with temperature alone. M_J adds a p+ junction on mem that takes back part of M_K's leakage at ff_hot without raising mem at ss_hot or the cold corners. The tool holds d inside -0.14 to +0.08 pA at four points of the ramp at every corner, because the fitted model reads the off current of the reset stack 10 to 12% low at 70 C.
+The integration ratio r = t_int(1 pA) / t_int(10 pA) equals (10 + d)/(1 + d) for a net leakage d into mem in pA, so the window of 8 to 12 allows d from -0.18 to +0.29 pA, and the quiet row bounds it to about +0.1 pA. M_K's off current grows with the process corner, while the drain junctions grow with temperature alone. M_J adds a p+ junction on mem that takes back part of M_K's leakage at ff_hot without raising mem at ss_hot or the cold corners. The tool holds d inside -0.14 to +0.08 pA at four points of the ramp at every corner, because the fitted model reads the off current of the reset stack 10 to 12% low at 70 C. It also reports, from the netlist it is given (the extracted one after layout), the mean of d over the ramp and the largest d from V_sw/2 to 0.9 V_sw at every corner, and lists a corner where the mean leaves the window or that largest d is not negative among the rows it expects to miss.
 
 The tool integrates mem, na and k, with the chain taken as static (its nodes settle in microseconds), M_Na and M_Nk combined as two devices in series, M_p2's well on k in its threshold, and M_C's source on mem. The measured refractory figure also holds the width of the spike and the slower second integration while M_K's current decays, so the tool takes the refractory period from the integrated interval between the first two spikes, and reports k's peak and t_ref from the equation above beside it.
 
 Sizing
 ------
 
-M_ST and M_C must use the unit device of M_K (type, W, L, fingers and units), and M_C must have M_K's stack. The spec reader refuses any other. A replica built from 0.42/20 units against 0.42/4 units spread 80 times over the corners, because the two lengths have different thresholds and temperature slopes. The tool scales the widths of M_n1 and M_p1 together for 4 pA at V_sw at the drive corners (ss_cold, ss_cold_038, sf_cold and sf_cold_038) and sets the length of M_p1 for V_sw of 0.25 V at tt. It then sets the fewest M_K units, with M_C following, and the width of M_J for the leakage budget, stopping before a unit that would take M_K below the reset strength. It sets the side of C_mem for t_int of 45 ms at 1 pA at tt and C_k's sides from it, the fewest M_p2 units for a second spike at 1 pA within 0.3 s at every corner and drive corner, and the fewest M_ST units for 14 ms of refractory period at every corner and reset corner. It sizes at the five locked corners and those named corners, lays the block out to find its area, and after extraction predicts every row at every corner of the neuron's configuration, printing each row it predicts to miss.
+M_ST and M_C must use the unit device of M_K (type, W, L, fingers and units), and M_C must have M_K's stack. The spec reader refuses any other. A replica built from 0.42/20 units against 0.42/4 units spread 80 times over the corners, because the two lengths have different thresholds and temperature slopes. The tool scales the widths of M_n1 and M_p1 together for 4 pA at V_sw at the drive corners (ss_cold, ss_cold_038, sf_cold and sf_cold_038) and sets the length of M_p1 for V_sw of 0.25 V at tt. It then sets the fewest M_K units, with M_C following, and the width of M_J for the leakage budget, stopping before a unit that would take M_K below the reset strength. It sets the side of C_mem for t_int of 45 ms at 1 pA at tt and C_k's sides from it, the fewest M_p2 units for a second spike at 1 pA within 0.3 s at every corner and drive corner, and the fewest M_ST units for 14 ms of refractory period at every corner and refractory corner (fs_cold, ss_cold and fs_cold_038). At fs and 0 C on a 0.38 V rail M_K carries only about 3 times the 10 pA input with k at the rail, so the margin there comes from the replica ratio: M_ST grew from 14 to 18 units, while M_K keeps the 2 units that hold the leakage at sf and 70 C. It sizes at the five locked corners and those named corners, lays the block out to find its area, and after extraction predicts every row at every corner of the neuron's configuration, printing each row it predicts to miss.
 
 Measured figures
 ----------------
 
-All figures are from the extracted netlist, in the whole ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) of the version that mended the skewed corners. The mismatch rows ran 30 fixed seeds at each of the five locked corners.
+All figures are from the extracted netlist, in the whole ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) of this version, which sized M_ST for fs_cold_038 and added the rest bench. The mismatch rows ran 30 fixed seeds at each of the five locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -189,12 +189,6 @@ All figures are from the extracted netlist, in the whole ``signoff run signoff/l
      - 0
      - 0
      - 0
-   * - peak of mem at rest (mV)
-     - 12.5
-     - 1.9
-     - 90.9
-     - 4.9
-     - 71.9
    * - fires_1p, spikes in 0.5 s (at least 2)
      - 2
      - 2
@@ -202,49 +196,49 @@ All figures are from the extracted netlist, in the whole ``signoff run signoff/l
      - 2
      - 3
    * - fires_10p, spikes in 0.5 s (at least 2)
-     - 21
-     - 20
-     - 22
-     - 22
-     - 21
-   * - t_int at 1 pA (ms)
-     - 52.43
-     - 49.37
-     - 49.67
-     - 52.11
-     - 60.35
-   * - t_int at 10 pA (ms)
-     - 5.286
-     - 5.404
-     - 5.281
-     - 5.271
-     - 5.728
-   * - integration_ratio (8 to 12)
+     - 17
+     - 17
+     - 19
+     - 18
+     - 18
+   * - refractory period (at least 10 ms)
+     - 24.75
+     - 33.28
+     - 21.03
+     - 24.83
+     - 22.91
+   * - integration ratio (8 to 12)
      - 9.92
-     - 9.13
-     - 9.41
-     - 9.89
-     - 10.54
-   * - refractory at 10 pA (at least 10 ms)
-     - 19.9
-     - 28.8
-     - 17.7
-     - 20.0
-     - 19.2
+     - 9.15
+     - 9.40
+     - 9.88
+     - 10.55
    * - prediction error of t_int (at most 25%)
-     - 0.9
-     - 1.0
-     - 2.0
+     - 0.77
+     - 0.95
+     - 1.86
+     - 1.34
+     - 1.55
+   * - net current into mem above V_sw/2 (own row, at most 0 pA)
+     - -0.0077
+     - -0.0000
+     - +0.0317
+     - -0.0024
+     - -0.1016
+   * - linearity error, 0.1 to 10 pA (stretch, at most 10%)
+     - 5.5
+     - 9.3
+     - 25.6
      - 1.5
-     - 1.6
+     - 100.0
    * - energy per spike at 1 pA (stretch, at most 50 fJ)
-     - 1183
-     - 105
-     - 2199
-     - 930
-     - 20420
+     - 1303
+     - 112
+     - 2232
+     - 1019
+     - 20800
 
-The same run at the skewed corners, which are now corners of the neuron's configuration:
+The skewed corners and fs at 0 C on a 0.38 V rail:
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +248,72 @@ The same run at the skewed corners, which are now corners of the neuron's config
      - sf_hot
      - fs_cold
      - fs_hot
-     - sf_cold_038
+     - fs_cold_038
+   * - quiet, spikes in 0.2 s (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fires_1p, spikes in 0.5 s (at least 2)
+     - 2
+     - 4
+     - 2
+     - 3
+     - 2
+   * - fires_10p, spikes in 0.5 s (at least 2)
+     - 14
+     - 20
+     - 19
+     - 18
+     - 23
+   * - refractory period (at least 10 ms)
+     - 58.35
+     - 22.58
+     - 20.42
+     - 20.33
+     - 16.82
+   * - integration ratio (8 to 12)
+     - 8.82
+     - 10.47
+     - 9.91
+     - 9.33
+     - 9.89
+   * - prediction error of t_int (at most 25%)
+     - 4.04
+     - 2.13
+     - 0.33
+     - 1.92
+     - 0.46
+   * - net current into mem above V_sw/2 (own row, at most 0 pA)
+     - -0.0024
+     - -0.1015
+     - -0.0002
+     - +0.0573
+     - -0.0003
+   * - linearity error, 0.1 to 10 pA (stretch, at most 10%)
+     - 13.3
+     - 100.0
+     - 0.9
+     - 35.5
+     - 1.1
+   * - energy per spike at 1 pA (stretch, at most 50 fJ)
+     - 126
+     - 3049
+     - 1363
+     - 26453
+     - 1070
+
+The passive crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_rclow
+     - ss_hot_rclow
+     - ff_cold_rchigh
+     - ff_hot_rchigh
      - sf_cold_rclow
    * - quiet, spikes in 0.2 s (0)
      - 0
@@ -262,74 +321,170 @@ The same run at the skewed corners, which are now corners of the neuron's config
      - 0
      - 0
      - 0
-     - 0
-   * - peak of mem at rest (mV)
-     - 6.8
-     - 59.7
-     - 1.6
-     - 110.9
-     - 6.7
-     - 7.4
    * - fires_1p, spikes in 0.5 s (at least 2)
-     - 3
-     - 4
      - 2
      - 3
      - 2
      - 3
+     - 2
    * - fires_10p, spikes in 0.5 s (at least 2)
-     - 15
-     - 23
-     - 22
+     - 19
      - 21
-     - 11
-     - 15
-   * - t_int at 1 pA (ms)
-     - 33.75
-     - 38.71
-     - 69.89
-     - 70.25
-     - 31.95
-     - 30.58
-   * - t_int at 10 pA (ms)
-     - 3.832
-     - 3.695
-     - 7.055
-     - 7.549
-     - 3.713
-     - 3.491
-   * - integration_ratio (8 to 12)
-     - 8.81
-     - 10.47
-     - 9.91
-     - 9.31
-     - 8.60
-     - 8.76
-   * - refractory at 10 pA (at least 10 ms)
-     - 53.6
-     - 18.9
-     - 16.4
-     - 17.1
-     - 83.0
-     - 52.7
+     - 17
+     - 17
+     - 14
+   * - refractory period (at least 10 ms)
+     - 32.42
+     - 20.76
+     - 25.72
+     - 23.45
+     - 57.30
+   * - integration ratio (8 to 12)
+     - 9.07
+     - 9.39
+     - 9.90
+     - 10.56
+     - 8.77
    * - prediction error of t_int (at most 25%)
-     - 4.2
-     - 2.3
-     - 0.2
-     - 2.0
-     - 4.5
-     - 4.2
+     - 1.09
+     - 2.01
+     - 1.23
+     - 1.39
+     - 4.14
+   * - net current into mem above V_sw/2 (own row, at most 0 pA)
+     - -0.0000
+     - +0.0317
+     - -0.0024
+     - -0.1016
+     - -0.0024
+   * - linearity error, 0.1 to 10 pA (stretch, at most 10%)
+     - 10.3
+     - 25.6
+     - 1.5
+     - 100.0
+     - 14.0
    * - energy per spike at 1 pA (stretch, at most 50 fJ)
-     - 116
-     - 2975
-     - 1221
-     - 25717
-     - 96
-     - 112
+     - 105
+     - 1994
+     - 1132
+     - 23479
+     - 122
 
-The area is 317.2 um2 against 400 um2. Over the mismatch samples at the locked corners the ratio ran from 9.09 to 10.98, the refractory period fell to 15.72 ms (at ss_hot), fires_1p stayed at 2 or more, fires_10p at 18 or more, and no sample fired at rest. The tool predicts t_int within 5% at every corner, and the refractory period within 25% at the locked corners, reading it high at the hot corners and low at sf and 0 C, where the spike itself is long.
+The supply crossings that are corners of the configuration:
 
-The energy per spike is far above its stretch bar at the hot corners, because the spike buffer draws its static current for the whole interval (section Topology), 20 pJ at ff_hot against 17.8 pJ for the earlier version. The linearity stretch row fails at 15 of the 19 corners. At seven of them (ff_hot and its crossings, sf_hot, fs_cold and ff_cold_rchigh) no spike comes at 0.1 pA within the bench's 0.6 s, at the hot ones because the net leakage is near the input, and at the other two because t_int at 1 pA is already 64 to 70 ms.
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_038
+     - ss_cold_042
+     - ff_hot_038
+     - ff_hot_042
+     - sf_cold_038
+   * - quiet, spikes in 0.2 s (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fires_1p, spikes in 0.5 s (at least 2)
+     - 2
+     - 2
+     - 3
+     - 3
+     - 2
+   * - fires_10p, spikes in 0.5 s (at least 2)
+     - 17
+     - 17
+     - 19
+     - 17
+     - 10
+   * - refractory period (at least 10 ms)
+     - 41.04
+     - 29.68
+     - 21.69
+     - 24.01
+     - 87.72
+   * - integration ratio (8 to 12)
+     - 9.01
+     - 9.27
+     - 10.53
+     - 10.57
+     - 8.62
+   * - prediction error of t_int (at most 25%)
+     - 1.05
+     - 0.84
+     - 1.58
+     - 1.53
+     - 4.37
+   * - net current into mem above V_sw/2 (own row, at most 0 pA)
+     - -0.0000
+     - -0.0000
+     - -0.0977
+     - -0.1045
+     - -0.0022
+   * - linearity error, 0.1 to 10 pA (stretch, at most 10%)
+     - 11.0
+     - 7.9
+     - 100.0
+     - 100.0
+     - 16.0
+   * - energy per spike at 1 pA (stretch, at most 50 fJ)
+     - 91
+     - 140
+     - 16688
+     - 26036
+     - 105
+
+The area is 346.3 um2 against 400 um2 (317.2 um2 with 14 units of M_ST). Over the mismatch samples at the locked corners the ratio ran from 9.07 to 10.82, the refractory period fell to 18.69 ms, fires_1p stayed at 2 or more, fires_10p at 15 or more, and no sample fired at rest. The tool predicts t_int within 5% at every corner. The refractory period at fs_cold_038 is 16.82 ms nominally, where it was 12.2 ms with 14 units of M_ST.
+
+The energy per spike is above its stretch bar at every corner, 20.8 pJ at ff_hot. At tt, ammeters on each supply branch (design review, fourth round, finding 27) put 1092 fJ of the 1181 fJ drawn between the first two spikes at 1 pA in the first inverter's crossover current while mem ramps slowly through V_sw, 118 fJ in the spike buffer and about 100 fJ in the charge of C_k. The crossover is large because the first inverter was widened to carry 4 pA at V_sw at the slow and cold corners. The branches have not been measured at the hot corners, where the static current of the chain (section Topology) adds to the crossover.
+
+The linearity stretch row runs its 0.1 pA case for a fixed 1.5 s and reads 100% where no spike comes in that time. That is the case at ff_hot, its two supply crossings, ff_hot_rchigh and sf_hot, where the net current into mem at rest is about -0.1 pA, as large as the input, so the rest point forbids firing at 0.1 pA. It is met (at most 10%) at tt, ss_cold, ff_cold, fs_cold, fs_cold_038, ss_cold_042 and ff_cold_rchigh, and fails between 10% and 36% at the other corners, where the leakage shortens or stretches the first spike at 0.1 pA.
+
+Rest point
+----------
+
+A neuron that is to stay quiet without input needs a rest point: the net current into mem must cross zero below V_sw/2 and stay negative up to the threshold, or the neuron integrates its own leakage and fires by itself, however long the quiet row's 0.2 s. The rest bench holds mem by a DC source swept from 0 V to 0.42 V in 1 mV steps and takes the source's current as the net current into mem. Its post script finds V_sw where na falls through half the rail and prints leak_pa, the largest net current from V_sw/2 up to the point of least current below V_sw. The window ends there because M_Na conducts by design as na falls towards V_sw, so the current rises again just below V_sw, and that rise is the onset of the spike, not leakage. The onset lies at 0.94 to 0.99 V_sw at every corner. The project's own rows rest_leak (every corner) and rest_leak_mc (the five locked corners, 30 samples) ask for at most 0 pA, which tightens the specification.
+
+At the cold corners the net current above V_sw/2 is negative but within 0.003 pA of zero (at ss_cold within 0.0002 pA, where 14 of 30 samples read slightly positive), and at ff_hot and sf_hot it is about -0.1 pA. It is positive at ss_hot (+0.032 pA, +0.022 to +0.052 pA over the samples) and fs_hot (+0.057 pA), where the drain junctions of M_J and M_Na feed mem more than the slow reset stack drains it. An ngspice operating point of each device's current into mem on the extracted netlist at fs_hot with mem at V_sw/2 gives +0.208 pA from M_J, +0.059 pA from M_Na, -0.137 pA from M_K and -0.073 pA from M_C. The review's figure of +0.06 pA at 175 mV at fs and 70 C is reproduced (+0.057 pA).
+
+The model of the tool and the rest bench agree at ff_hot on the schematic within 20% from 60 mV up and near 0 V (tests/test_neuron_sim.py), and differ most near the zero crossing, which the model puts at 41 mV against 35 mV.
+
+Attempts on the rest point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was laid out, extracted and run with ``signoff sim signoff/lif_neuron.toml rest rate --corner fs_hot,sf_hot,ss_hot,ff_hot --samples 30`` (M_ST of 18 units in every case). The rest point at ss_hot and fs_hot needs the net current above V_sw/2 to fall by about 0.06 and 0.11 pA, while the ratio at ff_hot and sf_hot, where that current is already about -0.1 pA and mismatch spreads it by about 0.04 pA, reaches 12 when it falls much further.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Rest current above V_sw/2, nominal (samples) (pA)
+     - Ratio over the samples
+     - Kept
+   * - this version: M_J 2.52/0.5
+     - fs_hot +0.057 (+0.050 to +0.072), ss_hot +0.032 (+0.022 to +0.052), ff_hot -0.102 (-0.129 to -0.046), sf_hot -0.102 (-0.142 to -0.014)
+     - ff_hot 10.03 to 10.82, sf_hot 9.69 to 10.89, ss_hot 9.26 to 9.48, fs_hot 9.19 to 9.38
+     - yes
+   * - 1: M_J 2.52/2.0, the same drain with less channel current
+     - fs_hot +0.052, ss_hot +0.031, ff_hot -0.104, sf_hot -0.102
+     - ff_hot 10.18 to 11.08, sf_hot 9.80 to 11.26
+     - no, no effect: M_J feeds mem through its drain junction, whose leakage is the same at fs and sf
+   * - 2: a pfet_01v8 of 0.42/0.5 in a well of its own on mem, drain on vss, its drain junction and off current sinking from mem
+     - fs_hot -0.075 (-0.137 to -0.048), ss_hot -0.036, ff_hot -0.177, sf_hot -0.160
+     - ff_hot 10.90 to 12.05, sf_hot 10.53 to 11.95
+     - no, the ratio fails at ff_hot
+   * - 3: the same sink at 0.42/1, so that its channel adds less at ff
+     - fs_hot -0.015 (-0.031 to -0.002), ss_hot -0.031 (-0.058 to -0.017), ff_hot -0.167, sf_hot -0.160, negative in all 120 samples
+     - ff_hot 10.77 to 12.23, sf_hot 10.49 to 12.80
+     - no, the ratio fails at ff_hot and sf_hot
+   * - 4: M_J 1.26/0.5, the tool's choice when its budget held the rest point at every corner
+     - fs_hot -0.023 (-0.038 to -0.014), ss_hot -0.051 (-0.072 to -0.038), ff_hot -0.184, sf_hot -0.185, negative in all 120 samples
+     - ff_hot 11.03 to 12.24, sf_hot 10.73 to 12.81
+     - no, the ratio fails at ff_hot and sf_hot
+
+The sinks that tracked the pfet did their part at fs_hot (attempt 2 against attempt 3 shows about 0.06 pA from the channel at fs_hot and 0.01 pA at ff_hot), but ss_hot, where both transistors are slow, needs a sink of junction leakage, and junction leakage is the same at ff_hot and sf_hot, where the ratio has no room for it over mismatch. The rest rows therefore stay open, with the figures of this version, and the tool sizes M_J for the ratio's window and reports the rest point beside it. A mend needs a feed into mem that follows the nfet at the fast-nfet hot corners, or less mismatch in the reset stack's off current, so that the ratio's tail at ff_hot and sf_hot leaves room for about 0.06 pA more sink. A layout differs from attempt to attempt, so the extracted netlists order their devices differently and the mismatch samples are not the same devices' draws across the attempts.
 
 Crossings
 ---------
@@ -485,7 +640,7 @@ The model's leakage on mem differs from an ngspice operating point by up to abou
 
 The model's refractory period reads the hot corners about 20% high and sf at 0 C about 30% low, because the width of the spike, which the slow pfet stretches there, is integrated with the chain taken as static.
 
-The spike buffer draws a static current at rest, up to about 150 pA at fs and 70 C, which puts energy_per_spike (a stretch row) above its bar at every corner.
+The energy per spike (a stretch row) is above its bar at every corner, at tt mostly through the first inverter's crossover current as mem ramps through V_sw (section Measured figures). The chain's static current, up to about 150 pA at fs and 70 C, adds to it at the hot corners.
 
 The energy figure of the rate bench can come out negative, because the charge drawn from vdd between two spikes can be smaller than what the capacitors on the rail give back. It is a stretch row and gates nothing.
 

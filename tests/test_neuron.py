@@ -89,8 +89,8 @@ def test_junction_without_areas_is_refused():
 
 
 def figures(**changes):
-    base = {"ratio": 10.0, "spikes_1p": 3, "spikes_10p": 30, "refr_10p_ms": 15.0,
-            "leak_pa": 0.0, "c_mem_ff": 120.0, "v_sw": 0.2, "drive_pa": 5.0}
+    base = {"ratio": 10.0, "spikes_1p": 3, "spikes_10p": 30, "refr_10p_ms": 15.0, "leak_pa": 0.0,
+            "mean_leak_pa": 0.0, "rest_leak_pa": -0.001, "c_mem_ff": 120.0, "v_sw": 0.2, "drive_pa": 5.0}
     base.update(changes)
     return base
 
@@ -103,12 +103,15 @@ def test_misses_just_past_each_limit():
         "integration_ratio at tt": figures(ratio=12.01),
         "fires_1p at tt": figures(spikes_1p=1),
         "refractory at tt": figures(refr_10p_ms=design.target["refractory_ms"] - 0.01),
-        "leakage budget at tt": figures(leak_pa=-0.181),
+        "leakage budget at tt": figures(mean_leak_pa=design.target["leak_min_pa"] - 0.001),
+        "rest point at tt": figures(rest_leak_pa=0.0),
     }
     for row, case in cases.items():
         found = neuron_sizing.misses(design, {"tt": case})
         assert any(item.startswith(row) for item in found), (row, found)
     assert neuron_sizing.misses(design, {"tt": figures(ratio=7.99)})[0].startswith("integration_ratio")
+    assert neuron_sizing.misses(design, {"tt": figures(mean_leak_pa=design.target["leak_max_pa"])}) == []
+    assert neuron_sizing.misses(design, {"tt": figures(mean_leak_pa=design.target["leak_max_pa"] + 0.001)})
     assert neuron_sizing.misses(design, {"tt": figures()}, area=400.5)[0].startswith("area")
 
 
@@ -124,8 +127,8 @@ def test_misses_name_every_corner_in_both_orders():
 def test_quiet_row_from_positive_leakage():
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     # 120 fF charged to 0.2 V by 0.1 pA takes 0.24 s, by 0.13 pA 0.18 s
-    assert not any("quiet" in item for item in neuron_sizing.misses(design, {"tt": figures(leak_pa=0.1)}))
-    found = neuron_sizing.misses(design, {"tt": figures(leak_pa=0.13)})
+    assert not any("quiet" in item for item in neuron_sizing.misses(design, {"tt": figures(mean_leak_pa=0.1)}))
+    found = neuron_sizing.misses(design, {"tt": figures(mean_leak_pa=0.13)})
     assert any(item.startswith("quiet at tt") for item in found)
 
 
@@ -373,8 +376,8 @@ LIMIT_S = neuron_sizing.FIRES_MARGIN * neuron_sizing.WINDOW_S
 class TimedSizer(neuron_sizing.Sizer):
     """Second spike and refractory period from tables by corner name and M_p2's units or M_ST's stack."""
 
-    def __init__(self, design, run_dir, corners, drive_corners, reset_corners, table):
-        super().__init__(design, Library(), corners, run_dir, drive_corners, reset_corners)
+    def __init__(self, design, run_dir, corners, drive_corners, refractory_corners, table):
+        super().__init__(design, Library(), corners, run_dir, drive_corners, (), refractory_corners)
         self.table = table
         self.checked = []
 
@@ -408,7 +411,7 @@ def test_driver_ends_at_the_most_units_when_none_fires_in_time(tmp_path):
 
 
 @pytest.mark.parametrize("short, stack", [(0.0, 1), (-0.01, 2)])
-def test_replica_checks_the_reset_corners_just_past_the_target(tmp_path, short, stack):
+def test_replica_checks_the_refractory_corners_just_past_the_target(tmp_path, short, stack):
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     target = design.target["refractory_ms"]
     table = {"tt": {}, "fs_cold": {1: target + short}}
@@ -417,7 +420,7 @@ def test_replica_checks_the_reset_corners_just_past_the_target(tmp_path, short, 
     assert sizer.checked == ["tt", "fs_cold"] * stack
 
 
-def test_replica_refuses_when_a_reset_corner_never_reaches_the_target(tmp_path):
+def test_replica_refuses_when_a_refractory_corner_never_reaches_the_target(tmp_path):
     design = spec.load(ROOT / "spec" / "lif_neuron.toml")
     short = {stack: 0.0 for stack in range(1, neuron_sizing.MAX_UNITS + 1)}
     sizer = TimedSizer(design, tmp_path, [CORNER], [], [FAST], {"tt": {}, "fs_cold": short})

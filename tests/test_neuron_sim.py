@@ -164,3 +164,40 @@ def test_first_inverter_drive_against_operating_point(name, design, library, sch
     assert drive == pytest.approx(sunk, rel=0.3)
     # at the predicted V_sw the two currents balance, within what 10 mV of threshold moves them
     assert sourced == pytest.approx(sunk, rel=0.3)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SWEEP_STEPS = 31
+
+
+def dc_table(printed):
+    """i(vm) against the sweep of mem, keyed by the sweep step in 10 mV; ngspice may repeat the table header."""
+    rows = re.findall(rf"^\s*(\d+)\s+({NUMBER})\s+({NUMBER})\s*$", printed, re.M)
+    table = {round(float(volts) / 0.01): float(current) for _, volts, current in rows}
+    missing = [f"{0.01 * step:.2f} V" for step in range(SWEEP_STEPS) if step not in table]
+    assert not missing, f"ngspice printed no current at {', '.join(missing)}"
+    return table
+
+
+# two points below the rest point, where the circuit feeds mem, and two towards V_sw (about 245 mV), where it
+# drains it; the zero crossing at 35 to 40 mV is left out, as is V_sw itself
+SWEEP_CHECKS = (0.0, 0.01, 0.2, 0.22)
+
+
+def test_net_current_into_mem_against_ff_hot_sweep(design, library, schematic, tmp_path):
+    at = corner("ff_hot")
+    deck = header(at, schematic) + (
+        "\nvm mem 0 dc 0\nvk k 0 dc 0\n.control\nset num_threads=1\ndc vm 0 0.3 0.01\nprint i(vm)\n.endc\n.end\n"
+    )
+    simulated = dc_table(ngspice(deck, tmp_path))
+
+    model = Neuron(design, library, at, None, Path(schematic).read_text())
+    misses = []
+    for volts in SWEEP_CHECKS:
+        swept = simulated[round(volts / 0.01)]
+        predicted = model.leakage(volts)
+        assert abs(swept) > 0.1e-12, f"the swept current at {volts} V is too near zero to compare"
+        # approx would otherwise allow 1 pA either way, more than the currents themselves
+        if predicted * swept <= 0 or predicted != pytest.approx(swept, rel=0.4, abs=0):
+            misses.append(f"{volts} V: model {1e12 * predicted:.4g} pA, ngspice {1e12 * swept:.4g} pA")
+    assert not misses, "; ".join(misses)

@@ -106,6 +106,7 @@ def test_idle_counts_spikes_and_peak(tmp_path, capsys):
     mem = np.linspace(0, 0.123, len(t))
     rows = ["time v(mem) v(na) v(k)"] + [f"{a:.9e} {m:.6e} {b:.6e} 0" for a, m, b in zip(t, mem, na)]
     (tmp_path / "idle.txt").write_text("\n".join(rows) + "\n")
+    write_rest(tmp_path / "rest.txt", rest_current())
     code, figures, _ = run(tmp_path, "idle", capsys)
     assert code == 0
     assert figures["spikes"] == 1
@@ -149,7 +150,7 @@ def test_unknown_bench_of_the_block_is_refused(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         post.main(["lif_neuron", "trip", "--dir", str(tmp_path), "--vdd", str(VDD)])
     assert stop.value.code == 2
-    assert "lif_neuron has no bench 'trip' (benches: rate, idle, lin)" in capsys.readouterr().err
+    assert "lif_neuron has no bench 'trip' (benches: rate, idle, lin, range, hold)" in capsys.readouterr().err
 
 
 def test_prediction_defaults_to_the_block_build(tmp_path, capsys, monkeypatch):
@@ -261,3 +262,169 @@ def test_post_run_as_a_module_reports_a_missing_file_without_a_traceback(tmp_pat
     assert result.returncode == 1
     assert result.stderr.startswith("post: ") and "idle.txt" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+SWEEP = np.arange(421) / 1000
+
+
+def switching_na(mem, v_sw):
+    return np.clip(VDD / 2 - 4 * (mem - v_sw), 0.0, VDD)
+
+
+def rest_current(points=None):
+    """Net current into mem in pA over the sweep: positive at 0 V, negative from 0.1 V, least at 0.24 V and
+    rising sharply from there as the sodium feedback sets in; points sets single sweep points, keyed in mV."""
+    knots = [(0.0, 0.4), (0.08, 0.0), (0.1, -0.1), (0.125, -0.3), (0.24, -0.35), (0.25, 40.0), (0.42, 90.0)]
+    current = np.interp(SWEEP, *zip(*knots))
+    for millivolts, value in (points or {}).items():
+        current[millivolts] = value
+    return current
+
+
+def write_quiet_idle(folder):
+    t, na, _ = spike_train([], stop=0.2)
+    rows = ["time v(mem) v(na) v(k)"] + [f"{a:.9e} 1e-02 {b:.6e} 0" for a, b in zip(t, na)]
+    (folder / "idle.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_rest(path, current_pa, mem=SWEEP, na=None):
+    """The rest sweep that ends the idle run, beside a quiet idle transient if the folder has none."""
+    na = switching_na(mem, 0.25) if na is None else na
+    rows = ["v-sweep v(na) i(vhold)"]
+    rows += [f"{m:.9e} {v:.6e} {1e-12 * i:.6e}" for m, v, i in zip(mem, na, current_pa)]
+    path.write_text("\n".join(rows) + "\n")
+    if not (path.parent / "idle.txt").exists():
+        write_quiet_idle(path.parent)
+
+
+def test_rest_figures_from_a_known_sweep(tmp_path, capsys):
+    write_rest(tmp_path / "rest.txt", rest_current({160: -0.12}))
+    code, figures, _ = run(tmp_path, "idle", capsys)
+    assert code == 0
+    assert figures["v_sw_mv"] == pytest.approx(250.0, abs=1e-6)
+    assert figures["onset_mv"] == pytest.approx(240.0)
+    assert figures["leak_0_pa"] == pytest.approx(0.4)
+
+    # the rise of 40 pA at V_sw lies past the onset, so the hump at 160 mV is the largest
+    assert figures["leak_pa"] == pytest.approx(-0.12)
+
+
+@pytest.mark.parametrize("peak", [0.001, -0.001])
+def test_rest_leak_just_either_side_of_zero_is_printed(tmp_path, capsys, peak):
+    write_rest(tmp_path / "rest.txt", rest_current({180: peak}))
+    code, figures, _ = run(tmp_path, "idle", capsys)
+    assert code == 0
+    assert figures["leak_pa"] == pytest.approx(peak, rel=1e-6)
+
+
+def test_rest_leak_takes_the_worst_point_in_both_orders(tmp_path, capsys):
+    write_rest(tmp_path / "rest.txt", rest_current({130: -0.05, 235: -0.08}))
+    _, first, _ = run(tmp_path, "idle", capsys)
+    write_rest(tmp_path / "rest.txt", rest_current({130: -0.08, 235: -0.05}))
+    _, second, _ = run(tmp_path, "idle", capsys)
+    assert first["leak_pa"] == pytest.approx(-0.05)
+    assert second["leak_pa"] == pytest.approx(-0.05)
+
+
+def test_rest_onset_takes_the_least_point_in_both_orders(tmp_path, capsys):
+    write_rest(tmp_path / "rest.txt", rest_current({190: -0.6}))
+    _, first, _ = run(tmp_path, "idle", capsys)
+    write_rest(tmp_path / "rest.txt", rest_current({190: -0.34, 240: -0.6}))
+    _, second, _ = run(tmp_path, "idle", capsys)
+    assert first["onset_mv"] == pytest.approx(190.0)
+    assert second["onset_mv"] == pytest.approx(240.0)
+
+
+def test_rest_window_starts_at_half_of_v_sw(tmp_path, capsys):
+    write_rest(tmp_path / "rest.txt", rest_current({124: 5.0}))
+    _, outside, _ = run(tmp_path, "idle", capsys)
+    write_rest(tmp_path / "rest.txt", rest_current({126: 5.0}))
+    _, inside, _ = run(tmp_path, "idle", capsys)
+    assert outside["leak_pa"] == pytest.approx(-0.3, abs=0.001)
+    assert inside["leak_pa"] == pytest.approx(5.0)
+
+
+def test_rest_na_that_never_switches_fails(tmp_path, capsys):
+    write_rest(tmp_path / "rest.txt", rest_current(), na=np.full_like(SWEEP, VDD))
+    code, figures, err = run(tmp_path, "idle", capsys)
+    assert code == 1
+    assert figures == {}
+    assert "na never falls through 0.2 V" in err
+
+
+def test_rest_window_of_one_point_fails_and_of_two_passes(tmp_path, capsys):
+    # sweep points 50 mV apart: V_sw at 110 mV leaves only 100 mV inside, at 190 mV 100 and 150 mV
+    mem = np.arange(9) * 0.05
+    current = np.full_like(mem, -0.2)
+    write_rest(tmp_path / "rest.txt", current, mem=mem, na=switching_na(mem, 0.11))
+    code, figures, err = run(tmp_path, "idle", capsys)
+    assert code == 1
+    assert figures == {}
+    assert "fewer than two sweep points between V_sw/2 and V_sw" in err
+
+    write_rest(tmp_path / "rest.txt", current, mem=mem, na=switching_na(mem, 0.19))
+    code, figures, _ = run(tmp_path, "idle", capsys)
+    assert code == 0
+    assert figures["v_sw_mv"] == pytest.approx(190.0)
+
+
+def test_rest_missing_sweep_fails(tmp_path, capsys):
+    write_quiet_idle(tmp_path)
+    code, figures, err = run(tmp_path, "idle", capsys)
+    assert code == 1
+    assert figures == {}
+    assert "rest.txt" in err
+
+
+def test_rest_garbled_row_fails(tmp_path, capsys):
+    write_rest(tmp_path / "rest.txt", rest_current())
+    with open(tmp_path / "rest.txt", "a") as handle:
+        handle.write("4.21e-01 0 9.0e-11x\n")
+    code, figures, err = run(tmp_path, "idle", capsys)
+    assert code == 1
+    assert figures == {}
+    assert "not a row of numbers" in err
+
+
+def write_mem_run(path, times, mem_peak, stop=0.06, step=1e-5):
+    t, na, _ = spike_train(times, stop=stop, step=step)
+    mem = np.full_like(t, 0.1)
+    mem[len(t) // 2] = mem_peak
+    rows = ["time v(mem) v(na)"] + [f"{a:.9e} {m:.6e} {b:.6e}" for a, m, b in zip(t, mem, na)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_range_counts_spikes_and_peak_of_each_input(tmp_path, capsys):
+    # the neuron fires three times at 10 pA and latches after one spike at 300 pA, with mem at 0.76 V there
+    spikes = {"10p": [0.005, 0.025, 0.045], "30p": [0.002, 0.02], "50p": [0.001, 0.015], "100p": [0.001, 0.01],
+              "300p": [0.0005]}
+    for label, times in spikes.items():
+        write_mem_run(tmp_path / f"range_{label}.txt", times, 0.76 if label == "300p" else 0.41)
+    code, figures, _ = run(tmp_path, "range", capsys)
+    assert code == 0
+    assert [figures[f"spikes_{label}"] for label in neuron_post.RANGE_RUNS] == [3, 2, 2, 2, 1]
+    assert figures["mem_max_mv_300p"] == pytest.approx(760.0)
+    assert figures["mem_max_mv_10p"] == pytest.approx(410.0)
+
+
+def test_range_missing_run_fails(tmp_path, capsys):
+    for label in neuron_post.RANGE_RUNS[:-1]:
+        write_mem_run(tmp_path / f"range_{label}.txt", [0.005], 0.41)
+    code, _, err = run(tmp_path, "range", capsys)
+    assert code == 1
+    assert "range_300p.txt" in err
+
+
+def test_hold_reports_spikes_and_where_mem_ends(tmp_path, capsys):
+    write_mem_run(tmp_path / "hold.txt", [], 0.125, stop=2.0, step=1e-3)
+    code, figures, _ = run(tmp_path, "hold", capsys)
+    assert code == 0
+    assert figures["spikes"] == 0
+    assert figures["mem_peak_mv"] == pytest.approx(125.0)
+    assert figures["mem_end_mv"] == pytest.approx(100.0)
+
+
+def test_hold_without_its_run_fails(tmp_path, capsys):
+    code, _, err = run(tmp_path, "hold", capsys)
+    assert code == 1
+    assert "hold.txt" in err

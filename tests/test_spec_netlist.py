@@ -22,6 +22,7 @@ def test_good_spec_gives_every_device():
                                    "M_bp", "M_bn", "M_p2", "M_n2", "M_ST", "M_K", "M_C", "M_J", "C_k"}
     assert design.target["reset_strength"] == 4.0
     assert design.target["reset_corners"] == ("fs_cold", "ss_cold")
+    assert design.target["refractory_corners"] == ("fs_cold", "ss_cold", "fs_cold_038")
 
 
 @pytest.mark.parametrize("name", ["monitor", "LIF_neuron", ""])

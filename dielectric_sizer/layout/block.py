@@ -517,11 +517,11 @@ def _tapped(rows, make_tap, width, tag):
 
 
 def _uncovered_rows(shapes, offsets, kind):
-    """The points of the rows' diffusions of kind that lie out of every tap's reach."""
+    """The points of the rows' diffusions of kind that lie out of the reach of every tap of their well or substrate."""
     taps, points = [], []
     for block, dy in zip(shapes, offsets):
         moved = block.moved(0, dy)
-        taps += [tuple(box) for box in np.concatenate([moved.of_kind("ntap"), moved.of_kind("ptap")])]
+        taps += [tuple(box) for box in moved.of_kind("ntap" if kind == "pdiff" else "ptap")]
         points += [point for box in moved.of_kind(kind) for point in edge_points(box)]
     return uncovered(points, taps)
 

@@ -24,7 +24,7 @@ SCHEMA = Schema(
     },
     target=("t_int_1p_ms", "v_sw_v", "drive_pa", "drive_min_pa", "refractory_ms", "reset_strength",
             "leak_min_pa", "leak_max_pa", "area_um2"),
-    target_names=("drive_corners", "reset_corners"),
+    target_names=("drive_corners", "reset_corners", "refractory_corners"),
     # M_ST and M_C use the unit device of M_K to track it over the corners, and M_C its stack too, so that
     # the off current it feeds mem matches what M_K drains
     replicas=(("M_ST", "M_K"), ("M_C", "M_K")),

@@ -12,6 +12,11 @@ MAX_STEP_S = 2e-4
 MAX_EVALUATIONS = 400_000
 CHAIN_POINTS = 161
 
+# shares of V_sw: the midpoints of 20 steps of the ramp for the mean leakage, and the points from V_sw/2 that stay
+# below the onset of the sodium feedback (about 0.94 V_sw at every corner) for the rest point
+MEAN_POINTS = tuple((index + 0.5) / 20 for index in range(20))
+REST_POINTS = (0.5, 0.6, 0.7, 0.8, 0.9)
+
 
 class Neuron:
     """The first spike and the refractory period of lif_neuron at one corner, from fitted device models."""
@@ -121,6 +126,17 @@ class Neuron:
         vmem = self.v_sw() / 2 if vmem is None else vmem
         return self.into_mem(vmem, self.na_at_rest(vmem))
 
+    def mean_leakage(self, v_sw=None):
+        """Net leakage into mem averaged over the ramp from 0 V to V_sw, which is what the ratio sees at 1 pA."""
+        v_sw = self.v_sw() if v_sw is None else v_sw
+        return float(numpy.mean([self.leakage(share * v_sw) for share in MEAN_POINTS]))
+
+    def rest_leakage(self, v_sw=None):
+        """Largest net leakage into mem from V_sw/2 to below the onset of the sodium feedback, which must be
+        negative for the neuron to hold a rest point."""
+        v_sw = self.v_sw() if v_sw is None else v_sw
+        return max(self.leakage(share * v_sw) for share in REST_POINTS)
+
     def discharge(self, vk, vna):
         """Current from k to ground through the replica M_ST in series with M_n2."""
         replica = self.replica_current(vk)
@@ -207,6 +223,8 @@ class Neuron:
             "v_sw": v_sw,
             "drive_pa": 1e12 * self.drive(),
             "leak_pa": 1e12 * self.leakage(v_sw / 2),
+            "mean_leak_pa": 1e12 * self.mean_leakage(v_sw),
+            "rest_leak_pa": 1e12 * self.rest_leakage(v_sw),
             "static_pa": 1e12 * self.static_current(),
             "c_mem_ff": 1e15 * self.caps.mean("mem", 0.0, v_sw),
         }

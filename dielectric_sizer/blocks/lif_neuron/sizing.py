@@ -14,24 +14,25 @@ from .equations import WINDOW_S, Neuron
 RATIO = (8.0, 12.0)
 QUIET_S = 0.2
 MIN_SPIKES = 2
-MAX_UNITS = 16
+MAX_UNITS = 24
 MAX_RESET_UNITS = 6
 MAX_DRIVER_UNITS = 8
 FIRES_MARGIN = 0.6
+RAMP_POINTS = (0.25, 0.5, 0.75, 0.95)
 DRIVE_SCALES = (1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6)
 JUNCTION_WIDTHS = tuple(round(0.42 * step, 2) for step in range(1, 17))
-RAMP_POINTS = (0.25, 0.5, 0.75, 0.95)
 TYPICAL = "tt"
 T_INT_TOLERANCE = 0.01
 T_INT_STEPS = 8
 
 
 class Sizer:
-    def __init__(self, design, library, corners, run_dir, drive_corners=(), reset_corners=()):
+    def __init__(self, design, library, corners, run_dir, drive_corners=(), reset_corners=(), refractory_corners=()):
         self.library = library
         self.corners = corners
         self.drive_corners = list(drive_corners)
         self.reset_corners = list(reset_corners)
+        self.refractory_corners = list(refractory_corners)
         self.run_dir = Path(run_dir)
         self.typical = next((c for c in corners if c.name == TYPICAL), None)
         if self.typical is None:
@@ -50,7 +51,8 @@ class Sizer:
             self.extracted_text = None
         else:
             self.extracted_text = Path(netlist_path).read_text()
-        every = {corner.name: corner for corner in self.corners + self.drive_corners + self.reset_corners}
+        named = self.drive_corners + self.reset_corners + self.refractory_corners
+        every = {corner.name: corner for corner in self.corners + named}
         self.caps = {name: nodecap.measure(netlist_path, corner, self.run_dir) for name, corner in every.items()}
 
     def neuron(self, design, corner, extra_mem_farads=0.0):
@@ -150,7 +152,11 @@ class Sizer:
         return least
 
     def leak_margin(self, design, corner):
-        """Distance in pA of the leakage on mem from the nearer edge of its budget, over the ramp."""
+        """Distance in pA of the leakage on mem from the nearer edge of its budget, over the ramp.
+
+        The rest point (the net current negative from V_sw/2 up) is reported but not traded here against the
+        window, because every width that gave it at the hot corners pushed the ratio's mismatch tail past 12.
+        """
         low, high = design.target["leak_min_pa"], design.target["leak_max_pa"]
         model = self.neuron(design, corner)
         v_sw = model.v_sw()
@@ -208,7 +214,7 @@ class Sizer:
     # replica stack for the refractory period
     def size_replica(self, design):
         target = design.target["refractory_ms"]
-        corners = self.corners + [c for c in self.reset_corners if c not in self.corners]
+        corners = self.corners + [c for c in self.refractory_corners if c not in self.corners]
         for units in range(1, MAX_UNITS + 1):
             trial = resized(design, "M_ST", stack=units)
             if all(self._refractory(trial, corner) >= target for corner in corners):
@@ -241,9 +247,11 @@ def misses(design, predictions, area=None):
         refractory = figures["refr_10p_ms"]
         if refractory is None or refractory < design.target["refractory_ms"]:
             found.append(f"refractory at {corner}: {_show(refractory)} ms")
-        leak = figures["leak_pa"]
+        leak = figures["mean_leak_pa"]
         if not low <= leak <= high:
-            found.append(f"leakage budget at {corner}: {leak:.3f} pA")
+            found.append(f"leakage budget at {corner}: {leak:.3f} pA over the ramp")
+        if figures["rest_leak_pa"] >= 0:
+            found.append(f"rest point at {corner}: {figures['rest_leak_pa']:.3f} pA into mem above V_sw/2")
         if leak > 0 and figures["c_mem_ff"] * 1e-15 * figures["v_sw"] / (leak * 1e-12) < QUIET_S:
             found.append(f"quiet at {corner}: fires from leakage alone")
     return found
@@ -253,8 +261,8 @@ def _show(value):
     return "none" if value is None else f"{value:.4g}"
 
 
-def solve(design, corners, library, run_dir, drive_corners=(), reset_corners=()):
-    sizer = Sizer(design, library, corners, run_dir, drive_corners, reset_corners)
+def solve(design, corners, library, run_dir, drive_corners=(), reset_corners=(), refractory_corners=()):
+    sizer = Sizer(design, library, corners, run_dir, drive_corners, reset_corners, refractory_corners)
     sizer.measure(design)
     design = sizer.size_inverter(design)
     design = sizer.size_reset(design)
@@ -274,9 +282,11 @@ def size(design, out_dir="build", corners_path=None, data_dir="data/devices", dr
     drive_path = drive_path or crossings(design.name)
     drive_corners = named_corners(drive_path, design.target["drive_corners"])
     reset_corners = named_corners(drive_path, design.target["reset_corners"])
+    refractory_corners = named_corners(drive_path, design.target["refractory_corners"])
     library = devices.load(data_dir)
     block_dir = Path(out_dir) / design.name
-    sized, predictions = quietly(solve, design, corners, library, block_dir / "work", drive_corners, reset_corners)
+    sized, predictions = quietly(solve, design, corners, library, block_dir / "work", drive_corners, reset_corners,
+                                 refractory_corners)
     area = layout_area(sized)
     found = misses(sized, predictions, area)
     (block_dir / "sized.toml").write_text(dump(sized))
