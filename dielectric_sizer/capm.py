@@ -1,10 +1,9 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from .layout.reader import top_cell
+from .gdscheck import publish, top_cell
 from .layout.rules import LAYERS
 
 RULE = "capm.10"
@@ -63,11 +62,7 @@ def main(argv=None):
     except CapmError as error:
         print(f"{RULE}: {error}", file=sys.stderr)
         return 2
-    text = "\n".join(lines) + "\n"
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(text)
-    sys.stdout.write(text)
+    publish(lines, args.report)
     if count:
         print(f"{RULE} violated: {count} marker{'' if count == 1 else 's'} in {args.gds}", file=sys.stderr)
         return 1

@@ -3,9 +3,8 @@ import math
 import re
 import sys
 from fractions import Fraction
-from pathlib import Path
 
-from .layout.reader import top_cell
+from .gdscheck import publish, top_cell
 from .layout.rules import GRID
 from .netlist import device_of
 
@@ -132,11 +131,7 @@ def main(argv=None):
     except CentroidError as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 2
-    text = "\n".join(lines) + "\n"
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(text)
-    sys.stdout.write(text)
+    publish(lines, args.report)
     if count:
         print(f"centroid offset over {LIMIT_NM} nm in {count} pair{'' if count == 1 else 's'} of {args.gds}",
               file=sys.stderr)

@@ -199,12 +199,12 @@ After the neuron was mended at the skewed corners and the monitor was built on i
    * - 25
      - The refractory period fails under mismatch at fs, 0 C on a 0.38 V rail. Nominally 12.2 ms, and 7 of 30 samples fell below 10 ms (7.96 ms at worst), because the 2-unit M_K carries 52.9 pA with its gate at 0.40 V but only 30.2 pA (3.0 times the input) at 0.38 V, and the reset strength was sized on the 0.40 V rail only.
      - high
-     - The replica is sized for 14 ms also at fs_cold_038 (refractory_corners), which takes M_ST from 14 to 18 units, while M_K keeps its 2 units because more of it adds off current at sf and 70 C. fs_cold_038 is a corner of the neuron's configuration, and every process corner at both temperature ends on 0.38 V and 0.42 V is a crossing of the study, with 30 mismatch samples each.
+     - The replica is sized for 17 ms, about three standard deviations of the mismatch above the limit, also at fs_cold_038 (refractory_corners), which takes M_ST from 14 to 21 units, while M_K keeps its 2 units because more of it adds off current at sf and 70 C. fs_cold_038 is a corner of the neuron's configuration, and every process corner at both temperature ends on 0.38 V and 0.42 V is a crossing of the study, with 30 mismatch samples each.
      - refractory at fs_cold_038 in CI, and the crossings study (neuron manual, section Crossings).
    * - 26
      - The neuron has no rest point at fs and 70 C. On the extracted netlist the net current into mem is +0.33 pA at 0 V and +0.06 pA at 175 mV, against +0.006 pA on the schematic, so from 0.2 V the neuron fired after 0.94 s with no input, while the 0.2 s quiet row passes.
      - high
-     - A rest bench sweeps mem by a DC source and the project's own rows rest_leak and rest_leak_mc hold the net current into mem negative from V_sw/2 up to the onset of the sodium feedback. The tool reports the mean over the ramp and the rest point from the extracted netlist at every corner.
+     - A rest sweep at the end of the idle run holds mem by a DC source, and the project's own rows rest_leak and rest_leak_mc hold the net current into mem negative from V_sw/2 up to the onset of the sodium feedback. The tool reports the mean over the ramp and the rest point from the extracted netlist at every corner.
      - rest_leak and rest_leak_mc, which stay pending at ss_hot and fs_hot after four recorded attempts (neuron manual, section Attempts on the rest point), and the test of the model's net current against an ngspice DC sweep at ff_hot.
    * - 27
      - The manual gave the wrong cause of the energy per spike. Ammeters on each branch at tt put 1092 of 1181 fJ in the first inverter's crossover, 118 fJ in the buffer and about 100 fJ in C_k's charge.

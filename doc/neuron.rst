@@ -103,7 +103,7 @@ The sizes below are those that ``dielectric-sizer size spec/lif_neuron.toml`` ch
      - charges k from nb during a spike, its well on k
    * - M_ST
      - nfet_01v8
-     - 18 x 0.42 / 4 (stack)
+     - 21 x 0.42 / 4 (stack)
      - k k kd vss
      - replica of M_K that discharges k
    * - M_n2
@@ -147,7 +147,7 @@ The refractory period is set by k's decay from the rail. With M_n2 on after the 
 
 The threshold and I_0 of the unit device cancel, which leaves n U_T (from 31 mV at 0 C to 38 mV at 70 C) and the last factor. That factor is where the slow-nfet corners lose margin. At fs and 0 C a stack of three units of 0.42/4 carries about 3 times the 10 pA input with k at the rail, so the decay starts close to its end and follows M_K's mismatch. The tool therefore limits M_K's stack to where M_K, with k at the rail and mem at V_sw, carries at least 4 times the 10 pA input at fs_cold and ss_cold (reset_strength), and sizes the replica for a refractory period of 14 ms at those corners and at the locked ones, which leaves room for three standard deviations of mismatch.
 
-C_k is the one MOS plate under C_mem, a pfet_01v8 in accumulation whose gate, diffusion and well reach 0.1 um past C_mem's capm on every side. It gives about 0.7 pF at no area beyond C_mem's own, so a replica of 14 units gives the refractory period. The compensator M_C, a copy of M_K's stack from vdd to mem with its gate on mem, returns part of M_K's off current at the hot corners. Its source sits on mem, so the body effect cuts its current as mem rises, and it returns far less than a copy with its source on ground would, but without it the ratio at sf and 70 C rose from 10.8 to 12.0 in the schematic trials.
+C_k is the one MOS plate under C_mem, a pfet_01v8 in accumulation whose gate, diffusion and well reach 0.1 um past C_mem's capm on every side. It gives about 0.7 pF at no area beyond C_mem's own, so a replica of 21 units gives the refractory period. The compensator M_C, a copy of M_K's stack from vdd to mem with its gate on mem, returns part of M_K's off current at the hot corners. Its source sits on mem, so the body effect cuts its current as mem rises, and it returns far less than a copy with its source on ground would, but without it the ratio at sf and 70 C rose from 10.8 to 12.0 in the schematic trials.
 
 At rest the chain draws the off current of M_n1, M_yp, M_zn and M_bp, which the tool reports as static_pa at every corner. It is about 0.6 pA at tt, 50 pA at ff_hot and 150 pA at fs and 70 C, where the lvt pfets leak most.
 
@@ -167,12 +167,12 @@ The tool integrates mem, na and k, with the chain taken as static (its nodes set
 Sizing
 ------
 
-M_ST and M_C must use the unit device of M_K (type, W, L, fingers and units), and M_C must have M_K's stack. The spec reader refuses any other. A replica built from 0.42/20 units against 0.42/4 units spread 80 times over the corners, because the two lengths have different thresholds and temperature slopes. The tool scales the widths of M_n1 and M_p1 together for 4 pA at V_sw at the drive corners (ss_cold, ss_cold_038, sf_cold and sf_cold_038) and sets the length of M_p1 for V_sw of 0.25 V at tt. It then sets the fewest M_K units, with M_C following, and the width of M_J for the leakage budget, stopping before a unit that would take M_K below the reset strength. It sets the side of C_mem for t_int of 45 ms at 1 pA at tt and C_k's sides from it, the fewest M_p2 units for a second spike at 1 pA within 0.3 s at every corner and drive corner, and the fewest M_ST units for 14 ms of refractory period at every corner and refractory corner (fs_cold, ss_cold and fs_cold_038). At fs and 0 C on a 0.38 V rail M_K carries only about 3 times the 10 pA input with k at the rail, so the margin there comes from the replica ratio: M_ST grew from 14 to 18 units, while M_K keeps the 2 units that hold the leakage at sf and 70 C. It sizes at the five locked corners and those named corners, lays the block out to find its area, and after extraction predicts every row at every corner of the neuron's configuration, printing each row it predicts to miss.
+M_ST and M_C must use the unit device of M_K (type, W, L, fingers and units), and M_C must have M_K's stack. The spec reader refuses any other. A replica built from 0.42/20 units against 0.42/4 units spread 80 times over the corners, because the two lengths have different thresholds and temperature slopes. The tool scales the widths of M_n1 and M_p1 together for 4 pA at V_sw at the drive corners (ss_cold, ss_cold_038, sf_cold and sf_cold_038) and sets the length of M_p1 for V_sw of 0.25 V at tt. It then sets the fewest M_K units, with M_C following, and the width of M_J for the leakage budget, stopping before a unit that would take M_K below the reset strength. It sets the side of C_mem for t_int of 45 ms at 1 pA at tt and C_k's sides from it, the fewest M_p2 units for a second spike at 1 pA within 0.3 s at every corner and drive corner, and the fewest M_ST units for 17 ms of refractory period at every corner and refractory corner (fs_cold, ss_cold and fs_cold_038). At fs and 0 C on a 0.38 V rail M_K carries only about 3 times the 10 pA input with k at the rail, so the margin there comes from the replica ratio, while M_K keeps the 2 units that hold the leakage at sf and 70 C. The model reads that corner about 1.7 ms low and mismatch spreads it by about 2.9 ms, so 17 ms puts the simulated period about three standard deviations above the 10 ms limit, which takes M_ST from 14 to 21 units (section Crossings). It sizes at the five locked corners and those named corners, lays the block out to find its area, and after extraction predicts every row at every corner of the neuron's configuration, printing each row it predicts to miss.
 
 Measured figures
 ----------------
 
-All figures are from the extracted netlist, in the whole ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) of this version, which sized M_ST for fs_cold_038 and added the rest bench. The mismatch rows ran 30 fixed seeds at each of the five locked corners.
+All figures are from the extracted netlist, in the whole ``signoff run signoff/lif_neuron.toml`` (signoff 1.6c) of this version, which sized M_ST for fs_cold_038 and added the rest sweep, in the idle bench as it is now. The mismatch rows ran 30 fixed seeds at each of the five locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -445,11 +445,11 @@ The linearity stretch row runs its 0.1 pA case for a fixed 1.5 s and reads 100% 
 Rest point
 ----------
 
-A neuron that is to stay quiet without input needs a rest point: the net current into mem must cross zero below V_sw/2 and stay negative up to the threshold, or the neuron integrates its own leakage and fires by itself, however long the quiet row's 0.2 s. The rest bench holds mem by a DC source swept from 0 V to 0.42 V in 1 mV steps and takes the source's current as the net current into mem. Its post script finds V_sw where na falls through half the rail and prints leak_pa, the largest net current from V_sw/2 up to the point of least current below V_sw. The window ends there because M_Na conducts by design as na falls towards V_sw, so the current rises again just below V_sw, and that rise is the onset of the spike, not leakage. The onset lies at 0.94 to 0.99 V_sw at every corner. The project's own rows rest_leak (every corner) and rest_leak_mc (the five locked corners, 30 samples) ask for at most 0 pA, which tightens the specification.
+A neuron that is to stay quiet without input needs a rest point: the net current into mem must cross zero below V_sw/2 and stay negative up to the threshold, or the neuron integrates its own leakage and fires by itself, however long the quiet row's 0.2 s. The idle bench ends with the rest sweep: after its transient, a switch closes onto mem, which a DC source then holds at 0 V to 0.42 V in 1 mV steps, and the source's current is the net current into mem. The sweep shares the idle run because a run of its own cost more in CI than the sweep. The post script finds V_sw where na falls through half the rail and prints leak_pa, the largest net current from V_sw/2 up to the point of least current below V_sw. The window ends there because M_Na conducts by design as na falls towards V_sw, so the current rises again just below V_sw, and that rise is the onset of the spike, not leakage. The onset lies at 0.94 to 0.99 V_sw at every corner. The project's own rows rest_leak (every corner) and rest_leak_mc (the five locked corners, 30 samples) ask for at most 0 pA, which tightens the specification.
 
 At the cold corners the net current above V_sw/2 is negative but within 0.003 pA of zero (at ss_cold within 0.0002 pA, where 14 of 30 samples read slightly positive), and at ff_hot and sf_hot it is about -0.1 pA. It is positive at ss_hot (+0.032 pA, +0.022 to +0.052 pA over the samples) and fs_hot (+0.057 pA), where the drain junctions of M_J and M_Na feed mem more than the slow reset stack drains it. An ngspice operating point of each device's current into mem on the extracted netlist at fs_hot with mem at V_sw/2 gives +0.208 pA from M_J, +0.059 pA from M_Na, -0.137 pA from M_K and -0.073 pA from M_C. The review's figure of +0.06 pA at 175 mV at fs and 70 C is reproduced (+0.057 pA).
 
-The model of the tool and the rest bench agree at ff_hot on the schematic within 20% from 60 mV up and near 0 V (tests/test_neuron_sim.py), and differ most near the zero crossing, which the model puts at 41 mV against 35 mV.
+The model of the tool and an ngspice DC sweep of the schematic agree at ff_hot within 20% near 0 V and within 35% from 60 mV up (tests/test_neuron_sim.py), and differ most near the zero crossing, which the model puts at 41 mV against 35 mV.
 
 Attempts on the rest point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -463,7 +463,7 @@ Each attempt was laid out, extracted and run with ``signoff sim signoff/lif_neur
      - Rest current above V_sw/2, nominal (samples) (pA)
      - Ratio over the samples
      - Kept
-   * - this version: M_J 2.52/0.5
+   * - kept: M_J 2.52/0.5
      - fs_hot +0.057 (+0.050 to +0.072), ss_hot +0.032 (+0.022 to +0.052), ff_hot -0.102 (-0.129 to -0.046), sf_hot -0.102 (-0.142 to -0.014)
      - ff_hot 10.03 to 10.82, sf_hot 9.69 to 10.89, ss_hot 9.26 to 9.48, fs_hot 9.19 to 9.38
      - yes
@@ -541,6 +541,74 @@ Every crossing of the study is a corner of ``signoff/lif_neuron.toml``, so CI me
      - 3, 19 to 22, 10.12 to 11.02, 17.9 to 21.8
 
 Every row holds at every crossing in the nominal run and in all 420 mismatch samples, and no sample fired at rest. At sf and 0 C, where the earlier version stayed in its first spike, k now charges within the spike, and the refractory period there is long (41 to 134 ms) because the spike itself is long, not because k decays slowly. A further 100 samples with seeds outside the fixed set (``signoff sim signoff/lif_neuron.toml idle rate --corner ss_cold,ss_hot,ff_hot,fs_cold,sf_cold_038 --samples 20 --seed 2026``) also met every row, with the refractory period from 11.99 ms (fs_cold) and the ratio from 8.55 (sf_cold_038) to 11.16 (ff_hot).
+
+Input range
+-----------
+
+The range bench of the study (``signoff sim signoff/lif_neuron_crossings.toml range``) drives mem from rest with 10, 30, 50, 100 and 300 pA for 200 ms each and counts the spikes, with the highest mem. A neuron that still resets fires at least twice. The figures below are from the extracted netlist of the version with 18 units of M_ST, nominally, and M_ST sets only how long the reset holds, not whether it comes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spikes at 10 / 30 / 50 / 100 / 300 pA
+     - Highest mem at 10 / 50 / 300 pA (mV)
+     - Largest input that resets
+   * - tt
+     - 7 / 22 / 38 / 76 / 216
+     - 287 / 412 / 736
+     - 300 pA
+   * - ss_cold
+     - 7 / 16 / 20 / 1 / 1
+     - 555 / 756 / 832
+     - 50 pA
+   * - ss_hot
+     - 8 / 22 / 37 / 77 / 238
+     - 251 / 291 / 548
+     - 300 pA
+   * - ff_cold
+     - 7 / 23 / 37 / 72 / 86
+     - 354 / 679 / 786
+     - 300 pA
+   * - ff_hot
+     - 7 / 21 / 36 / 74 / 246
+     - 304 / 317 / 378
+     - 300 pA
+   * - sf_cold
+     - 5 / 8 / 8 / 9 / 6
+     - 663 / 737 / 815
+     - 300 pA
+   * - sf_hot
+     - 8 / 23 / 39 / 80 / 229
+     - 203 / 270 / 614
+     - 300 pA
+   * - fs_cold
+     - 8 / 41 / 80 / 1 / 1
+     - 375 / 528 / 792
+     - 50 pA
+   * - fs_hot
+     - 7 / 21 / 35 / 71 / 388
+     - 354 / 370 / 404
+     - 300 pA
+   * - ss_cold_038
+     - 7 / 12 / 1 / 1 / 1
+     - 672 / 746 / 816
+     - 30 pA
+   * - fs_cold_038
+     - 9 / 18 / 1 / 1 / 1
+     - 381 / 706 / 775
+     - 30 pA
+   * - sf_cold_038
+     - 4 / 4 / 4 / 4 / 1
+     - 655 / 726 / 800
+     - 100 pA
+
+The largest input that still resets at every corner run is 30 pA, set by the slow-nfet corners at 0 C on a 0.38 V rail. Above it, mem rises while M_K is still turning on, the pfet drains on mem forward bias into the vdd well, and the neuron stays in its first spike with mem held near 0.75 to 0.8 V. Even at the rated 10 pA mem overshoots the rail during a spike at the slow and cold corners (0.55 V at ss_cold, 0.66 V at sf_cold), because mem keeps rising on the input until k has turned M_K on. The chained neuron of the next release is fed by a current mirror, whose output must therefore be bounded at about 30 pA at the slow-nfet corners on the lowest rail, by its bias or by a clamp in the mirror, not by the neuron.
+
+Rest in time
+------------
+
+The hold bench of the study starts mem at V_sw/2 with no input and runs 2 s (``signoff sim signoff/lif_neuron_crossings.toml hold --corner C --at vstart=V``, with V_sw/2 of each corner from the rest sweep). None of the five locked corners fired: mem fell from 125 to 70 mV at tt, from 139 to 115 mV at ff_cold and from 145 to 75 mV at ff_hot, stayed at 105 mV at ss_cold, and rose from 114 to 198 mV at ss_hot, where V_sw is 229 mV and the net current above V_sw/2 is positive (section Rest point). At fs_hot mem rose from 173 mV and the neuron fired once within the 2 s, as the review found, and at sf_hot mem fell from 87 to 60 mV.
 
 Margins
 -------

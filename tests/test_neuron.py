@@ -89,7 +89,7 @@ def test_junction_without_areas_is_refused():
 
 
 def figures(**changes):
-    base = {"ratio": 10.0, "spikes_1p": 3, "spikes_10p": 30, "refr_10p_ms": 15.0, "leak_pa": 0.0,
+    base = {"ratio": 10.0, "spikes_1p": 3, "spikes_10p": 30, "refr_10p_ms": 20.0, "leak_pa": 0.0,
             "mean_leak_pa": 0.0, "rest_leak_pa": -0.001, "c_mem_ff": 120.0, "v_sw": 0.2, "drive_pa": 5.0}
     base.update(changes)
     return base

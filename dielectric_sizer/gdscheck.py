@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -18,3 +19,12 @@ def top_cell(path, error):
     if len(tops) != 1:
         raise error(f"{path}: {len(tops)} top cells, expected one")
     return layout, tops[0]
+
+
+def publish(lines, report=None):
+    """A check's report on standard output and, where a path is given, the same text in that file."""
+    text = "\n".join(lines) + "\n"
+    if report:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)
+    sys.stdout.write(text)

@@ -10,14 +10,14 @@ On a fresh machine of the project's kind, two commands are needed:
 |---|---|
 | `make` | installs the Python packages, builds every netlist and layout from its spec, and runs `signoff run` on every block |
 | `make test` | runs everything that CI runs: the install, the unit tests, the builds and the sign-off runs, then prints `signoff/pending` |
-| `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at each skewed, passive and supply crossing, with the mismatch rows at 30 samples there, which `signoff run` takes only at the five locked corners |
+| `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at each skewed and passive crossing and at every process corner at 0 C and 70 C on 0.38 V and 0.42 V rails, with the mismatch rows at 30 samples there, which `signoff run` takes only at the five locked corners |
 | `make crossings-brownout` | sizes the monitor and runs its trip bench on the schematic at its crossings (sf and fs, ss with the passives low, ff with them high, each at 0 C and 70 C) with 30 mismatch samples each, outside CI |
 
 `make` installs from PyPI: numpy, scipy, spicelib, jinja2, klayout and pytest. The machine's own tools are used where they lie: ngspice 45, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds every crossing of the study as a corner, and `signoff/lif_neuron_crossings.toml` includes it for the study's mismatch runs. The project's own keys in `signoff/pending` (`study:crossings:CORNER` and `holdout:...`) list what the crossings study and the fresh-seed runs find unmet, and none of them is open in this version. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
+The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds the skewed, passive and earlier supply crossings and fs_cold_038 as corners, and `signoff/lif_neuron_crossings.toml` includes it, adds the remaining supply crossings and the study benches range (inputs of 10 to 300 pA) and hold (2 s without input from V_sw/2) for the study's runs outside CI. The project's own keys in `signoff/pending` (`study:crossings:CORNER`) list what the crossings studies leave unmet or not yet run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
 
 ## Commands
 
@@ -29,11 +29,11 @@ The project needs the `signoff` command of the machine. It judges each block fro
 | `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
 | `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
-| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER` |
+| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER`, and its idle bench the figures of the rest sweep that ends its run (`leak_pa`, the largest net current into mem from V_sw/2 to the onset of the sodium feedback) |
 | `python3 -m dielectric_sizer.capm GDS --report FILE` | the project's check of the kit's rule capm.10, coded as the kit's older KLayout deck codes it: each marker with its layer and place, then the count; exit status 1 on any marker and 2 on a file that can't be read |
 | `python3 -m dielectric_sizer.centroid GDS --pair A=B,C ... --report FILE` | the project's common-centroid check: for each pair of device groups, the area-weighted centroids of their instances (found by the schematic name in GDS property 1) and their offset, then the count of pairs more than 5 nm apart; exit status 1 on any such pair and 2 on a file, device or name that can't be read |
 
-`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for the neuron, and size, layout, the common-centroid check and `signoff extract` for the monitor. `make crossings` runs the neuron's crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`, `refractory_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for the neuron, and size, layout, the common-centroid check and `signoff extract` for the monitor. `make crossings` runs the neuron's crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
 
 ## Sizing
 
@@ -47,7 +47,7 @@ The capacitances of mem, na and k are measured with an ngspice AC analysis of th
 | units of M_K and of its copy M_C, width of M_J | the fewest M_K units, and the M_J width that centres the net leakage on mem in `leak_min_pa` to `leak_max_pa` over the ramp at every corner, without a unit that would leave M_K, with k at the rail, below `reset_strength` times 10 pA at a reset corner |
 | side of C_mem, sides of C_k | t_int at 1 pA at tt equal to `t_int_1p_ms`; C_k is the plate under C_mem, 0.1 um past it on every side |
 | units of M_p2 | the second spike at 1 pA within 0.3 s at every corner and drive corner |
-| units of M_ST | the fewest units that give `refractory_ms` at 10 pA at every corner and reset corner |
+| units of M_ST | the fewest units that give `refractory_ms` at 10 pA at every corner and refractory corner |
 
 The solver sizes on the schematic's capacitances, and the wiring that extraction adds to mem is not fed back. In the whole `signoff run signoff/lif_neuron.toml` of this version, t_int at 1 pA at tt came out at 52.4 ms against the 45 ms target. The design, its equations, the measured figures at every corner and the recorded attempts are in the chapter "Leaky integrate-and-fire neuron" of the manual.
 
