@@ -436,7 +436,7 @@ The supply crossings that are corners of the configuration:
      - 28183
      - 109
 
-The area is 364.3 um2 against 400 um2 (317.2 um2 with 14 units of M_ST). Over the mismatch samples at the locked corners the ratio ran from 9.14 to 11.80 (ff_hot sample 12), the refractory period fell to 21.56 ms, fires_1p stayed at 2 or more, fires_10p at 14 or more, and no sample fired at rest. The tool predicts t_int within 5% at every corner. The refractory period at fs_cold_038 is 20.16 ms nominally, where it was 12.2 ms with 14 units of M_ST.
+The area is 364.3 um2 against 400 um2 (317.2 um2 with 14 units of M_ST). Over the mismatch samples at the locked corners the ratio ran from 9.14 to 11.80 (ff_hot sample 12), the refractory period fell to 21.56 ms, fires_1p stayed at 2 or more, fires_10p at 14 or more, and no sample fired at rest. The tool predicts t_int within 9% at every corner (8.7% at ff_hot), reading the hot corners short, because its model does not see the junctions of the split reset stacks (section Rest point). The refractory period at fs_cold_038 is 20.16 ms nominally, where it was 12.2 ms with 14 units of M_ST.
 
 The energy per spike is above its stretch bar at every corner, 22.6 pJ at ff_hot. At tt, ammeters on each supply branch (design review, fourth round, finding 27) put 1092 fJ of the 1181 fJ drawn between the first two spikes at 1 pA in the first inverter's crossover current while mem ramps slowly through V_sw, 118 fJ in the spike buffer and about 100 fJ in the charge of C_k. The crossover is large because the first inverter was widened to carry 4 pA at V_sw at the slow and cold corners. The branches have not been measured at the hot corners, where the static current of the chain (section Topology) adds to the crossover.
 
