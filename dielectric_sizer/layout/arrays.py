@@ -133,7 +133,7 @@ def resistor_array(make_part, layout, unit, pitch, chains, dummy_net, name, shar
         outline = db.Box()
         for box in unit.shapes[layer]:
             outline += box
-        fills[layer] = [outline.moved(0, 0) + outline.moved((width + 3) * pitch, 0)]
+        fills[layer] = [outline + outline.moved((width + 3) * pitch, 0)]
     parts.append(make_part(f"fill:{name}", wires.fill(fills), {}, "res"))
 
     taken = set()

@@ -6,7 +6,6 @@ import klayout.db as db
 from ... import netlist
 from ...layout import arrays, bipolar, devices, resistor
 from ...layout import block as placer
-from ...layout.arrays import Wires
 from ...layout.block import LayoutError, nm
 from ...layout.rules import rule
 
@@ -15,7 +14,6 @@ CORE_PAIR = (("R_2a",), ("R_2b",))
 CORE_RUNS = ("R_3", "R_1", "R_at", "R_ct")
 PAIR = ("M_c1", "M_c2")
 PNP_NAME = "pnp"
-
 
 # room between the divider and the core resistors, beside the matched devices, and kept clear around the
 # resistor arrays (more than poly.9 and urpm.2), in nm
@@ -121,7 +119,7 @@ class Floorplan:
         ring = unit.pins["b"]
         inner = min(box.left for _, box in ring if box.bottom < 0 < box.top and box.left > 0)
         half = rule("li.1") // 2
-        bridges = Wires(layout)
+        bridges = arrays.Wires(layout)
         for row in range(3):
             for column in range(3):
                 x, y = column * pitch, row * pitch
