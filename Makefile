@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 BLOCKS = lif_neuron brownout
 
 # corners of the neuron's crossings study, beyond the five locked ones
@@ -44,11 +45,15 @@ build-brownout: spec/brownout.toml
 	signoff extract signoff/brownout.toml brownout
 
 # every block is signed off even after one fails, and the pending list is printed either way
+define run_signoff
+status=0; \
+for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
+echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
+exit $$status
+endef
+
 signoff: build
-	@status=0; \
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
-	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
-	exit $$status
+	@$(run_signoff)
 
 # the crossings study, outside CI: every row at each crossing, the mismatch rows with 30 samples there
 crossings: build-lif_neuron
@@ -64,7 +69,10 @@ crossings-brownout: build-brownout
 unit:
 	$(PYTHON) -m pytest -q
 
-test: install unit build signoff
+# the unit tests run beside the builds, which are single-threaded; each target's output is printed whole
+test: install
+	$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target unit build
+	@$(run_signoff)
 
 clean:
 	rm -rf build

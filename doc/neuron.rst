@@ -445,7 +445,7 @@ The linearity stretch row runs its 0.1 pA case for a fixed 1.5 s and reads 100% 
 Rest point
 ----------
 
-A neuron that is to stay quiet without input needs a rest point: the net current into mem must cross zero below V_sw/2 and stay negative up to the threshold, or the neuron integrates its own leakage and fires by itself, however long the quiet row's 0.2 s. The idle bench ends with the rest sweep: after its transient, a switch closes onto mem, which a DC source then holds at 0 V to 0.42 V in 1 mV steps, and the source's current is the net current into mem. The sweep shares the idle run because a run of its own cost more in CI than the sweep. The post script finds V_sw where na falls through half the rail and prints leak_pa, the largest net current from V_sw/2 up to the point of least current below V_sw. The window ends there because M_Na conducts by design as na falls towards V_sw, so the current rises again just below V_sw, and that rise is the onset of the spike, not leakage. The onset lies at 0.94 to 0.99 V_sw at every corner. The project's own rows rest_leak (every corner) and rest_leak_mc (the five locked corners, 30 samples) ask for at most 0 pA, which tightens the specification.
+A neuron that is to stay quiet without input needs a rest point: the net current into mem must cross zero below V_sw/2 and stay negative up to the threshold, or the neuron integrates its own leakage and fires by itself, however long the quiet row's 0.2 s. The idle bench ends with the rest sweep: after its transient, a switch closes onto mem, which a DC source then holds at 0 V to 0.42 V in 5 mV steps, and the source's current is the net current into mem. The sweep shares the idle run because a run of its own cost more in CI than the sweep. The figures of this section come from a sweep in 1 mV steps. The 5 mV steps, which CI takes because each point of the sweep costs about 30 ms, moved no figure of ``signoff sim signoff/lif_neuron.toml idle`` by more than 0.006 pA, and none towards positive values, because the first point above V_sw/2 lies up to 5 mV higher. Two samples at ss_cold, within 0.00004 pA of zero, turned negative, so 12 of its 30 samples read above 0 pA with 5 mV steps, against 14 with 1 mV steps. The post script finds V_sw where na falls through half the rail and prints leak_pa, the largest net current from V_sw/2 up to the point of least current below V_sw. The window ends there because M_Na conducts by design as na falls towards V_sw, so the current rises again just below V_sw, and that rise is the onset of the spike, not leakage. The onset lies at 0.94 to 0.99 V_sw at every corner. The project's own rows rest_leak (every corner) and rest_leak_mc (the five locked corners, 30 samples) ask for at most 0 pA, which tightens the specification.
 
 In this version the net current above V_sw/2 is negative at every corner but ss_cold and ss_cold_rclow, where it reads +0.000014 pA, zero within the simulator's floor (a gmin of 1e-15 S passes 0.0001 pA at 0.1 V), and 16 of its 30 samples read between 0 and +0.0001 pA. At fs_hot it is -0.0065 pA, at ss_hot -0.031 pA (-0.050 to -0.020 pA over the samples) and at ff_hot and sf_hot about -0.17 pA. The other cold corners lie within 0.003 pA of zero.
 

@@ -9,7 +9,6 @@ from dielectric_sizer.blocks.brownout import dropout, settle
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brownout.limits.toml"
 SPEC = ROOT / "spec" / "brownout.toml"
-NETLIST = ROOT / "build" / "netlist" / "brownout.spice"
 VSAT = "@m.xdut.xm_p1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
 ID = "@m.xdut.xm_p1_1.msky130_fd_pr__pfet_01v8_lvt[id]"
 
@@ -78,12 +77,8 @@ def test_report_dropout_against_supply_sweep_at_ss_cold(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     design = spec.load(SPEC)
-    # a copy, so that a rebuild meanwhile can't change the netlist between the three runs
-    if NETLIST.is_file():
-        path = tmp_path / "brownout.spice"
-        path.write_text(NETLIST.read_text())
-    else:
-        path = netlist.write(design, tmp_path)
+    # the netlist is written here, because the unit tests run beside the builds that rewrite build/
+    path = netlist.write(design, tmp_path)
     corner = next(c for c in corners.load(LIMITS) if c.name == "ss_cold")
 
     values, idd = settle.settle(design.name, path, corner, design.ports, tmp_path)
