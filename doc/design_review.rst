@@ -205,7 +205,7 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - The neuron has no rest point at fs and 70 C. On the extracted netlist the net current into mem is +0.33 pA at 0 V and +0.06 pA at 175 mV, against +0.006 pA on the schematic, so from 0.2 V the neuron fired after 0.94 s with no input, while the 0.2 s quiet row passes.
      - high
      - A rest sweep at the end of the idle run holds mem by a DC source, and the project's own rows rest_leak and rest_leak_mc hold the net current into mem negative from V_sw/2 up to the onset of the sodium feedback. The tool reports the mean over the ramp and the rest point from the extracted netlist at every corner.
-     - rest_leak and rest_leak_mc, met at every corner and locked sample but ss_cold, where the current is zero within the simulator's floor, after four recorded attempts and a layout whose split reset stacks sink about 0.06 pA more at 70 C (neuron manual, sections Rest point and Attempts on the rest point), and the test of the model's net current against an ngspice DC sweep at ff_hot.
+     - rest_leak and rest_leak_mc, met at every corner and locked sample but ss_cold, where the current is zero within the simulator's floor, after four recorded attempts and a layout whose split reset stacks sink about 0.06 pA more at 70 C (neuron manual, sections Rest point and Attempts on the rest point), and the test of the model's net current against an ngspice DC sweep at ff_hot. Over 30 samples at fs_hot and its supply crossings, outside CI, 4 to 5 of 30 samples still read up to +0.0029 pA (pending list, study:crossings:fs_hot*).
    * - 27
      - The manual gave the wrong cause of the energy per spike. Ammeters on each branch at tt put 1092 of 1181 fJ in the first inverter's crossover, 118 fJ in the buffer and about 100 fJ in C_k's charge.
      - low
@@ -225,7 +225,7 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - The rest point and the ratio pull apart at the hot skewed corners. fs_hot needs more sink at V_sw/2, while sf_hot's worst sample already sits near d = -0.12 pA, and more M_K or less M_C acts through the nfet, four times stronger at sf_hot.
      - high
      - The rest point is sought from devices that track the pfet, and each change is accepted only on 30 samples at fs_hot and sf_hot (and ss_hot and ff_hot).
-     - The four recorded attempts of the neuron manual (section Attempts on the rest point), which show the ratio's mismatch tail at ff_hot and sf_hot passing 12 wherever they bought the rest point at fs_hot and ss_hot, and the present layout, which holds both at the locked corners with the ratio at 11.80 at worst.
+     - The four recorded attempts of the neuron manual (section Attempts on the rest point), which show the ratio's mismatch tail at ff_hot and sf_hot passing 12 wherever they bought the rest point at fs_hot and ss_hot, and the present layout, which holds both at the locked corners with the ratio at 11.80 at worst. At the crossings the pull remains: five recorded attempts on the ratio at sf_hot_042 (neuron manual, section Attempts on the ratio at sf_hot_042) and none of them held both the ratio there and the rest point at fs_hot over their samples.
    * - 37
      - The linearity window conflicts with the rest point. t_int(0.1 pA) = t_int(1 pA)(1 + d)/(0.1 + d), 1.3 s at d = -0.05 pA and no spike below d = -0.1 pA.
      - low

@@ -447,7 +447,119 @@ Rest point
 
 A neuron that is to stay quiet without input needs a rest point: the net current into mem must cross zero below V_sw/2 and stay negative up to the threshold, or the neuron integrates its own leakage and fires by itself, however long the quiet row's 0.2 s. The idle bench ends with the rest sweep: after its transient, a switch closes onto mem, which a DC source then holds at 0 V to 0.42 V in 5 mV steps, and the source's current is the net current into mem. The sweep shares the idle run because a run of its own cost more in CI than the sweep. The figures of this section come from a sweep in 1 mV steps. The 5 mV steps, which CI takes because each point of the sweep costs about 30 ms, moved no figure of ``signoff sim signoff/lif_neuron.toml idle`` by more than 0.006 pA, and none towards positive values, because the first point above V_sw/2 lies up to 5 mV higher. Two samples at ss_cold, within 0.00004 pA of zero, turned negative, so 12 of its 30 samples read above 0 pA with 5 mV steps, against 14 with 1 mV steps. The post script finds V_sw where na falls through half the rail and prints leak_pa, the largest net current from V_sw/2 up to the point of least current below V_sw. The window ends there because M_Na conducts by design as na falls towards V_sw, so the current rises again just below V_sw, and that rise is the onset of the spike, not leakage. The onset lies at 0.94 to 0.99 V_sw at every corner. The project's own rows rest_leak (every corner) and rest_leak_mc (the five locked corners, 30 samples) ask for at most 0 pA, which tightens the specification.
 
-In this version the net current above V_sw/2 is negative at every corner but ss_cold and ss_cold_rclow, where it reads +0.000014 pA, zero within the simulator's floor (a gmin of 1e-15 S passes 0.0001 pA at 0.1 V), and 16 of its 30 samples read between 0 and +0.0001 pA. At fs_hot it is -0.0065 pA, at ss_hot -0.031 pA (-0.050 to -0.020 pA over the samples) and at ff_hot and sf_hot about -0.17 pA. The other cold corners lie within 0.003 pA of zero.
+In this version the net current above V_sw/2 is negative at every corner but ss_cold and ss_cold_rclow, where it reads +0.000014 pA, zero within the simulator's floor (a gmin of 1e-15 S passes 0.0001 pA at 0.1 V), and 16 of its 30 samples read between 0 and +0.0001 pA. At fs_hot it is -0.0065 pA, at ss_hot -0.031 pA (-0.050 to -0.020 pA over the samples) and at ff_hot and sf_hot about -0.17 pA. Over 30 samples at fs_hot, a crossing of the study, it reads above 0 pA in 5 samples (up to +0.0029 pA, section Crossings), so the rest point at fs and 70 C holds nominally but not under mismatch. The other cold corners lie within 0.003 pA of zero.
+
+The rest point (where the net current into mem falls through zero), V_sw and the net currents at every corner of the neuron's configuration, from the rest sweep in 5 mV steps of ``signoff sim signoff/lif_neuron.toml idle`` on the extracted netlist of this version:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rest point (mV)
+     - V_sw (mV)
+     - Net current at 0 V (pA)
+     - Largest net current above V_sw/2 (pA)
+   * - tt
+     - 41
+     - 251
+     - +0.0170
+     - -0.0086
+   * - ss_cold
+     - 106
+     - 209
+     - +0.0022
+     - +0.00001
+   * - ss_hot
+     - 81
+     - 228
+     - +0.3217
+     - -0.0313
+   * - ff_cold
+     - 48
+     - 277
+     - +0.0052
+     - -0.0025
+   * - ff_hot
+     - 56
+     - 291
+     - +0.5197
+     - -0.1756
+   * - sf_cold
+     - 41
+     - 156
+     - +0.0081
+     - -0.0025
+   * - sf_hot
+     - 49
+     - 174
+     - +0.6746
+     - -0.1746
+   * - fs_cold
+     - 138
+     - 333
+     - +0.0018
+     - -0.00022
+   * - fs_hot
+     - 151
+     - 347
+     - +0.3120
+     - -0.0067
+   * - ss_cold_rclow
+     - 106
+     - 209
+     - +0.0022
+     - +0.00001
+   * - ss_hot_rclow
+     - 81
+     - 228
+     - +0.3217
+     - -0.0313
+   * - ff_cold_rchigh
+     - 48
+     - 277
+     - +0.0052
+     - -0.0025
+   * - ff_hot_rchigh
+     - 56
+     - 291
+     - +0.5197
+     - -0.1756
+   * - sf_cold_rclow
+     - 41
+     - 156
+     - +0.0081
+     - -0.0025
+   * - ss_cold_038
+     - 96
+     - 199
+     - +0.0022
+     - -0.00004
+   * - ss_cold_042
+     - 108
+     - 219
+     - +0.0023
+     - -0.00001
+   * - ff_hot_038
+     - 55
+     - 282
+     - +0.5190
+     - -0.1719
+   * - ff_hot_042
+     - 56
+     - 300
+     - +0.5204
+     - -0.1749
+   * - fs_cold_038
+     - 130
+     - 323
+     - +0.0017
+     - -0.00025
+   * - sf_cold_038
+     - 41
+     - 146
+     - +0.0080
+     - -0.0024
+
 
 The rest point at fs_hot and ss_hot came with the layout of the longer replica, not with a change of the circuit. The placer now cuts the stacks of M_K and M_C into single units joined by a wire, so that their middle nodes m_k_1 and m_c_1 carry full contacted diffusions (0.1197 um2 against 0.0441 um2 when the units shared one diffusion). Those junctions pull the middle nodes down at 70 C, so M_C feeds mem less and M_K drains it more. An ngspice operating point of each device's current into mem at fs_hot with mem at V_sw/2 gives -0.126 pA through M_C and -0.148 pA through M_K in this layout, against -0.073 pA and -0.137 pA in the layout with 18 units, and +0.208 pA from M_J and +0.059 pA from M_Na in both, so the net current moved from +0.057 to -0.006 pA. The same shift raised the ratio at ff_hot from 10.55 to 11.32 nominally and to 11.80 in its worst sample. The tool's model takes only the junctions on mem, so it does not see this shift, and a placement that shares the stacks' diffusion again would lose the rest point at fs_hot and ss_hot.
 
@@ -566,14 +678,122 @@ The figures below are from ``signoff sim signoff/lif_neuron_crossings.toml rate 
      - 3 / 16, 9.78, 23.7
      - 3, 15 to 17, 9.69 to 9.92, 21.4 to 25.9
 
-Every row holds nominally at all 20, and over the 600 samples fires_1p, fires_10p and the refractory period hold everywhere. The refractory period at fs_cold_038 runs from 13.02 to 24.67 ms, where it fell to 7.96 ms with 14 units of M_ST and to 9.85 ms with 18 (one sample of 30). The ratio exceeds 12 in 2 of 30 samples at sf_hot_042 (up to 12.19), because the layout that gives the rest point at fs_hot and ss_hot lowers the net current on mem at every hot corner (section Rest point). The layout with 18 units held that ratio (9.81 to 11.05 at sf_hot_042) but missed the rest point at fs_hot and ss_hot, and in one sample at sf_cold_038 k was never charged, so the neuron stayed in its first spike with mem at 0.52 V. That sample's draw belongs to another layout, so the present one was not tested on it. sf_hot_042 stays listed in the pending list.
+Every row holds nominally at all 20, and over the 600 samples fires_1p, fires_10p and the refractory period hold everywhere. The refractory period at fs_cold_038 runs from 13.02 to 24.67 ms, where it fell to 7.96 ms with 14 units of M_ST and to 9.85 ms with 18 (one sample of 30). The ratio exceeds 12 in 2 of 30 samples at sf_hot_042 (up to 12.19), because the layout that gives the rest point at fs_hot and ss_hot lowers the net current on mem at every hot corner (section Rest point). The layout with 18 units held that ratio (9.81 to 11.05 at sf_hot_042) but missed the rest point at fs_hot and ss_hot, and in one sample at sf_cold_038 k was never charged, so the neuron stayed in its first spike with mem at 0.52 V. That sample's draw belongs to another layout, so the present one was not tested on it.
 
-The idle bench ran at the supply crossings too, before its rest sweep was added, and in a second run after it; no sample of the 20 crossings fired at rest in the 839 runs that gave a value. The mismatch samples of the four fs crossings and 19 of those at sf_hot_042 gave no value, because the idle deck changed while they ran, and were not run again. The skewed and passive crossings, which the study of the version with 14 units of M_ST ran with 30 samples each, were not run with mismatch in this version.
+The skewed and passive crossings, corners of the neuron's configuration, ran with 30 samples each (``signoff sim signoff/lif_neuron_crossings.toml idle rate --samples 30 --corner ...``, rest current being the rest sweep's largest net current into mem above V_sw/2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Nominal: fires 1p / 10p, ratio, refractory (ms), rest current (pA)
+     - Mismatch: fires 1p, fires 10p, ratio, refractory (ms), rest current (pA)
+   * - sf_cold
+     - 2 / 13, 8.89, 61.0, -0.0025
+     - 2, 10 to 16, 8.80 to 8.97, 50.1 to 87.8, -0.0035 to -0.0014
+   * - sf_hot
+     - 3 / 19, 11.24, 25.1, -0.1746
+     - 3, 17 to 21, 10.62 to 12.00, 22.5 to 28.0, -0.2311 to -0.1211
+   * - fs_cold
+     - 2 / 17, 9.91, 23.4, -0.0002
+     - 2, 15 to 19, 9.90 to 9.92, 19.6 to 27.3, -0.0003 to -0.0001
+   * - fs_hot
+     - 3 / 17, 9.79, 22.6, -0.0067
+     - 3, 16 to 18, 9.70 to 9.93, 20.5 to 24.5, -0.0236 to +0.0029
+   * - ss_cold_rclow
+     - 2 / 17, 9.12, 35.4, +0.00001
+     - 2, 15 to 19, 9.06 to 9.19, 29.8 to 43.7, -0.0002 to +0.0001
+   * - ss_hot_rclow
+     - 3 / 19, 9.90, 23.0, -0.0313
+     - 3, 17 to 21, 9.81 to 10.07, 20.6 to 25.2, -0.0511 to -0.0198
+   * - ff_cold_rchigh
+     - 2 / 16, 9.91, 29.1, -0.0025
+     - 1 to 2, 14 to 17, 9.90 to 9.92, 25.1 to 33.1, -0.0030 to -0.0018
+   * - ff_hot_rchigh
+     - 3 / 16, 11.32, 25.8, -0.1756
+     - 2 to 3, 15 to 17, 10.90 to 11.81, 23.6 to 28.3, -0.2135 to -0.1343
+   * - sf_cold_rclow
+     - 2 / 14, 8.84, 59.9, -0.0025
+     - 2, 10 to 17, 8.76 to 8.92, 49.2 to 86.3, -0.0035 to -0.0014
+
+No sample fired at rest in 0.2 s. Two rows miss in a few samples, and a third comes within 0.002 of its limit. At ff_cold_rchigh sample 26 the second spike at 1 pA comes just after the 0.5 s window (na at 0.27 V at 0.5 s), because k, charged by the first spike, holds M_K partly on for about 0.44 s at 0 C with the cap high, so fires_1p reads 1. At fs_hot the rest current is above 0 pA in 5 of 30 samples (up to +0.0029 pA), against -0.0067 pA nominally, and at sf_hot the ratio reaches 11.9988 in sample 12, inside the window by 0.0012. At ss_cold_rclow the rest current reads up to +0.0001 pA in 12 samples, the simulator's floor as at ss_cold.
+
+The idle bench with its rest sweep ran with 30 samples at every supply crossing (``signoff sim signoff/lif_neuron_crossings.toml idle --samples 30 --corner ...``), 600 samples. No sample fired in 0.2 s. The rest current holds below 0 pA in every sample at the tt, ff and sf crossings (at most -0.0013 pA at 0 C and -0.059 pA at 70 C), at ss_hot_038 and ss_hot_042 (at most -0.017 pA) and at fs_cold_038 and fs_cold_042 (at most -0.0001 pA). At ss_cold_038 and ss_cold_042 it reads up to +0.00012 pA in 7 and 9 of the 30 samples, the simulator's floor as at ss_cold. At fs_hot_038 in 4 and at fs_hot_042 in 5 of the 30 samples it reads above 0 pA (up to +0.0028 pA), as at fs_hot.
+
+Attempts on the ratio at sf_hot_042
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ratio's tail at sf_hot_042 needs about 0.015 pA less sink on mem during the ramp, while fs_hot, whose rest point holds by 0.0067 pA nominally and fails in some samples, can give up none. In this kit the sf corner has the fast nfet and the slow pfet, so a change of the reset stack or its compensator, which act through the nfet, moves sf_hot four to ten times more than fs_hot. Each attempt was laid out, extracted and run with ``signoff sim signoff/lif_neuron_crossings.toml idle rate`` with 30 samples at the corners named in the table. The tool requires M_C to be a copy of M_K's unit and stack, and the attempts that change only one of them lifted that rule in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Ratio over the samples
+     - Rest current above V_sw/2 over the samples (pA)
+     - Kept
+   * - this version: M_K and M_C of two 0.42/4 units each
+     - sf_hot_042 10.77 to 12.19 (2 of 30 above 12), ff_hot up to 11.83
+     - fs_hot -0.024 to +0.003 (5 of 30 above 0), ss_hot -0.050 to -0.020
+     - the starting point
+   * - 1: M_C of 0.42/2 units, more compensator current through the nfet
+     - sf_hot_042 8.62 to 9.92, ff_hot 9.70 to 10.55
+     - fs_hot +0.0001 to +0.034 (30 of 30 above 0), ss_hot 28 of 30 above 0, sf_hot_042 up to +0.137; missed nominally at 18 of the study's 34 corners
+     - no, the rest point fails at every hot corner
+   * - 2: M_C of 0.55/4 units, a wider compensator
+     - sf_hot_042 11.21 to 12.53 (9 of 30 above 12), ff_hot 11.14 to 11.95
+     - fs_hot -0.041 to -0.020, ss_hot -0.074 to -0.044
+     - no, the ratio fails: the wider middle node m_c_1 sinks more junction current at 70 C than the channel adds
+   * - 3: M_K of three units, less off current in the reset
+     - sf_hot_042 9.40 to 10.21, ff_hot 9.83 to 10.33
+     - fs_hot +0.040 to +0.068 and ss_hot +0.020 to +0.042 (30 of 30 above 0 at both); refractory 7.85 ms at fs_cold_038 nominally
+     - no, the rest point and the refractory period fail
+   * - 4: M_C of 0.42/3.8 units
+     - sf_hot_042 10.48 to 12.02 (1 of 30 above 12), ff_hot 10.79 to 11.64
+     - fs_hot -0.020 to +0.012 (10 of 30 above 0), ss_hot -0.044 to -0.007
+     - no, the ratio still fails in one sample
+   * - 5: M_C of 0.42/3.6 units
+     - sf_hot_042 10.36 to 11.83, ff_hot 10.72 to 11.61
+     - fs_hot -0.020 to +0.013 (10 of 30 above 0), ss_hot -0.046 to -0.004; every binding row met nominally at the study's 34 corners, and rest_leak too but at ss_cold, ss_cold_042 and ss_cold_rclow, within the simulator's floor
+     - not in this version, see below
+
+Attempt 5 holds the ratio at sf_hot_042 over its samples, and its rest point at fs_hot fails in samples as this version's does, though by more (+0.013 against +0.003 pA, with 10 samples above 0 against 5). The samples of two layouts are not the same devices' draws, because the extracted netlists order their devices differently, so that comparison is loose. It is not taken into this version, because it needs the tool to size M_C apart from M_K (the compensator is no longer a copy of the reset stack, so its model must take M_C's own length), and the study's mismatch runs at every crossing again. The pending list names sf_hot_042 with its best figure.
+
+Attempts on fires_1p at ff_cold_rchigh
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1 pA the second spike must come within 0.5 s, and after the first spike k holds M_K partly on while it decays through the replica M_ST, longest at the fast and cold corners with the cap high. More units of M_ST lengthen that decay and the refractory period together, so the row pulls against the refractory period at fs_cold_038, the row that set 21 units. Each attempt changed only the number of M_ST units and was laid out, extracted and run with ``signoff sim signoff/lif_neuron_crossings.toml rate --samples 30 --corner ff_cold_rchigh,fs_cold_038``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M_ST units
+     - fires_1p at ff_cold_rchigh over the samples
+     - Refractory at fs_cold_038, nominal and over the samples (ms)
+     - Kept
+   * - 21 (this version)
+     - 2 in 29 samples, 1 in sample 26
+     - 20.2, 13.02 to 24.67
+     - yes
+   * - 20
+     - 2 in 29 samples, 1 in sample 21
+     - 19.1, 10.12 to 24.52
+     - no, the miss stays
+   * - 19
+     - 2 in every sample
+     - 18.2, 12.91 to 23.39
+     - no, see below
+   * - 18
+     - 2 in every sample
+     - 16.8, 9.85 to 21.65 (1 of 30 below 10 ms)
+     - no, the refractory period fails
+
+With 19 units both rows held over these samples, but the refractory period at fs_cold_038 loses 2 ms nominally, and each layout draws its samples on other devices, so a single sample's miss on either side at 19, 20 or 21 units is not resolved by these runs. The two rows share the decay of k, so a mend needs a recovery at 1 pA that does not wait for k's slow tail, which no count of replica units gives. ff_cold_rchigh stays in the pending list with its best figure in this version, 1 spike in 1 of 30 samples.
 
 Input range
 -----------
 
-The range bench of the study (``signoff sim signoff/lif_neuron_crossings.toml range``) drives mem from rest with 10, 30, 50, 100 and 300 pA for 200 ms each and counts the spikes, with the highest mem. A neuron that still resets fires at least twice. The figures below are from the extracted netlist of the version with 18 units of M_ST, nominally, and M_ST sets only how long the reset holds, not whether it comes.
+The range bench of the study (``signoff sim signoff/lif_neuron_crossings.toml range``) drives mem from rest with 10, 30, 50, 100 and 300 pA for 200 ms each and counts the spikes, with the highest mem. A neuron that still resets fires at least twice. The figures below are from ``signoff sim signoff/lif_neuron_crossings.toml range`` on the extracted netlist of this version, nominally.
 
 .. list-table::
    :header-rows: 1
@@ -583,51 +803,51 @@ The range bench of the study (``signoff sim signoff/lif_neuron_crossings.toml ra
      - Highest mem at 10 / 50 / 300 pA (mV)
      - Largest input that resets
    * - tt
-     - 7 / 22 / 38 / 76 / 216
-     - 287 / 412 / 736
+     - 6 / 20 / 35 / 71 / 231
+     - 285 / 408 / 736
      - 300 pA
    * - ss_cold
-     - 7 / 16 / 20 / 1 / 1
-     - 555 / 756 / 832
+     - 6 / 16 / 21 / 1 / 1
+     - 548 / 756 / 832
      - 50 pA
    * - ss_hot
-     - 8 / 22 / 37 / 77 / 238
-     - 251 / 291 / 548
+     - 7 / 20 / 34 / 71 / 237
+     - 250 / 289 / 548
      - 300 pA
    * - ff_cold
-     - 7 / 23 / 37 / 72 / 86
-     - 354 / 679 / 786
+     - 7 / 21 / 35 / 72 / 97
+     - 350 / 674 / 786
      - 300 pA
    * - ff_hot
-     - 7 / 21 / 36 / 74 / 246
-     - 304 / 317 / 378
+     - 7 / 19 / 32 / 67 / 234
+     - 303 / 312 / 377
      - 300 pA
    * - sf_cold
-     - 5 / 8 / 8 / 9 / 6
+     - 5 / 8 / 9 / 9 / 7
      - 663 / 737 / 815
      - 300 pA
    * - sf_hot
-     - 8 / 23 / 39 / 80 / 229
-     - 203 / 270 / 614
+     - 8 / 22 / 36 / 73 / 216
+     - 200 / 268 / 614
      - 300 pA
    * - fs_cold
-     - 8 / 41 / 80 / 1 / 1
-     - 375 / 528 / 792
+     - 7 / 36 / 91 / 1 / 1
+     - 374 / 526 / 792
      - 50 pA
    * - fs_hot
-     - 7 / 21 / 35 / 71 / 388
-     - 354 / 370 / 404
+     - 7 / 19 / 31 / 65 / 336
+     - 353 / 361 / 403
      - 300 pA
    * - ss_cold_038
-     - 7 / 12 / 1 / 1 / 1
+     - 6 / 12 / 1 / 1 / 1
      - 672 / 746 / 816
      - 30 pA
    * - fs_cold_038
-     - 9 / 18 / 1 / 1 / 1
-     - 381 / 706 / 775
+     - 8 / 5 / 1 / 1 / 1
+     - 379 / 706 / 775
      - 30 pA
    * - sf_cold_038
-     - 4 / 4 / 4 / 4 / 1
+     - 4 / 5 / 5 / 4 / 1
      - 655 / 726 / 800
      - 100 pA
 
@@ -636,12 +856,12 @@ The largest input that still resets at every corner run is 30 pA, set by the slo
 Rest in time
 ------------
 
-The hold bench of the study starts mem at V_sw/2 with no input and runs 2 s (``signoff sim signoff/lif_neuron_crossings.toml hold --corner C --at vstart=V``, with V_sw/2 of each corner from the rest sweep). None of the five locked corners fired: mem fell from 125 to 70 mV at tt, from 139 to 115 mV at ff_cold and from 145 to 75 mV at ff_hot, stayed at 105 mV at ss_cold, and rose from 114 to 198 mV at ss_hot, where V_sw is 229 mV and the net current above V_sw/2 is positive (section Rest point). At fs_hot mem rose from 173 mV and the neuron fired once within the 2 s, as the review found, and at sf_hot mem fell from 87 to 60 mV.
+The hold bench of the study starts mem at V_sw/2 with no input and runs 2 s (``signoff sim signoff/lif_neuron_crossings.toml hold --corner C --at vstart=V``, with V_sw/2 of each corner from the rest sweep). On the extracted netlist of this version no corner fired. mem fell from 126 to 66 mV at tt, from 114 to 81 mV at ss_hot, from 139 to 115 mV at ff_cold, from 146 to 56 mV at ff_hot, from 174 to 152 mV at fs_hot and from 87 to 49 mV at sf_hot, and it stayed at 104 mV at ss_cold, where the net current above V_sw/2 is zero within the simulator's floor. In the version with 18 units of M_ST and the reset stacks on one diffusion, mem rose from 114 to 198 mV at ss_hot, and at fs_hot the neuron fired once within the 2 s.
 
 Margins
 -------
 
-Every binding row but model_rate, which waits for the Verilog-A model, is met at the 19 corners of the neuron's configuration and in every mismatch sample at the locked corners and at the crossings. The thinnest margins are fires_1p (2 spikes at 1 pA at tt, ss_cold, ff_cold, fs_cold and in many samples, with no third), the ratio at sf_cold_038 (8.60 nominal, 8.53 in the worst sample), and the refractory period at fs_cold (16.4 ms nominal, 12.59 ms in the worst sample).
+Every binding row but model_rate, which waits for the Verilog-A model, is met at the 20 corners of the neuron's configuration and in every mismatch sample at the locked corners, in the whole ``signoff run signoff/lif_neuron.toml`` of this version. The thinnest margins there are fires_1p (2 spikes at 1 pA at tt, ss_cold, ff_cold and in many samples, with no third), the ratio at ff_hot (11.80 in its worst sample, 0.20 below the limit) and at sf_cold_038 (8.70 nominally), and the area (364.3 um2 against 400 um2). The refractory period is at least 20.2 ms at every corner nominally, and at fs_cold_038, the corner that sets it, at least 13.02 ms over 30 samples in the crossings study. Three binding rows miss in single samples at crossings of the study (section Crossings): the ratio at sf_hot_042, fires_1p at ff_cold_rchigh and, of the project's own rows, the rest point at fs_hot and its two supply crossings. rest_leak reads zero within the simulator's floor at ss_cold and its crossings (section Rest point).
 
 Attempts on the leakage, area and refractory rows
 -------------------------------------------------
