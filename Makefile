@@ -44,10 +44,19 @@ build-brownout: spec/brownout.toml
 	grep -qx 'violations 0' build/centroid/brownout.txt
 	signoff extract signoff/brownout.toml brownout
 
-# every block is signed off even after one fails, and the pending list is printed either way
+# the blocks are signed off at once, so that one's single-threaded steps leave no core idle; each run's output is
+# printed whole after both end, every block is judged even after one fails, and the pending list is printed
+# either way
 define run_signoff
 status=0; \
-for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
+for block in $(BLOCKS); do \
+	( signoff run signoff/$$block.toml > build/signoff-$$block.out 2>&1; echo $$? > build/signoff-$$block.status ) & \
+done; \
+wait; \
+for block in $(BLOCKS); do \
+	cat build/signoff-$$block.out; \
+	test "$$(cat build/signoff-$$block.status 2>/dev/null)" = 0 || status=1; \
+done; \
 echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 exit $$status
 endef

@@ -31,6 +31,11 @@ class Neuron:
         # fitted lazily, so that a device that never conducts (the plate C_k) needs no table
         self.models = {}
         self.mem_junctions = junctions_on(netlist_text, "mem")
+        # the leakage is linear in area and sidewall at one bias, so each kind is looked up once a step
+        self.mem_junction_sums = {}
+        for junction in self.mem_junctions:
+            area, perimeter = self.mem_junction_sums.get(junction.kind, (0.0, 0.0))
+            self.mem_junction_sums[junction.kind] = (area + junction.area, perimeter + junction.perimeter)
         self._chain = None
 
     def model(self, name):
@@ -56,12 +61,11 @@ class Neuron:
     def junction_leak(self, vmem):
         """Net junction current into mem: p+ drains in the vdd well feed it, n+ drains drain it."""
         total = 0.0
-        for junction in self.mem_junctions:
-            reverse = self.vdd - vmem if junction.kind == "p" else vmem
+        for kind, (area, perimeter) in self.mem_junction_sums.items():
+            reverse = self.vdd - vmem if kind == "p" else vmem
             reverse = min(max(reverse, 0.0), self.vdd)
-            leak = self.library.junction_leak(junction.area, junction.perimeter, reverse,
-                                              self.table, junction.kind)
-            total += leak if junction.kind == "p" else -leak
+            leak = self.library.junction_leak(area, perimeter, reverse, self.table, kind)
+            total += leak if kind == "p" else -leak
         return total
 
     def into_mem(self, vmem, vna, vk=0.0):

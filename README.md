@@ -9,7 +9,7 @@ On a fresh machine of the project's kind, two commands are needed:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds every netlist and layout from its spec, and runs `signoff run` on every block |
-| `make test` | runs everything that CI runs: the install, the unit tests beside the builds (on `JOBS` cores, by default all), the sign-off runs, then prints `signoff/pending` |
+| `make test` | runs everything that CI runs: the install, the unit tests beside the builds (on `JOBS` cores, by default all), the sign-off runs of both blocks at once, then prints `signoff/pending` |
 | `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at each skewed and passive crossing and at every process corner at 0 C and 70 C on 0.38 V and 0.42 V rails, with the mismatch rows at 30 samples there, which `signoff run` takes only at the five locked corners |
 | `make crossings-brownout` | sizes the monitor and runs its trip bench on the schematic at its crossings (sf and fs, ss with the passives low, ff with them high, each at 0 C and 70 C) with 30 mismatch samples each, outside CI |
 
