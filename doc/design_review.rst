@@ -185,7 +185,7 @@ The mend of the neuron at the skewed corners changed its topology (section Topol
 Fourth round
 ------------
 
-After the neuron was mended at the skewed corners and the monitor was built on its schematic, each block was reviewed once more against the requirements, the plan and the block's manual and netlist, with runs of the sized and extracted netlists for each failing case and a hold-out run at points the project had not run (fresh mismatch seeds, temperatures between the ends, passives against skewed transistors, inputs outside the rated range, fast supply ramps). Every finding below was accepted and the plan was changed. The rows of the monitor's findings 30 to 33, 36, 39 and 40 come with the work that covers them.
+After the neuron was mended at the skewed corners and the monitor was built on its schematic, each block was reviewed once more against the requirements, the plan and the block's manual and netlist, with runs of the sized and extracted netlists for each failing case and a hold-out run at points the project had not run (fresh mismatch seeds, temperatures between the ends, passives against skewed transistors, inputs outside the rated range, fast supply ramps). Every finding below was accepted and the plan was changed. The rows of the monitor's findings 30 to 32, 36, 39 and 40 come with the work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,11 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - low
      - The 0.1 pA run lasts a fixed 1.5 s, and 100 stands where no spike comes.
      - The lin bench at every corner of the configuration (neuron manual, section Measured figures).
+   * - 33
+     - The trip bench's reference at the falling trip sampled a kick: at tt it read 0.751 V where ref was 0.738 V before the edge, because ref rose by about 20 mV in the last 25 us as pgb rose.
+     - low
+     - ref_fall_v is read 100 us before pgood's falling edge.
+     - tests/test_brownout_post.py, with kicks of ref inside the last 100 us before the edge and one at 100 us.
    * - 34
      - The rest point and the ratio pull apart at the hot skewed corners. fs_hot needs more sink at V_sw/2, while sf_hot's worst sample already sits near d = -0.12 pA, and more M_K or less M_C acts through the nfet, four times stronger at sf_hot.
      - high

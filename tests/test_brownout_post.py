@@ -18,15 +18,17 @@ def on_ramp(number, volts):
     return round(t0 + (volts - v0) / (v1 - v0) * (t1 - t0), 12)
 
 
-def write_trip(path, edges=(), bumps=(), corners=CORNERS, columns="time v(vdd) v(pgood) v(xdut.ref) i(vdd)"):
+def write_trip(path, edges=(), bumps=(), kicks=(), corners=CORNERS,
+               columns="time v(vdd) v(pgood) v(xdut.ref) i(vdd)"):
     """A wrdata file whose pgood follows vdd between rising and falling edges, at the edges exactly VDD / 2.
 
-    bumps set pgood to a given voltage at single instants, each as (time, volts).
+    bumps set pgood and kicks add to ref at single instants, each as (time, volts).
     """
     marks = sorted(edges)
     bumps = {round(time, 12): volts for time, volts in bumps}
+    kicks = {round(time, 12): volts for time, volts in kicks}
     times, levels = zip(*corners)
-    t = np.union1d(np.round(np.arange(0, times[-1] + STEP / 2, STEP), 12), marks + list(bumps))
+    t = np.union1d(np.round(np.arange(0, times[-1] + STEP / 2, STEP), 12), marks + list(bumps) + list(kicks))
     supply = np.interp(t, times, levels)
 
     high = np.searchsorted(marks, t, side="right") % 2 == 1
@@ -36,6 +38,8 @@ def write_trip(path, edges=(), bumps=(), corners=CORNERS, columns="time v(vdd) v
         pgood[t == time] = volts
 
     ref = np.minimum(0.6 + 0.02 * supply, supply)
+    for time, volts in kicks.items():
+        ref[t == time] += volts
     current = np.where((t >= 38e-3) & (t <= 40e-3), HOLD_CURRENT, OTHER_CURRENT)
     rows = [columns] + [" ".join(f"{value:.9e}" for value in row) for row in zip(t, supply, pgood, ref, current)]
     path.write_text("\n".join(rows) + "\n")
@@ -63,8 +67,24 @@ def test_clean_run_gives_every_figure(tmp_path, capsys):
                              "ref_fall_v"]
     assert figures == pytest.approx({
         "fall_v": 1.43, "rise_v": 1.48, "hyst_mv": 50.0, "startup_v": 1.48, "low_max_mv": 0.0,
-        "extra_edges": 0, "idd_ua": 0.3, "ref_fall_v": 0.6 + 0.02 * 1.43,
+        "extra_edges": 0, "idd_ua": 0.3, "ref_fall_v": 0.6 + 0.02 * 1.435,
     }, abs=1e-6)
+
+
+def test_reference_is_read_before_the_kick_of_the_falling_edge(tmp_path, capsys):
+    fall = on_ramp(2, 1.43)
+    kicks = [(fall - 25e-6, 0.02), (fall - 10e-6, 0.02), (fall, 0.02)]
+    write_trip(tmp_path / "trip.txt", trip_edges(), kicks=kicks)
+    _, figures, _ = run(tmp_path, capsys)
+    assert figures["ref_fall_v"] == pytest.approx(0.6 + 0.02 * 1.435, abs=1e-6)
+
+
+def test_reference_follows_a_step_that_comes_before_the_lead(tmp_path, capsys):
+    fall = on_ramp(2, 1.43)
+    kicks = [(fall - 100e-6, 0.02)]
+    write_trip(tmp_path / "trip.txt", trip_edges(), kicks=kicks)
+    _, figures, _ = run(tmp_path, capsys)
+    assert figures["ref_fall_v"] == pytest.approx(0.62 + 0.02 * 1.435, abs=1e-6)
 
 
 def test_no_edge_prints_failing_figures(tmp_path, capsys):

@@ -14,6 +14,9 @@ RAMP_MIN_V = 0.1
 # back into vdd, left the physical solution; the monitor's own capacitance returns far less on the ramps
 RAIL_MARGIN_V = 0.1
 RETURN_MAX_A = 1e-6
+# ref is read this long before pgood's falling edge, because the output's switching kicks it by about 20 mV
+# within the last 25 us before the edge
+REF_LEAD_S = 100e-6
 
 
 @dataclass(frozen=True)
@@ -21,7 +24,6 @@ class Edge:
     time: float
     rising: bool
     vdd: float
-    ref: float
 
 
 @dataclass(frozen=True)
@@ -61,7 +63,7 @@ def ramps(time, vdd):
 
 
 def edges(run, level):
-    """Every crossing of pgood through level, with vdd and ref interpolated there."""
+    """Every crossing of pgood through level, with vdd interpolated there."""
     pgood = run["v(pgood)"]
     above = pgood > level
     index = np.nonzero(above[:-1] != above[1:])[0]
@@ -71,8 +73,7 @@ def edges(run, level):
         values = run[name]
         return values[index] + fraction * (values[index + 1] - values[index])
 
-    return [Edge(float(t), bool(rising), float(v), float(r))
-            for t, rising, v, r in zip(at("time"), above[index + 1], at("v(vdd)"), at("v(xdut.ref)"))]
+    return [Edge(float(t), bool(rising), float(v)) for t, rising, v in zip(at("time"), above[index + 1], at("v(vdd)"))]
 
 
 def mean_between(time, values, start, stop):
@@ -123,7 +124,7 @@ def trip_figures(run, vdd):
         "low_max_mv": 1e3 * float(run["v(pgood)"][window].max()),
         "extra_edges": len(crossings) - sum(edge is not None for edge in found),
         "idd_ua": -1e6 * mean_between(time, run["i(vdd)"], (span.top + span.fall) / 2, span.fall),
-        "ref_fall_v": fall.ref if fall is not None else 0.0,
+        "ref_fall_v": float(np.interp(fall.time - REF_LEAD_S, time, run["v(xdut.ref)"])) if fall is not None else 0.0,
     }
 
 
