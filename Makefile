@@ -34,11 +34,14 @@ build-lif_neuron: spec/lif_neuron.toml
 	$(PYTHON) -m dielectric_sizer.cli predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice \
 		--corners signoff/lif_neuron_crossings.toml
 
-# sized netlist, layout, the common-centroid check of the matched groups, then extraction; the monitor has no
-# capm, so it needs no capm.10 check
+# sized netlist, layout, the capm.10 check of C_top, the common-centroid check of the matched groups, then
+# extraction
 build-brownout: spec/brownout.toml
 	$(PYTHON) -m dielectric_sizer.cli size $<
 	$(PYTHON) -m dielectric_sizer.cli layout build/brownout/sized.toml
+	rm -f build/capm/brownout.txt
+	$(PYTHON) -m dielectric_sizer.capm build/gds/brownout.gds --report build/capm/brownout.txt
+	grep -qx 'markers 0' build/capm/brownout.txt
 	rm -f build/centroid/brownout.txt
 	$(PYTHON) -m dielectric_sizer.centroid build/gds/brownout.gds $(BROWNOUT_CENTROIDS) --report build/centroid/brownout.txt
 	grep -qx 'violations 0' build/centroid/brownout.txt

@@ -1,17 +1,19 @@
-* trip bench of brownout: vdd ramps from 0 V to {vdd}, down to 1.2 V and up again, at 0.05 V/ms so that
-* the comparator and the output's delay settle within a few millivolts of the supply
+* trip bench of brownout: vdd ramps from 0 V up to {vdd}, down to 1.2 V and up again, at 0.05 V/ms between
+* 1.35 V and 1.71 V, where the comparator and the output's delay settle within a millivolt of the supply, and
+* fast elsewhere, where only held_low is read
 xdut vdd 0 pgood brownout
-vdd vdd 0 pwl(0 0 36m {vdd} 40m {vdd} 52m 1.2 64m {vdd} 66m {vdd})
+vdd vdd 0 pwl(0 0 10u 1.35 {10u + 0.36 / 50} 1.71 {110u + 0.36 / 50} {vdd} {1.11m + 0.36 / 50} {vdd}
++ {1.21m + 0.36 / 50} 1.71 {1.21m + 0.72 / 50} 1.35 {1.36m + 0.72 / 50} 1.2 {1.51m + 0.72 / 50} 1.35
++ {1.51m + 1.08 / 50} 1.71 {1.61m + 1.08 / 50} {vdd} {2.61m + 1.08 / 50} {vdd})
 
-* with steps of up to 100 us, some mismatch samples jumped within one step to a state with nets kilovolts
-* outside the rails, where the kit's res_xhigh_po model turns its resistance negative, or stopped on a step
-* too small; the tighter tolerance and the 50 us step ran all 155 samples of the schematic clean
+* steps of at most 50 us with the tighter tolerance; with 100 us steps, or a first ramp of 1 V/ms through the
+* core's start, more of the mismatch runs left the physical solution
 .option reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10u 66m 0 50u
+tran 10u 24.5m 0 50u
 wrdata trip.txt v(vdd) v(pgood) v(xdut.ref) i(vdd)
 .endc
 .end

@@ -45,12 +45,18 @@ Start-up and the ready signal
 
 The core also holds a stable state with no current. While pgood is low, M_ku, a long pfet_01v8 with its source on pgb and its gate on ref, lifts kr as long as ref has not risen, and M_s then pulls pg down until the core runs. Once ref stands, M_kd holds kr at 0 V. Because the source of M_ku is pgb, the start-up draws nothing while pgood is high.
 
-The output node o is pulled up by M_o1, a copy of the core current, and down by M_o2 from the comparator. Two keepers hold o low until the reference is ready. M_qr does so while kr is high, that is while ref has not risen. M_qd does so while kp is high. kp is an inverter of pg (M_du, a copy of the core current, against M_dd), and it is high while the amplifier has pulled pg low because the mirrors lack headroom, which is the case in dropout although ref may already have risen part of the way. C_o slows the rise of o. The first inverter after o (M_i1 over the long M_i2) reads o as low until o is near the rail, and M_i3 with M_i4 drives pgood.
+The output node o is pulled up by M_o1, a copy of the core current, and down by M_o2 from the comparator. Three keepers hold o low while the reference is not ready. M_qr does so while kr is high, that is while ref has not risen. M_qd does so while kp is high. kp is an inverter of pg (M_du, a copy of the core current, against M_dd), and it is high while the amplifier has pulled pg low because the mirrors lack headroom, which is the case in dropout although ref may already have risen part of the way. M_qz does so while kz is high, which marks a core that has stopped (below). C_o slows the rise of o. The first inverter after o (M_i1 over the long M_i2) reads o as low until o is near the rail, and M_i3 with M_i4 drives pgood.
+
+Before the core starts, pg sits near vdd and M_o1 only leaks. M_ol, a pfet_01v8_lvt of the same kind with its gate, source and its own n-well on o and its drain on vss, leaks o towards vss by about as much, so o stays low until the core runs. Without it, on a ramp of 100 ms or longer at ff_hot, the leakage of M_o1 lifted o before the core started, the first inverter held pgb low, M_ku had no source and the core never started, while pgood followed vdd from 0.25 V. M_ol draws 37 pA at ff_hot and 136 pA at fs_hot (schematic trial), against the 10 nA of M_o1 in operation.
+
+The stall detector restarts a core that stops while pgood is high, when the start-up has no source. M_zu, a pfet_01v8 of 0.42/1 with its source on tap and its gate on ref, is off while ref stands within a threshold of the tap (tap less ref is at most about 0.16 V at the full supply). Once ref has collapsed, it lifts kz from the tap, and M_zd, an nfet with its gate on ref, no longer holds kz at 0 V. M_qz then pulls o low, pgood falls, pgb rises, and M_ku lifts kr and restarts the core. M_zu draws only leakage while the core runs, from the tap, and adds no gate to it.
 
 Divider and comparator
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The divider is R_top over R_bot over R_sw, all of one unit segment. M_h shorts R_sw while pgood is low. The comparator's c falls when tap rises above ref, and o then rises.
+
+C_top, a MIM capacitor of 12 by 12 um across R_top, matches the capacitance of the tap (mostly the gate of M_c2 and the poly of the segments), so that the tap follows a falling supply instead of lagging it through R_top. Without it the tap lagged by about 30 mV of supply at 10 V/ms. The comparator pair is 4/4, small enough that its gates load the tap and ref little, and M_o2 is 0.42/2, so that the comparator's output swings fast at its small tail current.
 
 The falling trip point is
 
@@ -117,15 +123,24 @@ The spec gives the starting sizes and the sizer sets the segment counts of R_2a,
    * - R_top, R_bot, R_sw
      - res_xhigh_po
      - segments of 0.35/160: 14, 13 and 1
+   * - C_top
+     - cap_mim_m3_1
+     - 12 by 12
    * - M_c1, M_c2
      - nfet_01v8
-     - 8/8
+     - 4/4
    * - M_cl1, M_cl2
      - pfet_01v8_lvt
      - 2/20
    * - M_o1, M_o2, M_qr, M_qd, C_o
      - lvt pfet and nfet_01v8
-     - 0.5/20 stack of 4, 1/4, 1/0.5, 1/0.5, 12/12
+     - 0.5/20 stack of 4, 0.42/2, 1/0.5, 1/0.5, 12/12
+   * - M_ol
+     - pfet_01v8_lvt, own well on o
+     - 2/20
+   * - M_zu, M_zd, M_qz
+     - pfet_01v8, nfet_01v8
+     - 0.42/1, 0.42/4, 1/0.5
    * - M_i1, M_i2, M_i3, M_i4
      - pfet_01v8, nfet_01v8
      - 4/0.35, 0.42/8, 0.42/1, 0.42/1
@@ -135,7 +150,7 @@ The flattening step tried 22 and 26 segments of R_2a, whose slopes of ref from 0
 Measured figures
 ----------------
 
-The figures below come from the whole ``signoff run signoff/brownout.toml`` of this version on the extracted layout, with the trip bench at 0.05 V/ms. Predicted figures are those of ``dielectric-sizer size`` in the same build, which works on the schematic.
+The figures below come from ``signoff sim signoff/brownout.toml trip --samples 30`` on the extracted layout of this version, whose trip bench is the one that CI runs. The bench ramps at 0.05 V/ms between 1.35 V and 1.71 V and fast elsewhere, and reaches 1.35 V from 0 V in 10 us, where the core starts. Predicted figures are those of ``dielectric-sizer size`` in the same build, which works on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -148,44 +163,107 @@ The figures below come from the whole ``signoff run signoff/brownout.toml`` of t
      - Held low (mV)
      - Supply, predicted / bench (uA)
    * - tt
-     - 1.476 / 1.484
-     - 1.533 / 1.543
-     - 56.8 / 59.3
-     - 1.543
-     - 0.027
-     - 0.288 / 0.287
+     - 1.476 / 1.486
+     - 1.533 / 1.542
+     - 56.8 / 56.4
+     - 1.542
+     - 0.36
+     - 0.286 / 0.286
    * - ss_cold
      - 1.477 / 1.481
      - 1.534 / 1.542
-     - 56.8 / 60.7
-     - 1.542
-     - 0.029
-     - 0.246 / 0.246
-   * - ss_hot
-     - 1.476 / 1.482
-     - 1.532 / 1.544
-     - 56.8 / 61.9
-     - 1.544
-     - 7.21
-     - 0.248 / 0.248
-   * - ff_cold
-     - 1.473 / 1.479
-     - 1.530 / 1.539
-     - 56.7 / 60.0
-     - 1.539
-     - 1.40
-     - 0.341 / 0.341
-   * - ff_hot
-     - 1.472 / 1.482
-     - 1.529 / 1.541
-     - 56.6 / 59.1
+     - 56.8 / 60.4
      - 1.541
-     - 4.02
-     - 0.343 / 0.343
+     - 2.06
+     - 0.245 / 0.244
+   * - ss_hot
+     - 1.476 / 1.486
+     - 1.532 / 1.544
+     - 56.8 / 58.0
+     - 1.544
+     - 0.18
+     - 0.247 / 0.246
+   * - ff_cold
+     - 1.473 / 1.481
+     - 1.530 / 1.538
+     - 56.7 / 57.4
+     - 1.539
+     - 0.18
+     - 0.339 / 0.339
+   * - ff_hot
+     - 1.472 / 1.485
+     - 1.529 / 1.542
+     - 56.6 / 56.3
+     - 1.542
+     - 0.04
+     - 0.342 / 0.341
 
-Over the 30 mismatch samples at each corner, the 148 runs that gave a value met every row: the trip lay between 1.442 V and 1.522 V, the release between 1.502 V and 1.585 V, the hysteresis between 56.0 mV and 63.8 mV, the power-up point between 1.502 V and 1.585 V and held low at most 6.7 mV, with no extra edge. Two runs gave no value (section Numerical failures). On the schematic of the previous version the same rows read 1.481 V to 1.484 V for the trip and 57.4 mV to 60.7 mV for the hysteresis, so the extracted wiring moves the trip by at most 3 mV.
+Over the 30 mismatch samples at each corner, the 148 runs that gave a value met every row: the trip lay between 1.445 V and 1.525 V, the release between 1.505 V and 1.587 V, the hysteresis between 54.6 mV and 62.3 mV, the power-up point between 1.505 V and 1.587 V and held low at most 20.8 mV, with no extra edge. Two runs gave no value (section Numerical failures).
 
-No corner shows an extra edge of pgood. The bench trips 4 to 10 mV above the prediction, which takes the comparator as ideal. The supply current is that of the settled operating point against the mean over the hold at the top of the bench's first ramp.
+No corner shows an extra edge of pgood. The bench trips 4 to 13 mV above the prediction, which takes the comparator as ideal. The supply current is that of the settled operating point against the mean over the hold at the top of the bench's first ramp.
+
+Supply transients
+~~~~~~~~~~~~~~~~~
+
+Four benches of the project's own check the monitor on a moving supply, each with pgood driving 10 fF. The slew bench raises vdd to 1.8 V in 10 us, lets the core settle until 300 us and lets vdd fall to 0 V at 10 V/ms. The fast bench does the same at 30 V/ms and then raises vdd back to 1.8 V at 3.6 V/ms, where it reads the ready delay from the tap rising through ref to pgood rising. The powerup bench ramps vdd from 0 V to 1.8 V in 10 us, 36 ms and 1 s, each run held for 20 ms. The recover bench raises vdd in 10 us and, from 500 us to 505 us, ties pg to vdd through a switch, which stops the core while pgood is high. Every bench starts from 0 V, because at the full supply ngspice's operating point can land on the core's other equilibria (below).
+
+The rows of these benches are the project's own, in ``signoff/brownout.toml``, and tighten the specification: the trip window and held_low on the 10 V/ms fall at every corner and in every mismatch sample, the power-up point (1.35 to 1.71 V on the slow ramps, at most the full supply on the 10 us ramp), held_low and the extra edges of each ramp at every corner, and on the stop that pgood falls, that ref returns within 1% in at most 1 ms and that pgood is high again at the end. The trip window and held_low on the 30 V/ms fall are stretch rows at every corner. They run nominally only, because a second fall in every mismatch run would take CI past its hour.
+
+The figures below are those of ``signoff sim signoff/brownout.toml trip slew fast powerup recover --samples 30`` on the extracted layout of this version (the mismatch runs of the fast and powerup benches were stopped after 29 and 2 samples at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip at 10 V/ms, nominal / over 30 samples (V)
+     - Trip at 30 V/ms (V)
+     - Held low at 30 V/ms (mV)
+     - Ready delay (us)
+     - Power-up at 36 ms / 1 s (V)
+     - Held low at 10 us (mV)
+     - ref back after the stop (us)
+   * - tt
+     - 1.428 / 1.398 to 1.462
+     - 1.304
+     - 0.04
+     - 62.3
+     - 1.542 / 1.541
+     - 0.47
+     - 216.7
+   * - ss_cold
+     - 1.427 / 1.375 to 1.463
+     - 1.293
+     - 1374
+     - 73.0
+     - 1.541 / 1.538
+     - 50.2
+     - 175.2
+   * - ss_hot
+     - 1.407 / 1.377 to 1.444
+     - 1.283
+     - 1331
+     - 92.4
+     - 1.544 / 1.540
+     - 0.35
+     - 271.1
+   * - ff_cold
+     - 1.437 / 1.407 to 1.470
+     - 1.323
+     - 0.02
+     - 43.8
+     - 1.539 / 1.539
+     - 0.37
+     - 179.4
+   * - ff_hot
+     - 1.424 / 1.399 to 1.459
+     - 1.320
+     - 0.005
+     - 60.1
+     - 1.542 / 1.538
+     - 0.18
+     - 194.9
+
+On the 10 V/ms fall held_low stays at most 2.5 mV in every sample, and the worst trip, 1.375 V at ss_cold, lies 25 mV inside the window. The trip on a fast fall is lower than on the slow ramp because the comparator, with its tail of 33 to 57 nA, needs about 3 us to swing c at 5 mV/us of overdrive, and because ref droops by 7 to 18 mV while the amplifier sinks pg's capacitance to ground as pg follows vdd down. At 30 V/ms both rows miss: the trip lies at 1.28 to 1.32 V, and at ss_cold and ss_hot pgood stays high on its own charge while vdd falls through 1.3 V. The 10 us ramp gives no extra edge anywhere, and pgood rises about 100 us after the ramp at the full supply. pgood falls after the stop at every corner, within 7 us of its end, and stands high again within the run.
 
 Reference and dropout
 ~~~~~~~~~~~~~~~~~~~~~
@@ -228,7 +306,7 @@ The predicted reference lies between 0.7362 V (ff_hot) and 0.7385 V (ss_cold) at
 
 Every branch works at 1.30 V at ss_cold and sf_cold. The report was compared with an ngspice DC sweep of the supply at ss_cold, where each branch's current left a 5% band of its value at 1.8 V within 0.05 V of the reported supply.
 
-At ss_cold the supply current of 0.246 uA splits into 42 nA in each of the three core branches, 31 nA in the amplifier, 33 nA in the comparator, 10 nA in the dropout detector and 47 nA in the divider. The start-up, the output copy and the inverters draw below 0.1 nA. At ff_hot the split is 57 nA in each core branch, 36 nA in the amplifier, 57 nA in the comparator, 16 nA in the detector and 64 nA in the divider.
+At ss_cold the supply current of 0.245 uA splits into 42 nA in each of the three core branches, 31 nA in the amplifier, 31 nA in the comparator, 10 nA in the dropout detector and 47 nA in the divider. The start-up, the output copy, the stall detector and the inverters draw below 0.1 nA. At ff_hot the split is 57 nA in each core branch, 36 nA in the amplifier, 55 nA in the comparator, 16 nA in the detector, 64 nA in the divider and 0.9 nA in the output copy.
 
 Crossings
 ~~~~~~~~~
@@ -314,12 +392,50 @@ The predicted sigma of ref at ss_cold was compared with 30 seeds of ngspice's ow
 Numerical failures
 ~~~~~~~~~~~~~~~~~~
 
-A few mismatch runs leave the physical solution in ngspice: within one time step some nets jump far outside the rails, or the run stops on a time step too small, often at the start-up or at a comparator edge. In one such run the nets of R_top stood 11 kV below ground, where the voltage coefficient of the kit's res_xhigh_po model makes its resistance negative, and with the kit's resistors replaced by linear ones the failing runs all ran clean. A tighter tolerance (reltol of 1e-4) and a time step of at most 50 us brought the share of such runs from about 6% to 1 to 2.5% (2 of 150 at the locked corners, 6 of 240 at the crossings); a step of 20 us, gear integration, rshunt and trtol did not remove the rest. The post script refuses a run whose pgood or ref leaves the rails by more than 0.1 V or that drives more than 1 uA back into the supply, so such a run gives no value rather than a figure. The mismatch rows therefore stay open, with the broken runs named in the pending list. On the extracted netlist of this version, 2 of the 150 runs at the locked corners stop in this way (ss_cold sample 1 and ss_hot sample 6, each on an overflow in a power of the res_xhigh_po model's expression), and no run stops on a time step or leaves the rails.
+A few runs leave the physical solution in ngspice: within one time step some nets jump far outside the rails, or the run stops on a time step too small or on an overflow in the kit's res_xhigh_po expression, most often while the core starts or at a comparator edge. In the broken runs of this version the nodes between the segments of a resistor chain stood at about 13 MV, alternating in sign. Far outside the rails the voltage coefficient of the res_xhigh_po model turns each segment into a source of a bounded current (about 1.4 uA) whatever its voltage, so such a state solves ngspice's equations. With the kit's resistors replaced by linear ones, the failing runs of an earlier version all ran clean. The post scripts refuse a run whose pgood or ref leaves the rails by more than 0.5 V, which no physical excursion reaches (pgood stands at most 0.12 V above vdd on a 30 V/ms fall, and the stop of the recover bench lifts ref 0.12 V above it), that drives more than 1 uA back into the supply, or whose ref lies off the reference where the core must run. Such a run gives no value rather than a figure, and the rows it belongs to stay open.
+
+The trip bench's structure was chosen on the 150 fixed samples and 5 corners of this version (``signoff sim ... trip --samples 30`` on the extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - First ramp to 1.3 or 1.35 V
+     - Slow windows
+     - Largest step
+     - Runs without a value
+     - CPU time of one run at ss_hot
+   * - 0.05 V/ms from 0 V (the previous bench)
+     - 0 to 1.8 V
+     - 50 us
+     - not run on this version (2 of 155 on the previous one)
+     - 16.9 s
+   * - 1 V/ms
+     - 1.3 to 1.8 V
+     - 100 us
+     - 10 of 155 (6 jumps while the core starts at 0.64 to 0.70 V)
+     - 7.5 s
+   * - 1 V/ms
+     - 1.3 to 1.8 V
+     - 50 us
+     - 3 of 155
+     - 12.6 s
+   * - 10 us
+     - 1.35 to 1.71 V
+     - 100 us
+     - 4 of the first 93 (then stopped; one run ran 6 CPU-minutes without ending)
+     -
+   * - 10 us (this version)
+     - 1.35 to 1.71 V
+     - 50 us
+     - 2 of 155 (tt sample 11, an overflow in the res_xhigh_po expression, and ss_hot sample 10, 1.1 mA into vdd at 3.35 ms)
+     - 8.1 s
+
+The slew bench gave a value in all 155 runs. The 1 s ramp of the powerup bench left the physical solution nominally at ff_cold with steps of 1 ms (ref at 1.29 V with the supply at 0.75 V), and at none of the five corners with steps of 2 ms, which the bench uses. Gear integration ran one nominal 1 s ramp for 16 CPU-minutes without ending and left the rails in another, and ngspice's KLU solver made the trip bench slower, so neither is used. An operating point taken at the full supply can land on the core's other equilibria, so every bench starts from 0 V.
 
 Layout
 ------
 
-The monitor is drawn by the project's own generators, placer and router (``dielectric-sizer layout build/brownout/sized.toml``), and measures 81.1 by 226.3 um (18352 um2). From the top down it holds the resistor rows, the pnp array beside the comparator pair, the nfet rows and the pfet rows of the vdd well.
+The monitor is drawn by the project's own generators, placer and router (``dielectric-sizer layout build/brownout/sized.toml``), and measures 81.1 by 230.1 um (18657 um2). From the top down it holds the resistor rows, the pnp array beside the comparator pair, C_top and M_ol, the nfet rows and the pfet rows of the vdd well. C_top lies 3 um beyond the comparator's guard ring, and the box around its plates is kept clear of every other shape, so that no li1 or met1 runs under its capm. M_ol stands over an n-tap on o in a well of its own, at least nwell.2a from every other well.
 
 Every res_xhigh_po segment is one straight bar 0.35 um wide, with a 0.19 by 2.0 um contact slot in each head. The poly resistor marker runs from one slot to the other, so it is exactly the segment's length, and Magic extracts sky130_fd_pr__res_xhigh_po_0p35 with the netlist's l. The netlist names the resistor by its width for the same reason. The segments stand side by side at a pitch of 0.70 um, which licon.2c sets between the facing slots, under one urpm, psdm and npc each, because separate implants of single segments at that pitch break npc.2. A chain runs up its even segments and down its odd ones. Neighbouring columns are joined on li1 between their heads, and every other link leaves both heads on li1 stubs to a met1 bar on a level of its own chain, so the links of two chains cross only as li1 under met1. Links of nets that only the chain uses are hidden from the router.
 
@@ -335,7 +451,7 @@ Every res_xhigh_po segment is one straight bar 0.35 um wide, with a 0.19 by 2.0 
 
 Each half of an A B B A interleave has the same mean column, so the halves share their centroid. The dummies are full segments with both heads on vss.
 
-The pnp array holds Q_1 in the centre of the eight units of Q_2, at a pitch of 3.43 um (nwell.2a between the bases), where the collector rings of neighbouring units merge. Li1 bridges join every base ring to its collector ring and to the next unit's, so all bases and collectors of the array are one pin on vss. The comparator pair is a cross-quad of half-width units (two nfet_01v8 of 4/8 for each of M_c1 and M_c2, on the diagonals), with a dummy of the same size at both ends of each row, every terminal of a dummy on vss, inside a p tap guard ring. In sections wider than two tap reaches, the placer draws the substrate and well taps as strips across the section, so every diffusion lies within 14 um of a tap.
+The pnp array holds Q_1 in the centre of the eight units of Q_2, at a pitch of 3.43 um (nwell.2a between the bases), where the collector rings of neighbouring units merge. Li1 bridges join every base ring to its collector ring and to the next unit's, so all bases and collectors of the array are one pin on vss. The comparator pair is a cross-quad of half-width units (two nfet_01v8 of 2/4 for each of M_c1 and M_c2, on the diagonals), with a dummy of the same size at both ends of each row, every terminal of a dummy on vss, inside a p tap guard ring. In sections wider than two tap reaches, the placer draws the substrate and well taps as strips across the section, so every diffusion lies within 14 um of a tap.
 
 Every device instance carries its schematic instance name as GDS property 1 (``R_top_3``, ``Q_2_5``, ``M_c1``), and dummies, links and fills carry names of their own. The project's common-centroid check reads them:
 
@@ -343,13 +459,15 @@ Every device instance carries its schematic instance name as GDS property 1 (``R
 
 The centroid of a group is the mean of its instances' bounding-box centres in top coordinates, weighted by the boxes' areas, and a pair fails where its centroids lie more than one grid step (5 nm) apart. The check prints one line a pair and the count of violations, and exits with 1 on a violation and with 2 on a GDS that can't be read, a device without an instance or an instance without a name. ``make`` runs it on the built monitor for the comparator pair, the divider's halves, R_2a against R_2b and Q_1 against Q_2, and every offset is 0.000 nm in this version. The planted fault divider_centroid_offset moves the divider's lower half one column to the right, and the check reports an offset of 1400 nm.
 
-The monitor has no MIM capacitor, so the capm.10 check does not apply to it.
+``make`` also runs the project's capm.10 check on the monitor for C_top, and it reports no marker in this version.
 
 Known limits
 ------------
 
-- While pgood is high the start-up is off, because M_ku takes its source from pgb. A core that stops while pgood is high is never restarted, and pgood stays high, because o then floats near the rail and none of its pull-downs turns on (design review, fourth round, finding 32). A trial that took M_ku's source to vdd raised the failures to 18 of 155 samples and was not kept.
-- 1 to 2.5% of the mismatch runs break in ngspice with the kit's res_xhigh_po model (above).
-- The bench trips 4 to 10 mV above the prediction because the prediction takes the comparator as ideal.
+- On a fall of 30 V/ms the trip lies at 1.28 to 1.32 V, and at ss_cold and ss_hot pgood stays high on its own charge while vdd falls through 1.3 V (stretch rows fast_trip and fast_held_low). A stronger core amplifier, which would cut the droop of ref, made the core oscillate after a restart.
+- The core has a third equilibrium besides the stopped one and the working one, with ref near the rail (1.73 V at tt, pg at 0.44 V, 8.4 uA drawn), which ngspice's operating point at 1.8 V found in a trial of the stall detector. pgood is low there. No bench that starts from 0 V reached it, nor did the stop of the recover bench.
+- The stall detector needs the tap a pfet threshold above the collapsed ref. The stop was run at 1.8 V at every corner and at 1.55 V and 1.65 V at tt and ss_cold (harness runs on the extracted netlist of this version), and each time pgood fell and ref returned within 175 to 297 us. It was not run between the trip and 1.55 V.
+- 2 of the 155 runs of the trip bench break in ngspice with the kit's res_xhigh_po model, so its mismatch rows stay open (above).
+- The trip bench trips 4 to 13 mV above the prediction because the prediction takes the comparator as ideal.
 - The sizer works on the schematic, and the extracted wiring is not fed back into its predictions.
 - No Verilog-A model of the monitor exists yet, so model_trip and model_hysteresis are not measured.

@@ -185,7 +185,7 @@ The mend of the neuron at the skewed corners changed its topology (section Topol
 Fourth round
 ------------
 
-After the neuron was mended at the skewed corners and the monitor was built on its schematic, each block was reviewed once more against the requirements, the plan and the block's manual and netlist, with runs of the sized and extracted netlists for each failing case and a hold-out run at points the project had not run (fresh mismatch seeds, temperatures between the ends, passives against skewed transistors, inputs outside the rated range, fast supply ramps). Every finding below was accepted and the plan was changed. The rows of the monitor's findings 30 to 32, 36, 39 and 40 come with the work that covers them.
+After the neuron was mended at the skewed corners and the monitor was built on its schematic, each block was reviewed once more against the requirements, the plan and the block's manual and netlist, with runs of the sized and extracted netlists for each failing case and a hold-out run at points the project had not run (fresh mismatch seeds, temperatures between the ends, passives against skewed transistors, inputs outside the rated range, fast supply ramps). Every finding below was accepted and the plan was changed. The row of the monitor's finding 40 comes with the work that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,21 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - low
      - The 0.1 pA run lasts a fixed 1.5 s, and 100 stands where no spike comes.
      - The lin bench at every corner of the configuration (neuron manual, section Measured figures).
+   * - 30
+     - On a fast fall the monitor trips too late. At 30 V/ms pgood fell at 1.21 V at tt and ff_hot and stood at 1.43 V while vdd passed 1.3 V, and at 10 V/ms the trip was 1.373 to 1.385 V. About half of the 9 us delay was the tap lagging vdd through R_top and the comparator's gate, half the reference drooping while the amplifier sank pg's capacitance to ground, and the comparator and output added about 2.5 us at ss_cold.
+     - high
+     - C_top, a MIM capacitor of 12 by 12 um across R_top, matches the tap's capacitance, the comparator pair shrinks from 8/8 to 4/4 and M_o2 from 1/4 to 0.42/2. The trip window and held_low hold on a fall of 10 V/ms at every corner and in every mismatch sample, as rows of the project's own. A stronger amplifier, which would cut the droop, made the core oscillate after a restart and was not kept.
+     - The slew bench's rows slew_trip, slew_held_low and their mismatch rows (1.375 V at worst over 30 samples at each locked corner), and the fast bench's stretch rows at 30 V/ms, which miss (monitor manual, section Supply transients).
+   * - 31
+     - On a fast rise power_up read late. M_o1 charges C_o with about 10 nA, so pgood rose 90 to 110 us after the tap passed the reference, and at 3.6 V/ms power_up read 1.80 V. Safe in sense.
+     - medium
+     - The ready delay is a figure of its own, and power_up is measured on the trip bench's slow ramp.
+     - ready_us of the fast bench at every corner (monitor manual, section Supply transients) and the trip bench's power_up row.
+   * - 32
+     - A core that stops while pgood is high was never restarted, and pgood stayed high. With pg forced to vdd for 5 us at tt, ref stayed at 0 V and pgood stayed high with vdd at 1.2 V. A leakage pull-down on o restarted the core only at ff_hot and fs_hot.
+     - medium
+     - A stall detector: M_zu, sourced from the tap with its gate on ref, lifts kz once ref has collapsed, and M_qz then pulls o low, so pgood falls and the start-up, sourced from pgb, restarts the core. A copy of the comparator's load current as the source of kz was tried first and failed at ss_cold, where the comparator stops with ref.
+     - The recover bench's rows recover_falls, recover_ref and recover_high at every corner (ref back within 1% in 175 to 271 us).
    * - 33
      - The trip bench's reference at the falling trip sampled a kick: at tt it read 0.751 V where ref was 0.738 V before the edge, because ref rose by about 20 mV in the last 25 us as pgb rose.
      - low
@@ -231,6 +246,11 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - high
      - The rest point is sought from devices that track the pfet, and each change is accepted only on 30 samples at fs_hot and sf_hot (and ss_hot and ff_hot).
      - The four recorded attempts of the neuron manual (section Attempts on the rest point), which show the ratio's mismatch tail at ff_hot and sf_hot passing 12 wherever they bought the rest point at fs_hot and ss_hot, and the present layout, which holds both at the locked corners with the ratio at 11.80 at worst. At the crossings the pull remains: five recorded attempts on the ratio at sf_hot_042 (neuron manual, section Attempts on the ratio at sf_hot_042) and none of them held both the ratio there and the rest point at fs_hot over their samples.
+   * - 36
+     - The 30 V/ms fall leaves out the comparator and output delay, about 2.5 us at ss_cold, 75 mV at 30 V/ms, which puts the lowest mismatch samples near 1.355 V even with a compensated divider.
+     - medium
+     - Binding rows of the project's own at 10 V/ms over mismatch and stretch rows at 30 V/ms. The smaller pair and M_o2 cut the delay without more supply current.
+     - The slew bench over 30 samples at each locked corner and the fast bench's stretch rows at every corner.
    * - 37
      - The linearity window conflicts with the rest point. t_int(0.1 pA) = t_int(1 pA)(1 + d)/(0.1 + d), 1.3 s at d = -0.05 pA and no spike below d = -0.1 pA.
      - low
@@ -241,3 +261,20 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - medium
      - The rest point is a DC sweep, and its mismatch row runs at the five locked corners; the crossings stay in the study outside CI.
      - The CPU time of every whole ``.ci/run``, given in the closing note of each change.
+
+A hold-out run of the monitor's schematic added two findings. Finding 40 comes with the work that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - On a slow power-up at ff_hot the core never started and pgood followed vdd. With a 100 ms ramp pgood rose with vdd from 0.28 V, fell at 1.32 V and rose again at 1.54 V; with 200 ms and 1 s ramps pgood stayed high from 0.25 V to 1.8 V with ref at 0.3 mV. Leakage through M_o1 lifted o, the first inverter held pgb low, and M_ku, whose source is pgb, never lifted kr.
+     - high
+     - M_ol, a pfet_01v8_lvt of 2/20 with its gate, source and its own n-well on o, leaks o to vss as M_o1 leaks it to vdd, so pgood is low by default without the core. A powerup bench ramps from 0 V in 10 us, 36 ms and 1 s at every corner.
+     - The powerup bench's rows (power-up point, held_low and extra edges of each ramp) at every corner.

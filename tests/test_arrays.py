@@ -440,7 +440,7 @@ def test_guard_ring_closes_around_the_quad(placed):
     ({"R_2b": {"stack": 20}}, "R_2a and R_2b"),
     ({"M_c1": {"w": 6.0}}, "comparator pair"),
     ({"M_c2": {"w": 6.0}}, "comparator pair"),
-    ({"M_c2": {"l": 4.0}}, "comparator pair"),
+    ({"M_c2": {"l": 2.0}}, "comparator pair"),
     ({"R_1": {"l": 100.0}}, "one segment size"),
     ({"Q_2": {"units": 4}}, "1 to 8"),
 ])

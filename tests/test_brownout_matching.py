@@ -44,8 +44,11 @@ def test_probes_one_source_a_device_with_its_sigma(design):
     probed, probes = matching.probe_netlist(netlist.render(design), design, CONSTANTS)
     by_device = {probe.device: probe for probe in probes}
     mos = [name for name, device in design.devices.items() if device.is_mos]
-    assert set(by_device) == set(design.devices)
-    assert len(re.findall(r"^V_m[mrq]_", probed, re.M)) == len(design.devices)
+    # the MIM across R_top has no mismatch source of its own
+    matched = {name for name, device in design.devices.items() if device.is_mos or device.is_resistor or device.is_bjt}
+    assert set(design.devices) - matched == {"C_top"}
+    assert set(by_device) == matched
+    assert len(re.findall(r"^V_m[mrq]_", probed, re.M)) == len(matched)
 
     # a stack shares one gate source; its sigma is that of its whole gate area
     mirror = design.devices["M_p1"]

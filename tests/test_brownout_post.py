@@ -180,8 +180,8 @@ def test_bad_run_fails_without_figures(tmp_path, capsys, write, message):
 
 
 @pytest.mark.parametrize("column, volts, failed", [
-    ("v(xdut.ref)", 1.9001, True), ("v(xdut.ref)", 1.8999, False), ("v(pgood)", -0.1001, True),
-    ("v(pgood)", -0.0999, False), ("i(vdd)", 1.0001e-6, True), ("i(vdd)", 0.9999e-6, False)])
+    ("v(xdut.ref)", 2.3001, True), ("v(xdut.ref)", 2.2999, False), ("v(pgood)", -0.5001, True),
+    ("v(pgood)", -0.4999, False), ("i(vdd)", 1.0001e-6, True), ("i(vdd)", 0.9999e-6, False)])
 def test_a_run_outside_the_rails_fails(tmp_path, capsys, column, volts, failed):
     write_trip(tmp_path / "trip.txt", trip_edges())
     lines = (tmp_path / "trip.txt").read_text().splitlines()

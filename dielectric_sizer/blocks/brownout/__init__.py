@@ -28,22 +28,28 @@ SCHEMA = Schema(
         "M_s": ("nfet_01v8",),
         "M_du": LVT_MIRRORS,
         "M_dd": ("nfet_01v8",),
-        # divider and hysteresis switch
+        # divider, its compensating capacitor and the hysteresis switch
         "R_top": ("res_xhigh_po",),
         "R_bot": ("res_xhigh_po",),
         "R_sw": ("res_xhigh_po",),
         "M_h": ("nfet_01v8",),
+        "C_top": ("cap_mim_m3_1",),
         # comparator
         "M_c1": ("nfet_01v8",),
         "M_c2": ("nfet_01v8",),
         "M_cl1": LVT_MIRRORS,
         "M_cl2": LVT_MIRRORS,
         "R_ct": ("res_xhigh_po",),
-        # output stage, its two keepers and its delay, and the two inverters
+        # output stage, its leakage pull-down, the stall detector and the three keepers, its delay, and the two
+        # inverters
         "M_o1": LVT_MIRRORS,
         "M_o2": ("nfet_01v8",),
         "M_qr": ("nfet_01v8",),
         "M_qd": ("nfet_01v8",),
+        "M_ol": LVT_MIRRORS,
+        "M_zu": ("pfet_01v8",),
+        "M_zd": ("nfet_01v8",),
+        "M_qz": ("nfet_01v8",),
         "C_o": ("nfet_01v8",),
         "M_i1": ("pfet_01v8",),
         "M_i2": ("nfet_01v8",),

@@ -36,8 +36,10 @@
 {{ inst('M_du', 'kp', 'pg', 'vdd', 'vdd') }}
 {{ inst('M_dd', 'kp', 'pg', 'vss', 'vss') }}
 
-* divider of equal segments; R_sw, its lowest segment, is shorted while pgood is low
+* divider of equal segments; R_sw, its lowest segment, is shorted while pgood is low; C_top across R_top
+* matches the capacitance of the tap, so that the tap follows a falling supply instead of lagging it
 {{ inst('R_top', 'vdd', 'tap', 'vss') }}
+{{ inst('C_top', 'tap', 'vdd') }}
 {{ inst('R_bot', 'tap', 's1', 'vss') }}
 {{ inst('R_sw', 's1', 'vss', 'vss') }}
 {{ inst('M_h', 's1', 'pgb', 'vss', 'vss') }}
@@ -55,6 +57,17 @@
 {{ inst('M_o2', 'o', 'c', 'vss', 'vss') }}
 {{ inst('M_qr', 'o', 'kr', 'vss', 'vss') }}
 {{ inst('M_qd', 'o', 'kp', 'vss', 'vss') }}
+
+* M_ol, off with gate, source and its own well on o, leaks o to vss as M_o1 leaks it to vdd, so that o stays
+* low while the core has not started and pg sits near vdd
+{{ inst('M_ol', 'vss', 'o', 'o', 'o') }}
+
+* stall detector: M_zu, sourced from the tap with its gate on ref, is off while ref stands within a threshold
+* of the tap and lifts kz once ref has collapsed; M_zd holds kz at 0 V while ref stands. If the core stops,
+* M_qz pulls o low, pgood falls and the start-up, sourced from pgb, lifts kr again
+{{ inst('M_zu', 'kz', 'ref', 'tap', 'vdd') }}
+{{ inst('M_zd', 'kz', 'ref', 'vss', 'vss') }}
+{{ inst('M_qz', 'o', 'kz', 'vss', 'vss') }}
 {{ inst('C_o', 'vss', 'o', 'vss', 'vss') }}
 
 * inverters to pgood; the first reads o as low until o is near the rail

@@ -6,7 +6,7 @@ import klayout.db as db
 from ... import netlist
 from ...layout import arrays, bipolar, devices, resistor
 from ...layout import block as placer
-from ...layout.block import LayoutError, nm
+from ...layout.block import DIFFUSIONS, LATCHUP, LayoutError, nm
 from ...layout.rules import rule
 
 DIVIDER = (("R_top",), ("R_bot", "R_sw"))
@@ -14,6 +14,8 @@ CORE_PAIR = (("R_2a",), ("R_2b",))
 CORE_RUNS = ("R_3", "R_1", "R_at", "R_ct")
 PAIR = ("M_c1", "M_c2")
 PNP_NAME = "pnp"
+MIM = "C_top"
+LEAK = "M_ol"
 
 # room between the divider and the core resistors, beside the matched devices, and kept clear around the
 # resistor arrays (more than poly.9 and urpm.2), in nm
@@ -21,13 +23,14 @@ ARRAY_GAP = 4000
 MATCHED_GAP = 3000
 CLEARANCE = 1000
 
-# floorplans, each a sequence of sections from the bottom: r the resistor arrays, m the pnp array and the
-# comparator pair, p the pfets of the vdd well, n the nfets
+# floorplans, each a sequence of sections from the bottom: r the resistor arrays, m the pnp array, the
+# comparator pair, C_top and M_ol in its own well, p the pfets of the vdd well, n the nfets
 ORDERS = ("rmnp", "rnmp", "mnpr", "npmr", "rpnm", "pnmr")
 
 
 class Floorplan:
-    """Sections r and m of the monitor: the resistor arrays, and the pnp array beside the comparator's cross-quad."""
+    """Sections r and m of the monitor: the resistor arrays, and the pnp array beside the comparator's cross-quad,
+    followed by C_top and by M_ol in its own well."""
 
     orders = ORDERS
     orients = (db.Trans.R0,)
@@ -37,7 +40,18 @@ class Floorplan:
         self.spec = spec
         self.nets = nets
         self.placed = {name for name, device in spec.devices.items() if device.is_resistor or device.is_bjt}
-        self.placed |= set(PAIR)
+        self.placed |= {*PAIR, MIM, LEAK}
+        leak = spec.devices.get(LEAK)
+        if leak is None or not leak.type.startswith("pfet"):
+            raise LayoutError(f"the floorplan of {spec.name} needs {LEAK}, a pfet")
+        if (leak.stack, leak.fingers, leak.units) != (1, 1, 1):
+            raise LayoutError(f"{LEAK} is drawn as a single gate, not a stack, fingers or units")
+        well = nets[LEAK]["b"]
+        shared = sorted(name for name, device in spec.devices.items()
+                        if name != LEAK and device.type.startswith("pfet") and nets[name]["b"] == well)
+        if shared:
+            raise LayoutError(f"{LEAK} needs a well of its own, but its body {well} is the well of "
+                              f"{', '.join(shared)} too")
         for names in (*DIVIDER, *CORE_PAIR, CORE_RUNS):
             for name in names:
                 if name not in spec.devices or not spec.devices[name].is_resistor:
@@ -167,7 +181,53 @@ class Floorplan:
         lift = placer.grid_floor(guard.shapes.extent().center().y - centre.shapes.extent().center().y)
         for part in pnps:
             part.dy += lift
-        return placer.Macro(pnps + quad + [guard], None)
+        matched = placer.Macro(pnps + quad + [guard], None)
+
+        # C_top and then M_ol beyond the guard ring, centred on it
+        middle = guard.shapes.extent().center().y
+        size = self.spec.devices[MIM]
+        mim = design.part(MIM, devices.mim(layout, nm(size.w), nm(size.l)), self.nets[MIM], "mim")
+        outline = mim.device.keepout
+        mim.dx = placer.grid_ceil(guard.shapes.extent().right + MATCHED_GAP - outline.left)
+        mim.dy = placer.grid_floor(middle - outline.center().y)
+        plates = placer.Macro([mim], None, keep=[outline.moved(mim.dx, mim.dy)])
+
+        leak = self._leak(design)
+        extent = db.Box()
+        for part in leak:
+            extent += part.shapes.extent()
+        dx = placer.grid_ceil(mim.dx + outline.right + MATCHED_GAP - extent.left)
+        dy = placer.grid_floor(middle - extent.center().y)
+        for part in leak:
+            part.dx += dx
+            part.dy += dy
+        return _joined([matched, plates, placer.Macro(leak, self.nets[LEAK]["b"])])
+
+    def _leak(self, design):
+        """M_ol over an n-tap of its own well, the tap as long as its diffusion."""
+        well = self.nets[LEAK]["b"]
+        part = design.mos(LEAK)
+        diffusion = part.local.extent(DIFFUSIONS)
+        tap = design.part(f"tap:{well}", devices.tap(design.layout, "n", 290, placer.grid_floor(diffusion.width())),
+                          {"b": well}, "ntap")
+        tap.dx = diffusion.left - tap.local.extent(DIFFUSIONS).left
+        lift = placer.shift(tap.shapes.tagged(well), part.tagged(well), 1, merge=True)
+        part.dy = placer.grid_ceil(lift or 0)
+
+        taps = [tuple(box) for box in tap.shapes.of_kind("ntap")]
+        points = [point for box in part.shapes.of_kind("pdiff") for point in placer.edge_points(box)]
+        if placer.uncovered(points, taps):
+            raise LayoutError(f"the tap under {LEAK} does not reach within {LATCHUP / 1000} um of all its diffusion")
+        return [part, tap]
+
+
+def _joined(macros):
+    """One section of several macros, each with its own wells and kept boxes."""
+    found = placer.Macro([], None)
+    for macro in macros:
+        found.parts = found.parts + macro.parts
+        found.shapes = found.shapes.joined(macro.shapes)
+    return found
 
 
 def _interleave(first, second, what):

@@ -5,18 +5,26 @@ import numpy as np
 from ...post import Bench, WaveformError, read_wrdata
 
 COLUMNS = ("v(vdd)", "v(pgood)", "v(xdut.ref)", "i(vdd)")
+TAP_COLUMNS = COLUMNS + ("v(xdut.tap)",)
 WINDOW_LOW_V = 0.8
 WINDOW_HIGH_V = 1.3
 # vdd within this of its top or bottom counts as held there, and a ramp must move it by at least RAMP_MIN_V
 FLAT_V = 1e-4
 RAMP_MIN_V = 0.1
-# a run with pgood or ref further than this outside the rails, or one that drives more than this current
-# back into vdd, left the physical solution; the monitor's own capacitance returns far less on the ramps
-RAIL_MARGIN_V = 0.1
+# a run with pgood or ref further than a junction's forward voltage outside the rails, or one that drives more
+# than this current back into vdd, left the physical solution; the monitor's own capacitance returns far less
+# on the ramps, and on a 30 V/ms fall pgood stays up to 0.12 V above vdd on its own charge
+RAIL_MARGIN_V = 0.5
 RETURN_MAX_A = 1e-6
 # ref is read this long before pgood's falling edge, because the output's switching kicks it by about 20 mV
 # within the last 25 us before the edge
 REF_LEAD_S = 100e-6
+# ref at the start of a run from the operating point at the full supply, and the band that the recovery must
+# bring it back to
+REF_RANGE_V = (0.6, 0.8)
+RECOVERY_BAND = 0.01
+# the ramps of the powerup bench, by the file that each run writes
+POWERUP_RAMPS = ("10us", "36ms", "1s")
 
 
 @dataclass(frozen=True)
@@ -128,8 +136,157 @@ def trip_figures(run, vdd):
     }
 
 
+def check_reference(run, at):
+    """ref at a time when the core must run stands at the reference, or the run left the physical solution."""
+    ref = float(np.interp(at, run["time"], run["v(xdut.ref)"]))
+    low, high = REF_RANGE_V
+    if not low <= ref <= high:
+        raise WaveformError(f"ref is {ref:.4g} V at {1e6 * at:.4g} us, off the reference ({low} to {high} V)")
+    return ref
+
+
+def held_low_mv(run, start, stop):
+    """Highest pgood between start and stop while vdd lies in the window of held_low."""
+    time, supply = run["time"], run["v(vdd)"]
+    window = (time >= start) & (time <= stop) & (supply >= WINDOW_LOW_V) & (supply <= WINDOW_HIGH_V)
+    if not window.any():
+        raise WaveformError(f"vdd never lies between {WINDOW_LOW_V} V and {WINDOW_HIGH_V} V from "
+                            f"{1e6 * start:.4g} us to {1e6 * stop:.4g} us")
+    return 1e3 * float(run["v(pgood)"][window].max())
+
+
+def fall_span(time, supply):
+    """Times at which vdd first leaves its top and first reaches its lowest level after that."""
+    top = supply.max()
+    at_top = supply >= top - FLAT_V
+    first_top = int(np.argmax(at_top))
+    left = np.nonzero(~at_top[first_top:])[0]
+    if not left.size or top - supply[first_top:].min() < RAMP_MIN_V:
+        raise WaveformError(f"vdd never falls from its top of {top:.4g} V")
+    start = first_top + int(left[0]) - 1
+    bottom = start + int(np.argmax(supply[start:] <= supply[start:].min() + FLAT_V))
+    return float(time[start]), float(time[bottom])
+
+
+def fall_figures(run, vdd):
+    """Trip and held_low on a fall from the full supply, with ref checked where the fall starts."""
+    time, supply = run["time"], run["v(vdd)"]
+    check_rails(run)
+    start, bottom = fall_span(time, supply)
+    check_reference(run, start)
+    falls = [edge for edge in edges(run, vdd / 2) if start <= edge.time <= bottom and not edge.rising]
+
+    # a missing edge reads as a value that fails its row
+    return {
+        "fall_v": falls[0].vdd if falls else 0.0,
+        "low_max_mv": held_low_mv(run, start, bottom),
+    }
+
+
+def ready_us(run, vdd, start):
+    """Delay from the tap rising through ref to pgood rising, on the rise after start.
+
+    ref stands only once the core runs, and the tap lies above it before that, so the crossing taken is the last
+    one before pgood rises.
+    """
+    time = run["time"]
+    rises = [edge for edge in edges(run, vdd / 2) if edge.rising and edge.time >= start]
+    if not rises:
+        raise WaveformError(f"pgood never rises after {1e6 * start:.4g} us")
+    rise = rises[0].time
+    above = run["v(xdut.tap)"] > run["v(xdut.ref)"]
+    inside = (time[1:] >= start) & (time[1:] <= rise)
+    crossing = np.nonzero(inside & ~above[:-1] & above[1:])[0]
+    if not crossing.size:
+        raise WaveformError(f"the tap never rises through ref between {1e6 * start:.4g} us and pgood's rise at "
+                            f"{1e6 * rise:.4g} us")
+    index = crossing[-1]
+    before = run["v(xdut.tap)"][index] - run["v(xdut.ref)"][index]
+    after = run["v(xdut.tap)"][index + 1] - run["v(xdut.ref)"][index + 1]
+    tap_time = time[index] + (time[index + 1] - time[index]) * before / (before - after)
+    return 1e6 * (rise - float(tap_time))
+
+
+def fast_figures(run, vdd):
+    """Trip and held_low on a fast fall from the full supply, then the ready delay on the rise back."""
+    figures = fall_figures(run, vdd)
+    _, bottom = fall_span(run["time"], run["v(vdd)"])
+    figures["low_max_mv"] = max(figures["low_max_mv"], held_low_mv(run, bottom, run["time"][-1]))
+    figures["ready_us"] = ready_us(run, vdd, bottom)
+    return figures
+
+
+def powerup_figures(run, vdd, ramp):
+    """Power-up point, held_low and extra edges on a ramp from 0 V, named after the ramp."""
+    check_rails(run)
+    check_reference(run, run["time"][-1])
+    crossings = edges(run, vdd / 2)
+    rises = [edge for edge in crossings if edge.rising]
+    return {
+        f"v_{ramp}": rises[0].vdd if rises else 2 * vdd,
+        f"low_{ramp}_mv": held_low_mv(run, run["time"][0], run["time"][-1]),
+        f"edges_{ramp}": len(crossings) - (1 if rises else 0),
+    }
+
+
+def recover_figures(run, vdd, kick_start, kick_stop):
+    """Whether pgood falls after the core is stopped, the time for ref to settle back, and pgood at the end.
+
+    ref counts as back from the first time after the kick at which it lies within RECOVERY_BAND of its value
+    before the kick and stays there to the end of the run; a ref that never settles reads as the whole run
+    after the kick.
+    """
+    time, pgood, ref = run["time"], run["v(pgood)"], run["v(xdut.ref)"]
+    if not time[0] < kick_start < kick_stop < time[-1]:
+        raise WaveformError(f"the run from {1e6 * time[0]:.4g} us to {1e6 * time[-1]:.4g} us does not hold the "
+                            f"kick from {1e6 * kick_start:.4g} us to {1e6 * kick_stop:.4g} us")
+    check_rails(run)
+    before = check_reference(run, kick_start)
+    if not np.interp(kick_start, time, pgood) > vdd / 2:
+        raise WaveformError(f"pgood is not high when the kick starts at {1e6 * kick_start:.4g} us")
+
+    after = time >= kick_stop
+    outside = after & (np.abs(ref - before) > RECOVERY_BAND * before)
+    last = np.nonzero(outside)[0]
+    if not last.size:
+        back = 0.0
+    elif last[-1] == len(time) - 1:
+        back = float(time[-1] - kick_stop)
+    else:
+        back = float(time[last[-1] + 1] - kick_stop)
+    return {
+        "falls": int(bool((pgood[time >= kick_start] < vdd / 2).any())),
+        "ref_us": 1e6 * back,
+        "high_end": int(pgood[-1] > vdd / 2),
+    }
+
+
 def _trip(run_dir, vdd):
     return trip_figures(read_wrdata(run_dir / "trip.txt", COLUMNS), vdd)
 
 
-BENCHES = {"trip": Bench(_trip)}
+def _slew(run_dir, vdd):
+    return fall_figures(read_wrdata(run_dir / "slew.txt", COLUMNS), vdd)
+
+
+def _fast(run_dir, vdd):
+    return fast_figures(read_wrdata(run_dir / "fast.txt", TAP_COLUMNS), vdd)
+
+
+def _powerup(run_dir, vdd):
+    figures = {}
+    for ramp in POWERUP_RAMPS:
+        figures.update(powerup_figures(read_wrdata(run_dir / f"powerup_{ramp}.txt", COLUMNS), vdd, ramp))
+    return figures
+
+
+# the kick of the recover bench, as its deck drives the switch on pg
+KICK_S = (500e-6, 505e-6)
+
+
+def _recover(run_dir, vdd):
+    return recover_figures(read_wrdata(run_dir / "recover.txt", COLUMNS), vdd, *KICK_S)
+
+
+BENCHES = {"trip": Bench(_trip), "slew": Bench(_slew), "fast": Bench(_fast), "powerup": Bench(_powerup),
+           "recover": Bench(_recover)}

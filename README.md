@@ -17,7 +17,7 @@ On a fresh machine of the project's kind, two commands are needed:
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds the skewed, passive and earlier supply crossings and fs_cold_038 as corners, and `signoff/lif_neuron_crossings.toml` includes it, adds the remaining supply crossings and the study benches range (inputs of 10 to 300 pA) and hold (2 s without input from V_sw/2) for the study's runs outside CI. The project's own keys in `signoff/pending` (`study:crossings:CORNER`) list what the crossings studies leave unmet or not yet run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
+The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds the skewed, passive and earlier supply crossings and fs_cold_038 as corners, and `signoff/lif_neuron_crossings.toml` includes it, adds the remaining supply crossings and the study benches range (inputs of 10 to 300 pA) and hold (2 s without input from V_sw/2) for the study's runs outside CI. The monitor's configuration adds rows of the project's own, tighter than the specification, on the benches slew (a fall of 10 V/ms, over mismatch too), fast (a fall of 30 V/ms as stretch rows, and the ready delay), powerup (ramps of 10 us, 36 ms and 1 s) and recover (the core stopped for 5 us while pgood is high). The project's own keys in `signoff/pending` (`study:crossings:CORNER`) list what the crossings studies leave unmet or not yet run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
 
 ## Commands
 
@@ -29,11 +29,11 @@ The project needs the `signoff` command of the machine. It judges each block fro
 | `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
 | `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
-| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER`, and its idle bench the figures of the rest sweep that ends its run (`leak_pa`, the largest net current into mem from V_sw/2 to the onset of the sodium feedback) |
+| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER`, and its idle bench the figures of the rest sweep that ends its run (`leak_pa`, the largest net current into mem from V_sw/2 to the onset of the sodium feedback). The monitor's benches print the trip and held_low of each fall, the ready delay (`ready_us`), the power-up point, held_low and extra edges of each ramp, and of the stop whether pgood falls, the time for ref to return within 1% and pgood at the end; a run that leaves the rails by more than 0.5 V, drives current back into vdd or finds ref off the reference where the core must run fails with a message |
 | `python3 -m dielectric_sizer.capm GDS --report FILE` | the project's check of the kit's rule capm.10, coded as the kit's older KLayout deck codes it: each marker with its layer and place, then the count; exit status 1 on any marker and 2 on a file that can't be read |
 | `python3 -m dielectric_sizer.centroid GDS --pair A=B,C ... --report FILE` | the project's common-centroid check: for each pair of device groups, the area-weighted centroids of their instances (found by the schematic name in GDS property 1) and their offset, then the count of pairs more than 5 nm apart; exit status 1 on any such pair and 2 on a file, device or name that can't be read |
 
-`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`, `refractory_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for the neuron, and size, layout, the common-centroid check and `signoff extract` for the monitor. `make crossings` runs the neuron's crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
+`size` and `predict` take their corners from `--corners`, a limits file or a signoff configuration together with the file it includes, and without it from the block's `signoff/NAME.limits.toml`. For the neuron, `size` sizes for the five locked corners of `signoff/lif_neuron.limits.toml` and checks the first inverter's drive, M_K's reset strength, the second spike and the refractory period also at the corners of `signoff/lif_neuron_crossings.toml` that the spec names (`drive_corners`, `reset_corners`, `refractory_corners`); `make` has `predict` check every row at every corner of the crossings study. The device tables serve a corner by its process and temperature, so a corner that differs only in supply or passives shares them. `make` runs size, layout, the capm.10 check, `signoff extract` and predict in that order for the neuron, and size, layout, the capm.10 check, the common-centroid check and `signoff extract` for the monitor. `make crossings` runs the neuron's crossings study (below). A spec that is not valid TOML, lacks a key or holds a value out of range is refused with a message that names the key (exit status 2). A target that no size within the kit's ranges can meet ends with the list of reasons (exit status 3). Rows that the sized design is expected to miss are printed as a list and written to `sizing.json`, and the command still succeeds.
 
 ## Sizing
 
