@@ -1,4 +1,3 @@
-import dataclasses
 import re
 import sys
 from collections import Counter
@@ -8,24 +7,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dielectric_sizer import netlist, spec
+from dielectric_sizer import netlist
 from dielectric_sizer.blocks.brownout import floorplan
 from dielectric_sizer.layout import arrays, bipolar, block, resistor
 from dielectric_sizer.layout.rules import rule
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import arrays_cases as cases  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-
-# segment counts that the sizer gives the monitor
-SIZED = {
-    "R_2a": {"stack": 22},
-    "R_2b": {"stack": 22},
-    "R_3": {"stack": 13},
-    "R_top": {"stack": 14},
-    "R_bot": {"stack": 13},
-}
+from monitor_cases import monitor  # noqa: E402
 
 ARRAYS = {
     "divider": ("R_top", "R_bot", "R_sw"),
@@ -271,14 +260,6 @@ def test_bad_columns_are_refused(chains, message):
 
 
 # monitor floorplan
-
-def monitor(**changes):
-    found = spec.load(ROOT / "spec" / "brownout.toml")
-    sized = dict(found.devices)
-    for name, values in {**SIZED, **changes}.items():
-        sized[name] = dataclasses.replace(sized[name], **values)
-    return dataclasses.replace(found, devices=sized)
-
 
 def macros(design_spec):
     design = block._Design(design_spec, new_layout(), floorplan)

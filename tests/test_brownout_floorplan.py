@@ -1,32 +1,15 @@
-import dataclasses
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from dielectric_sizer import spec
 from dielectric_sizer.blocks.brownout import floorplan
 from dielectric_sizer.layout import block
 from dielectric_sizer.layout.rules import rule
 
-ROOT = Path(__file__).resolve().parent.parent
-
-# segment counts that the sizer gives the monitor
-SIZED = {
-    "R_2a": {"stack": 22},
-    "R_2b": {"stack": 22},
-    "R_3": {"stack": 13},
-    "R_top": {"stack": 14},
-    "R_bot": {"stack": 13},
-}
-
-
-def monitor(**changes):
-    found = spec.load(ROOT / "spec" / "brownout.toml")
-    sized = dict(found.devices)
-    for name, values in {**SIZED, **changes}.items():
-        sized[name] = dataclasses.replace(sized[name], **values)
-    return dataclasses.replace(found, devices=sized)
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from monitor_cases import monitor  # noqa: E402
 
 
 def macros(design_spec):

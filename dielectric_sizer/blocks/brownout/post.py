@@ -23,8 +23,10 @@ REF_LEAD_S = 100e-6
 # bring it back to
 REF_RANGE_V = (0.6, 0.8)
 RECOVERY_BAND = 0.01
-# the ramps of the powerup bench, by the file that each run writes
+# the ramps of the powerup bench, by the file that each run writes, and the stop of the core in the recover
+# bench, as its deck drives the switch on pg
 POWERUP_RAMPS = ("10us", "36ms", "1s")
+KICK_S = (500e-6, 505e-6)
 
 
 @dataclass(frozen=True)
@@ -168,8 +170,9 @@ def fall_span(time, supply):
     return float(time[start]), float(time[bottom])
 
 
-def fall_figures(run, vdd):
-    """Trip and held_low on a fall from the full supply, with ref checked where the fall starts."""
+def _fall(run, vdd):
+    """Trip and held_low on a fall from the full supply, with ref checked where the fall starts, and the time at
+    which the fall reaches its bottom."""
     time, supply = run["time"], run["v(vdd)"]
     check_rails(run)
     start, bottom = fall_span(time, supply)
@@ -177,10 +180,16 @@ def fall_figures(run, vdd):
     falls = [edge for edge in edges(run, vdd / 2) if start <= edge.time <= bottom and not edge.rising]
 
     # a missing edge reads as a value that fails its row
-    return {
+    figures = {
         "fall_v": falls[0].vdd if falls else 0.0,
         "low_max_mv": held_low_mv(run, start, bottom),
     }
+    return figures, bottom
+
+
+def fall_figures(run, vdd):
+    """Trip and held_low on a fall from the full supply."""
+    return _fall(run, vdd)[0]
 
 
 def ready_us(run, vdd, start):
@@ -209,8 +218,7 @@ def ready_us(run, vdd, start):
 
 def fast_figures(run, vdd):
     """Trip and held_low on a fast fall from the full supply, then the ready delay on the rise back."""
-    figures = fall_figures(run, vdd)
-    _, bottom = fall_span(run["time"], run["v(vdd)"])
+    figures, bottom = _fall(run, vdd)
     figures["low_max_mv"] = max(figures["low_max_mv"], held_low_mv(run, bottom, run["time"][-1]))
     figures["ready_us"] = ready_us(run, vdd, bottom)
     return figures
@@ -278,10 +286,6 @@ def _powerup(run_dir, vdd):
     for ramp in POWERUP_RAMPS:
         figures.update(powerup_figures(read_wrdata(run_dir / f"powerup_{ramp}.txt", COLUMNS), vdd, ramp))
     return figures
-
-
-# the kick of the recover bench, as its deck drives the switch on pg
-KICK_S = (500e-6, 505e-6)
 
 
 def _recover(run_dir, vdd):
