@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = {"high": "high", "low": "low", None: "nom"}
 
@@ -119,11 +121,11 @@ def model_lines(corner):
     return lines
 
 
-def deck_header(title, block, corner, netlist_path, ports, options=".option gmin=1e-15", supply=None):
+def deck_header(title, block, corner, netlist_path, ports, options=None, supply=None):
     """Title, the corner's models, the block on its ports and its supply, ahead of a deck's own lines."""
     lines = [f"* {title}"] + model_lines(corner)
     return lines + [
-        options,
+        options or spice.options(),
         f".temp {corner.temp:g}",
         f".include {Path(netlist_path).resolve()}",
         f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} {block}",

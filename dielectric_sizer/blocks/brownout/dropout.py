@@ -1,16 +1,11 @@
-import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 from ... import corners as corner_files
-from ... import netlist
+from ... import netlist, spice
 from .. import BlockError
 from . import settle
 
-OP_TIMEOUT_S = 120
-SWEEP_TIMEOUT_S = 300
 SWEEP_LOW_V = 0.6
 SWEEP_STEP_V = 0.01
 THRESHOLD = 0.05
@@ -36,7 +31,6 @@ SWEPT = ("core_a", "core_b", "ref", "amplifier", "comparator")
 # this side of the pair carries all but the threshold of it
 SWITCHED_SIDE = {"comparator": "M_cl1"}
 INSTANCE = re.compile(r"^X(\S+)\s", re.I)
-PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.M)
 
 
 class DropoutError(BlockError):
@@ -144,33 +138,14 @@ def _header(block, corner, netlist_path, ports, values, title):
 
 def report_deck(block, corner, netlist_path, ports, values, items):
     lines = _header(block, corner, netlist_path, ports, values, "branch currents and headroom")
-    lines += [".control", "set num_threads=1", "op"]
-    lines += [f"print {item}" for item in items.values()]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def _number(word):
-    try:
-        value = float(word)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
+    commands = ["op"] + [f"print {item}" for item in items.values()]
+    return "\n".join(lines + spice.control(commands))
 
 
 def parse_printout(text, wanted, corner_name):
-    """The printed value of each wanted item; an item not printed or not a number raises."""
-    printed = {key.lower(): value for key, value in PRINTED.findall(text)}
-    values = {}
-    for item in wanted:
-        if item.lower() not in printed:
-            raise DropoutError(f"{corner_name}: ngspice printed no {item}")
-        value = _number(printed[item.lower()])
-        if value is None:
-            raise DropoutError(f"{corner_name}: ngspice printed {item} = {printed[item.lower()]}, "
-                               "not a number")
-        values[item] = value
-    return values
+    """The printed value of each wanted item; an item not printed, not a number or printed twice with
+    unequal values raises."""
+    return spice.values(text, {item: item for item in wanted}, DropoutError, corner_name)
 
 
 def headroom(vdd, volts, saturation):
@@ -209,8 +184,7 @@ def branch_currents(currents):
 
 
 def _prepare(run_dir, corner, netlist_path, values):
-    if shutil.which("ngspice") is None:
-        raise DropoutError(f"{corner.name}: ngspice is not on PATH")
+    spice.require(DropoutError, corner.name)
     if not values:
         raise DropoutError(f"{corner.name}: no settled state to start from")
     folder = Path(run_dir) / corner.name
@@ -218,16 +192,6 @@ def _prepare(run_dir, corner, netlist_path, values):
     text = Path(netlist_path).read_text()
     (folder / "dropout_probed.spice").write_text(probe_netlist(text))
     return folder, text
-
-
-def _run(folder, deck, timeout, corner_name, what):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise DropoutError(f"{corner_name}: the {what} took over {timeout} s") from None
-    (folder / Path(deck).with_suffix(".out")).write_text(result.stdout + result.stderr)
-    return result.stdout
 
 
 def branch_report(design, netlist_path, corner, run_dir, values):
@@ -240,8 +204,8 @@ def branch_report(design, netlist_path, corner, run_dir, values):
     items = report_items(text, design.ports)
     deck = report_deck(design.name, corner, folder / "dropout_probed.spice", design.ports, values, items)
     (folder / "dropout_op.sp").write_text(deck)
-    stdout = _run(folder, "dropout_op.sp", OP_TIMEOUT_S, corner.name, "operating point")
-    printed = parse_printout(stdout, items.values(), corner.name)
+    result = spice.run(folder, "dropout_op.sp", DropoutError, corner.name, "operating point")
+    printed = parse_printout(result.stdout, items.values(), corner.name)
     got = {key: printed[item] for key, item in items.items()}
 
     volts = {net: got[("v", net)] for net in NODES}
@@ -264,18 +228,13 @@ def branch_report(design, netlist_path, corner, run_dir, values):
 
 def sweep_deck(block, corner, netlist_path, ports, values, names):
     lines = _header(block, corner, netlist_path, ports, values, "supply sweep")
-    lines += [
-        ".control",
-        "set num_threads=1",
+    commands = [
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc vdd {corner.vdd:g} {SWEEP_LOW_V:g} {-SWEEP_STEP_V:g}",
         "wrdata dropout_sweep.txt " + " ".join(probe(name) for name in names),
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines + spice.control(commands))
 
 
 def parse_sweep(text, names, points, corner_name):
@@ -295,7 +254,7 @@ def parse_sweep(text, names, points, corner_name):
         if len(words) != len(header):
             raise DropoutError(f"{corner_name}: line {number} of the sweep table has {len(words)} columns, "
                                f"not {len(header)}")
-        row = [_number(word) for word in words]
+        row = [spice.number(word) for word in words]
         if None in row:
             raise DropoutError(f"{corner_name}: line {number} of the sweep table holds a word that is not "
                                "a number")
@@ -335,7 +294,7 @@ def sweep_dropout(design, netlist_path, corner, run_dir, values, threshold=THRES
     (folder / "dropout_sweep.sp").write_text(deck)
     table = folder / "dropout_sweep.txt"
     table.unlink(missing_ok=True)
-    _run(folder, "dropout_sweep.sp", SWEEP_TIMEOUT_S, corner.name, "supply sweep")
+    spice.run(folder, "dropout_sweep.sp", DropoutError, corner.name, "supply sweep")
     if not table.is_file():
         raise DropoutError(f"{corner.name}: the supply sweep wrote no table")
     points = round((corner.vdd - SWEEP_LOW_V) / SWEEP_STEP_V) + 1

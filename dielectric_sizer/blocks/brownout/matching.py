@@ -1,13 +1,11 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from ... import corners as corner_files
-from ... import netlist
+from ... import netlist, spice
 from .. import BlockError
 from . import settle
 
@@ -22,13 +20,11 @@ KIT_PARAMETERS = {
 }
 PARAMETER = re.compile(r"^\+?\s*(sw_mm_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 BOLTZMANN_OVER_Q = 8.617333e-5
-SENS_TIMEOUT_S = 300
 INSTANCE = re.compile(r"^X(\S+)\s")
 COMPARATOR = ("M_c1", "M_c2", "M_cl1", "M_cl2")
 # the balanced comparator leaves pgood undecided, and through pgb the start-up would then pull on pg and
 # hold ref; the probed netlist takes M_ku's source to ground, as pgood high does
 TIES = (("M_ku", "pgb", "vss"),)
-PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.M)
 
 
 class MatchingError(BlockError):
@@ -137,49 +133,34 @@ def sens_deck(block, corner, netlist_path, probes, ports, output, nodesets=()):
     """ngspice's DC sensitivity of one node to every probe, and the voltages across the resistor stacks."""
     lines = corner_files.deck_header(f"mismatch sensitivities of {output} in {block} at {corner.name}", block,
                                      corner, netlist_path, ports, settle.OP_OPTIONS)
-    lines += [
-        *nodesets,
-        ".control",
-        "set num_threads=1",
-        "op",
-    ]
+    lines += nodesets
     across = sorted({_node(net, ports) for probe in probes for net in probe.across} - {"0"} | {"xdut.ref"})
-    lines += [f"print v({node})" for node in across]
-    lines += [f"sens v(xdut.{output})"]
+    commands = ["op"] + [f"print v({node})" for node in across]
+    commands += [f"sens v(xdut.{output})"]
     for probe in probes:
-        lines += [f"let s_{probe.source} = v.xdut.{probe.source}", f"print s_{probe.source}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        commands += [f"let s_{probe.source} = v.xdut.{probe.source}", f"print s_{probe.source}"]
+    return "\n".join(lines + spice.control(commands))
 
 
 def parse_sens(texts, probes, ports, corner_name):
     """The sensitivity table from the printouts of the ref and the c runs."""
     table = {probe.device: {} for probe in probes}
-    for output, text in texts.items():
-        printed = {}
-        for key, value in PRINTED.findall(text):
-            try:
-                printed[key.lower()] = float(value)
-            except ValueError:
-                raise MatchingError(f"{corner_name}: ngspice printed {key} = {value}, not a number") from None
+    for index, (output, text) in enumerate(texts.items()):
+        # the voltages across the resistors are read from the first run only
+        names = {}
         for probe in probes:
-            key = f"s_{probe.source}"
-            if key not in printed:
-                raise MatchingError(f"{corner_name}: the {output} run printed no sensitivity to {probe.source}")
+            names[f"s_{probe.source}"] = f"sensitivity to {probe.source}"
+            if index == 0 and probe.kind == "res":
+                names.update({f"v({node})": f"v({node})" for node in (_node(net, ports) for net in probe.across)
+                              if node != "0"})
+        printed = spice.values(text, names, MatchingError, corner_name, f"the {output} run")
+        for probe in probes:
             row = table[probe.device]
-            row[output] = printed[key]
-            if probe.kind != "res" or "across" in row:
-                continue
-            ends = []
-            for net in probe.across:
-                node = _node(net, ports)
-                if node == "0":
-                    ends.append(0.0)
-                elif f"v({node})" in printed:
-                    ends.append(printed[f"v({node})"])
-                else:
-                    raise MatchingError(f"{corner_name}: the {output} run printed no v({node})")
-            row["across"] = ends[0] - ends[1]
+            row[output] = printed[f"s_{probe.source}"]
+            if index == 0 and probe.kind == "res":
+                ends = [0.0 if node == "0" else printed[f"v({node})"]
+                        for node in (_node(net, ports) for net in probe.across)]
+                row["across"] = ends[0] - ends[1]
     return table
 
 
@@ -211,8 +192,7 @@ def sensitivities(design, netlist_path, corner, run_dir, constants=None, values=
 
     The op starts from values, the settled node voltages, which are found first when not given.
     """
-    if shutil.which("ngspice") is None:
-        raise MatchingError("ngspice is not on PATH")
+    spice.require(MatchingError, corner.name)
     constants = constants or kit_constants()
     run_dir = Path(run_dir) / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -226,16 +206,9 @@ def sensitivities(design, netlist_path, corner, run_dir, constants=None, values=
         deck = f"sens_{output}.sp"
         (run_dir / deck).write_text(sens_deck(design.name, corner, run_dir / "probed.spice", probes,
                                               design.ports, output, nodesets))
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True, text=True,
-                                    timeout=SENS_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MatchingError(f"{corner.name}: the sensitivity run of {output} took over {SENS_TIMEOUT_S} s"
-                                ) from None
-        (run_dir / f"sens_{output}.out").write_text(result.stdout)
-        found = re.search(r"^v\(xdut\.ref\)\s*=\s*(\S+)", result.stdout, re.M)
-        if not found:
-            raise MatchingError(f"{corner.name}: the sensitivity run of {output} printed no ref")
-        settle.check_state(float(found.group(1)), values, corner, f"sensitivity run of {output}")
+        what = f"sensitivity run of {output}"
+        result = spice.run(run_dir, deck, MatchingError, corner.name, what)
+        ref = spice.values(result.stdout, {"v(xdut.ref)": "ref"}, MatchingError, corner.name, f"the {what}")
+        settle.check_state(ref["v(xdut.ref)"], values, corner, what)
         texts[output] = result.stdout
     return probes, parse_sens(texts, probes, design.ports, corner.name)

@@ -1,9 +1,7 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 from ... import corners as corner_files
+from ... import spice
 from .. import BlockError
 
 # the monitor's DC operating point is taken from a short power-up ramp, because ngspice's op at
@@ -17,9 +15,7 @@ RAIL_MARGIN_V = 0.1
 # pgood is high, ngspice's first plain iteration can drop the core into its state near zero current,
 # so ops skip it and go to gmin stepping from the nodesets
 STATE_MARGIN_V = 5e-3
-OP_OPTIONS = ".option gmin=1e-15 noopiter"
-SETTLE_TIMEOUT_S = 300
-LAST = re.compile(r"^last_(\S+)\s*=\s*(\S+)\s*$", re.M)
+OP_OPTIONS = spice.options("noopiter")
 
 
 class SettleError(BlockError):
@@ -58,55 +54,39 @@ def settle_deck(block, corner, netlist_path, ports, nets):
     ramp = RAMP_MS * 1e-3
     stop = (RAMP_MS + HOLD_MS) * 1e-3
     lines = corner_files.deck_header(f"operating point of {block} at {corner.name}, settled after a power-up "
-                                     "ramp", block, corner, netlist_path, ports, ".option gmin=1e-15 method=gear",
+                                     "ramp", block, corner, netlist_path, ports, spice.options("method=gear"),
                                      f"pwl(0 0 {ramp:g} {corner.vdd:g})")
-    lines += [
-        ".control",
-        "set num_threads=1",
+    commands = [
         f"tran {STEP_US:g}u {stop:g} 0 {STEP_US:g}u",
         "let final = length(time) - 1",
         "let last_idd = -i(vdd)[final]",
         "print last_idd",
     ]
     for net in nets:
-        lines += [f"let last_{_tag(net)} = v(xdut.{net})[final]", f"print last_{_tag(net)}"]
+        commands += [f"let last_{_tag(net)} = v(xdut.{net})[final]", f"print last_{_tag(net)}"]
     for port in ports:
         if port not in ("vss", "vdd"):
-            lines += [f"let last_{_tag(port)} = v({port})[final]", f"print last_{_tag(port)}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+            commands += [f"let last_{_tag(port)} = v({port})[final]", f"print last_{_tag(port)}"]
+    return "\n".join(lines + spice.control(commands))
 
 
 def parse_settled(text, nets, ports, corner_name):
-    printed = {}
-    for key, value in LAST.findall(text):
-        try:
-            printed[key.lower()] = float(value)
-        except ValueError:
-            raise SettleError(f"{corner_name}: ngspice printed last_{key} = {value}, not a number") from None
     wanted = ["idd"] + [_tag(net) for net in nets] + [_tag(p) for p in ports if p not in ("vss", "vdd")]
-    missing = [key for key in wanted if key.lower() not in printed]
-    if missing:
-        raise SettleError(f"{corner_name}: ngspice printed no final value of {missing[0]}")
-    values = {net: printed[_tag(net).lower()] for net in nets}
-    values.update({p: printed[_tag(p).lower()] for p in ports if p not in ("vss", "vdd")})
-    return values, printed["idd"]
+    printed = spice.values(text, {f"last_{tag}": f"final value of {tag}" for tag in wanted}, SettleError,
+                           corner_name)
+    values = {net: printed[f"last_{_tag(net)}"] for net in nets}
+    values.update({p: printed[f"last_{_tag(p)}"] for p in ports if p not in ("vss", "vdd")})
+    return values, printed["last_idd"]
 
 
 def settle(block, netlist_path, corner, ports, run_dir):
     """Node voltages and supply current of the block at the corner's supply, after a power-up ramp."""
-    if shutil.which("ngspice") is None:
-        raise SettleError("ngspice is not on PATH")
+    spice.require(SettleError, corner.name)
     run_dir = Path(run_dir) / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
     nets = subcircuit_nets(Path(netlist_path).read_text(), ports)
     (run_dir / "settle.sp").write_text(settle_deck(block, corner, netlist_path, ports, nets))
-    try:
-        result = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=run_dir, capture_output=True, text=True,
-                                timeout=SETTLE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SettleError(f"{corner.name}: the power-up ramp took over {SETTLE_TIMEOUT_S} s") from None
-    (run_dir / "settle.out").write_text(result.stdout)
+    result = spice.run(run_dir, "settle.sp", SettleError, corner.name, "power-up ramp")
     values, current = parse_settled(result.stdout, nets, ports, corner.name)
     check_rails(values, corner)
     return values, current

@@ -1,13 +1,11 @@
 import math
-import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from ... import corners as corner_files
+from ... import spice
 from .. import BlockError
 
 FREQUENCY = 1e3
@@ -17,7 +15,6 @@ BIASES = {
     "k": (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35),
 }
 SOURCES = {"mem": "vm", "na": "vn", "k": "vk"}
-PRINTED = re.compile(r"^imag\(i\((v[mnk])\)\)\s*=\s*(\S+)\s*$")
 
 
 class CapacitanceError(BlockError):
@@ -48,44 +45,39 @@ class NodeCaps:
         return float(np.mean(np.interp(grid, self.biases[node], self.farads[node])))
 
 
+def _printed(source):
+    return f"imag(i({source}))"
+
+
 def deck(netlist, block, corner):
     vdd = corner.vdd
     held = {"mem": 0.0, "na": vdd, "k": 0.0}
     lines = corner_files.deck_header(f"node capacitance of {block} at {corner.name}", block, corner, netlist,
                                      ("vdd", "vss", "mem", "na", "k"))
     lines += [f"{SOURCES[node]} {node} 0 dc {held[node]:g} ac 0" for node in SOURCES]
-    lines += [".control", "set num_threads=1"]
+    commands = []
     for node, biases in BIASES.items():
         source = SOURCES[node]
         # mem sits at a mid-ramp value while na and k are measured
-        lines.append("alter vm dc = 0.2" if node != "mem" else "alter vm dc = 0")
-        lines.append(f"alter {source} ac = 1")
+        commands.append("alter vm dc = 0.2" if node != "mem" else "alter vm dc = 0")
+        commands.append(f"alter {source} ac = 1")
         for bias in biases:
-            lines.append(f"alter {source} dc = {bias:g}")
-            lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-            lines.append(f"print imag(i({source}))")
-        lines.append(f"alter {source} ac = 0")
-        lines.append(f"alter {source} dc = {held[node]:g}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+            commands.append(f"alter {source} dc = {bias:g}")
+            commands.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            commands.append(f"print {_printed(source)}")
+        commands.append(f"alter {source} ac = 0")
+        commands.append(f"alter {source} dc = {held[node]:g}")
+    return "\n".join(lines + spice.control(commands))
 
 
 def parse(text, corner_name):
-    values = {source: [] for source in SOURCES.values()}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)].append(float(match.group(2)))
-            except ValueError:
-                raise CapacitanceError(f"unreadable line from ngspice: {line.strip()!r}") from None
+    names = {_printed(source): node for node, source in SOURCES.items()}
+    lengths = {_printed(source): len(BIASES[node]) for node, source in SOURCES.items()}
+    values = spice.series(text, names, lengths, CapacitanceError, corner_name)
 
     biases, farads = {}, {}
     for node, source in SOURCES.items():
-        found = values[source]
-        if len(found) != len(BIASES[node]):
-            raise CapacitanceError(
-                f"{corner_name}: expected {len(BIASES[node])} values for {node}, ngspice printed {len(found)}")
+        found = values[_printed(source)]
         # current into the source's positive terminal is -j w C v
         capacitance = [-value / (2 * math.pi * FREQUENCY) for value in found]
         if any(c <= 0 or not math.isfinite(c) for c in capacitance):
@@ -96,14 +88,13 @@ def parse(text, corner_name):
 
 
 def measure(netlist, corner, run_dir, block="lif_neuron"):
-    if shutil.which("ngspice") is None:
-        raise CapacitanceError("ngspice is not on PATH")
+    spice.require(CapacitanceError, corner.name)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / f"nodecap_{corner.name}.sp"
     path.write_text(deck(netlist, block, corner))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / f"nodecap_{corner.name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise CapacitanceError(f"{corner.name}: ngspice failed, see {run_dir / f'nodecap_{corner.name}.out'}")
+    result = spice.run(run_dir, path.name, CapacitanceError, corner.name, "node capacitance run")
+    # ngspice exits with 0 after an error in the control block, so the errors are read from stderr
+    if "error" in result.stderr.lower():
+        raise CapacitanceError(f"{corner.name}: ngspice failed, see {path.with_suffix('.out')}")
     return parse(result.stdout, corner.name)
