@@ -72,11 +72,14 @@ crossings: build-lif_neuron
 	signoff sim signoff/lif_neuron_crossings.toml idle rate --samples 30 --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 		--out build/crossings
 
-# the monitor's crossings study on its schematic, outside CI
+# the monitor's crossings study on its extracted layout, outside CI: the trip bench with 30 mismatch samples at
+# each crossing, the supply transients nominally but for the mismatch rows of the slew bench
 BROWNOUT_CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
 crossings-brownout: build-brownout
-	signoff sim signoff/brownout_crossings.toml trip --schematic --samples 30 \
+	signoff sim signoff/brownout_crossings.toml trip --samples 30 \
 		--corner $(subst $(space),$(comma),$(BROWNOUT_CROSSINGS)) --out build/crossings-brownout
+	signoff sim signoff/brownout_crossings.toml slew fast powerup recover \
+		--corner $(subst $(space),$(comma),$(BROWNOUT_CROSSINGS)) --out build/crossings-brownout-transients
 
 unit:
 	$(PYTHON) -m pytest -q

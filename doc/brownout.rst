@@ -205,11 +205,11 @@ No corner shows an extra edge of pgood. The bench trips 4 to 13 mV above the pre
 Supply transients
 ~~~~~~~~~~~~~~~~~
 
-Four benches of the project's own check the monitor on a moving supply, each with pgood driving 10 fF. The slew bench raises vdd to 1.8 V in 10 us, lets the core settle until 300 us and lets vdd fall to 0 V at 10 V/ms. The fast bench does the same at 30 V/ms and then raises vdd back to 1.8 V at 3.6 V/ms, where it reads the ready delay from the tap rising through ref to pgood rising. The powerup bench ramps vdd from 0 V to 1.8 V in 10 us, 36 ms and 1 s, each run held for 20 ms. The recover bench raises vdd in 10 us and, from 500 us to 505 us, ties pg to vdd through a switch, which stops the core while pgood is high. Every bench starts from 0 V, because at the full supply ngspice's operating point can land on the core's other equilibria (below).
+Four benches of the project's own check the monitor on a moving supply, each with pgood driving 10 fF. The slew bench starts at 1.8 V and lets vdd fall to 0 V at 10 V/ms from 20 us. Its operating point starts from the working point at tt (``.nodeset`` of the core, comparator and output nets), so that ngspice settles on the running core and not on its stopped or saturated states, and a power-up of its own in every mismatch run took CI past its hour (62 minutes on two cores). The fast bench raises vdd to 1.8 V in 10 us, lets the core settle until 300 us, lets vdd fall to 0 V at 30 V/ms and then raises it back to 1.8 V at 3.6 V/ms, where it reads the ready delay from the tap rising through ref to pgood rising. The powerup bench ramps vdd from 0 V to 1.8 V in 10 us, 36 ms and 1 s, each run held for 20 ms. The recover bench raises vdd in 10 us and, from 500 us to 505 us, ties pg to vdd through a switch, which stops the core while pgood is high.
 
-The rows of these benches are the project's own, in ``signoff/brownout.toml``, and tighten the specification: the trip window and held_low on the 10 V/ms fall at every corner and in every mismatch sample, the power-up point (1.35 to 1.71 V on the slow ramps, at most the full supply on the 10 us ramp), held_low and the extra edges of each ramp at every corner, and on the stop that pgood falls, that ref returns within 1% in at most 1 ms and that pgood is high again at the end. The trip window and held_low on the 30 V/ms fall are stretch rows at every corner. They run nominally only, because a second fall in every mismatch run would take CI past its hour.
+The rows of these benches are the project's own, in ``signoff/brownout.toml``, and tighten the specification: the trip window and held_low on the 10 V/ms fall at every corner and in every mismatch sample, the power-up point (1.35 to 1.71 V on the slow ramps, at most the full supply on the 10 us ramp), held_low and the extra edges of each ramp at every corner, and on the stop that pgood falls, that ref returns within 1% in at most 1 ms and that pgood is high again at the end. The trip window and held_low on the 30 V/ms fall are stretch rows at every corner, and the fast bench runs nominally only, because a second fall in every mismatch run would take CI past its hour.
 
-The figures below are those of ``signoff sim signoff/brownout.toml trip slew fast powerup recover --samples 30`` on the extracted layout of this version (the mismatch runs of the fast and powerup benches were stopped after 29 and 2 samples at tt).
+The figures below are those of ``signoff sim signoff/brownout.toml slew --samples 30`` and ``signoff sim signoff/brownout.toml fast powerup recover`` on the extracted layout of this version, with 29 mismatch samples of the fast bench at tt. A slew bench that powered up in 10 us and settled for 300 us before the fall read the same trips within 1.5 mV nominally.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ The figures below are those of ``signoff sim signoff/brownout.toml trip slew fas
      - 0.47
      - 216.7
    * - ss_cold
-     - 1.427 / 1.375 to 1.463
+     - 1.427 / 1.395 to 1.463
      - 1.293
      - 1374
      - 73.0
@@ -247,7 +247,7 @@ The figures below are those of ``signoff sim signoff/brownout.toml trip slew fas
      - 0.35
      - 271.1
    * - ff_cold
-     - 1.437 / 1.407 to 1.470
+     - 1.438 / 1.407 to 1.470
      - 1.323
      - 0.02
      - 43.8
@@ -255,7 +255,7 @@ The figures below are those of ``signoff sim signoff/brownout.toml trip slew fas
      - 0.37
      - 179.4
    * - ff_hot
-     - 1.424 / 1.399 to 1.459
+     - 1.424 / 1.399 to 1.458
      - 1.320
      - 0.005
      - 60.1
@@ -263,7 +263,7 @@ The figures below are those of ``signoff sim signoff/brownout.toml trip slew fas
      - 0.18
      - 194.9
 
-On the 10 V/ms fall held_low stays at most 2.5 mV in every sample, and the worst trip, 1.375 V at ss_cold, lies 25 mV inside the window. The trip on a fast fall is lower than on the slow ramp because the comparator, with its tail of 33 to 57 nA, needs about 3 us to swing c at 5 mV/us of overdrive, and because ref droops by 7 to 18 mV while the amplifier sinks pg's capacitance to ground as pg follows vdd down. At 30 V/ms both rows miss: the trip lies at 1.28 to 1.32 V, and at ss_cold and ss_hot pgood stays high on its own charge while vdd falls through 1.3 V. The 10 us ramp gives no extra edge anywhere, and pgood rises about 100 us after the ramp at the full supply. pgood falls after the stop at every corner, within 7 us of its end, and stands high again within the run.
+On the 10 V/ms fall held_low stays at most 2.5 mV in every sample, and the worst trip, 1.377 V at ss_hot sample 18, lies 27 mV inside the window. The trip on a fast fall is lower than on the slow ramp because the comparator, with its tail of 33 to 57 nA, needs about 3 us to swing c at 5 mV/us of overdrive, and because ref droops by 7 to 18 mV while the amplifier sinks pg's capacitance to ground as pg follows vdd down. At 30 V/ms both rows miss: the trip lies at 1.28 to 1.32 V, and at ss_cold and ss_hot pgood stays high on its own charge while vdd falls through 1.3 V. The 10 us ramp gives no extra edge anywhere, and pgood rises about 100 us after the ramp at the full supply. pgood falls after the stop at every corner, within 7 us of its end, and stands high again within the run.
 
 Reference and dropout
 ~~~~~~~~~~~~~~~~~~~~~
@@ -311,7 +311,7 @@ At ss_cold the supply current of 0.245 uA splits into 42 nA in each of the three
 Crossings
 ~~~~~~~~~
 
-The crossings of ``signoff/brownout_crossings.toml`` were run on the schematic with ``make crossings-brownout`` (outside CI), nominally and with 30 mismatch samples each. Every row is met nominally at all eight:
+The crossings of ``signoff/brownout_crossings.toml`` were run on the extracted layout of this version with ``make crossings-brownout`` (outside CI): the trip and slew benches nominally and with 30 mismatch samples each, the fast, powerup and recover benches nominally. Every row of the trip bench is met nominally at all eight:
 
 .. list-table::
    :header-rows: 1
@@ -324,65 +324,145 @@ The crossings of ``signoff/brownout_crossings.toml`` were run on the schematic w
      - Held low (mV)
      - Supply (uA)
    * - sf_cold
-     - 1.479
-     - 1.537
-     - 58.0
-     - 1.537
-     - 0.009
-     - 0.293
-   * - sf_hot
-     - 1.484
-     - 1.542
-     - 58.0
-     - 1.542
-     - 0.012
-     - 0.295
-   * - fs_cold
      - 1.481
+     - 1.537
+     - 55.9
+     - 1.537
+     - 42.3
+     - 0.291
+   * - sf_hot
+     - 1.486
+     - 1.543
+     - 57.0
+     - 1.543
+     - 0.08
+     - 0.294
+   * - fs_cold
+     - 1.482
      - 1.541
-     - 59.8
+     - 59.7
      - 1.541
-     - 0.011
-     - 0.281
+     - 0.72
+     - 0.278
    * - fs_hot
      - 1.484
-     - 1.542
-     - 58.5
-     - 1.542
-     - 0.015
-     - 0.283
+     - 1.543
+     - 59.3
+     - 1.543
+     - 0.36
+     - 0.280
    * - ss_cold_rclow
      - 1.479
+     - 1.537
+     - 58.3
      - 1.536
-     - 57.8
-     - 1.536
-     - 0.012
-     - 0.330
+     - 0.83
+     - 0.327
    * - ss_hot_rclow
-     - 1.478
-     - 1.538
-     - 60.1
+     - 1.483
      - 1.539
-     - 1.65
-     - 0.331
+     - 56.4
+     - 1.539
+     - 0.24
+     - 0.329
    * - ff_cold_rchigh
-     - 1.481
-     - 1.542
-     - 61.1
-     - 1.542
-     - 1.50
-     - 0.255
+     - 1.484
+     - 1.543
+     - 59.6
+     - 1.543
+     - 0.29
+     - 0.253
    * - ff_hot_rchigh
      - 1.489
-     - 1.546
-     - 57.4
-     - 1.546
-     - 0.012
-     - 0.258
+     - 1.548
+     - 58.8
+     - 1.547
+     - 0.09
+     - 0.256
 
-Over the 240 mismatch samples, every sample that ran to the end met every row except ss_cold_rclow sample 4, whose run ended drawing 1.46 mA with ref at 0 V, about 4000 times the monitor's normal current, and which is counted as a failure with the broken runs below; the post script's checks of the rails and of current driven back into the supply do not catch it. The trip lay between 1.430 V and 1.526 V, the release between 1.488 V and 1.588 V, the hysteresis between 54.9 mV and 63.0 mV and the power-up point between 1.488 V and 1.588 V. Five more runs gave no value: four stopped on a time step too small and one left the rails.
+Over the 240 mismatch samples of the trip bench, the 239 runs that gave a value met every row: the trip lay between 1.439 V and 1.528 V, the release between 1.497 V and 1.588 V, the hysteresis between 53.9 mV and 61.9 mV, the power-up point between 1.497 V and 1.588 V and held low at most 115.5 mV (sf_cold, where the first ramp of 10 us lifts pgood most), with no extra edge. ff_cold_rchigh sample 20 stopped on an overflow in the res_xhigh_po expression, in the trip and in the slew bench.
 
-The first run of the crossings found the start-up too weak at ff_hot with the passives high: nominally and in 10 of 30 samples the core stayed near zero current, because M_kd, then 4/1, sank more leakage at that corner than M_ku could source while ref was near 0.1 V, so kr stayed low, and pgood rose at 0.9 V on the stalled core. The same failure had shown in two ff_hot samples of the locked corners, and a third failure there left the core at full current. M_kd was made 0.42/4, which still holds kr at 0 V once ref stands, and all 14 failing cases then ran clean.
+The supply transients at the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trip at 10 V/ms, nominal / lowest of 30 samples (V)
+     - Trip at 30 V/ms (V)
+     - Held low at 30 V/ms (mV)
+     - Ready delay (us)
+     - Power-up at 36 ms / 1 s (V)
+     - Held low at 10 us (mV)
+     - ref back after the stop (us)
+   * - sf_cold
+     - 1.439 / 1.400
+     - 1.315
+     - 0.06
+     - 52.4
+     - 1.537 / 1.535
+     - 68.9
+     - 146
+   * - sf_hot
+     - 1.425 / 1.395
+     - 1.306
+     - 0.002
+     - 80.0
+     - 1.542 / 1.540
+     - 0.39
+     - 234
+   * - fs_cold
+     - 1.422 / 1.381
+     - 1.290
+     - 1316
+     - 59.5
+     - 1.541 / 1.538
+     - 0.89
+     - 247
+   * - fs_hot
+     - 1.406 / 1.380
+     - 1.298
+     - 1310
+     - 77.9
+     - 1.543 / no value
+     - 0.42
+     - 239
+   * - ss_cold_rclow
+     - 1.430 / 1.400
+     - 1.361
+     - 0.04
+     - 49.9
+     - 1.537 / 1.534
+     - 12.3
+     - 211
+   * - ss_hot_rclow
+     - 1.415 / 1.387
+     - 1.299
+     - 1348
+     - 68.1
+     - 1.539 / 1.538
+     - 0.39
+     - 212
+   * - ff_cold_rchigh
+     - 1.437 / 1.404
+     - 1.310
+     - 0.05
+     - 60.8
+     - 1.543 / no value
+     - 0.38
+     - 232
+   * - ff_hot_rchigh
+     - 1.418 / 1.390
+     - 1.314
+     - 0.06
+     - 84.1
+     - 1.547 / 1.542
+     - 0.10
+     - 250
+
+The 10 V/ms figures at the crossings come from the slew bench with a power-up of 10 us before its fall, which read the same trips within 1.5 mV at the locked corners. Held low on the 10 V/ms fall stays at most 1.6 mV in every sample that ran (29 at ff_cold_rchigh, 30 elsewhere), and pgood falls and the core restarts at every crossing. As at the locked corners, both rows at 30 V/ms miss. The 1 s ramp of the powerup bench gave no value at fs_hot, where ref jumped to -2143 V at 0.85 s as pgood rose, and at ff_cold_rchigh, where it jumped to 1.22 V at 0.71 V of supply while the core started; the 10 us and 36 ms ramps of both runs meet their rows. Both runs stay open in the pending list (``study:crossings:brownout``).
+
+The first run of the crossings, on the schematic of an earlier version, found the start-up too weak at ff_hot with the passives high: nominally and in 10 of 30 samples the core stayed near zero current, because M_kd, then 4/1, sank more leakage at that corner than M_ku could source while ref was near 0.1 V, so kr stayed low, and pgood rose at 0.9 V on the stalled core. The same failure had shown in two ff_hot samples of the locked corners, and a third failure there left the core at full current. M_kd was made 0.42/4, which still holds kr at 0 V once ref stands, and all 14 failing cases then ran clean.
 
 Mismatch
 ~~~~~~~~
@@ -392,7 +472,7 @@ The predicted sigma of ref at ss_cold was compared with 30 seeds of ngspice's ow
 Numerical failures
 ~~~~~~~~~~~~~~~~~~
 
-A few runs leave the physical solution in ngspice: within one time step some nets jump far outside the rails, or the run stops on a time step too small or on an overflow in the kit's res_xhigh_po expression, most often while the core starts or at a comparator edge. In the broken runs of this version the nodes between the segments of a resistor chain stood at about 13 MV, alternating in sign. Far outside the rails the voltage coefficient of the res_xhigh_po model turns each segment into a source of a bounded current (about 1.4 uA) whatever its voltage, so such a state solves ngspice's equations. With the kit's resistors replaced by linear ones, the failing runs of an earlier version all ran clean. The post scripts refuse a run whose pgood or ref leaves the rails by more than 0.5 V, which no physical excursion reaches (pgood stands at most 0.12 V above vdd on a 30 V/ms fall, and the stop of the recover bench lifts ref 0.12 V above it), that drives more than 1 uA back into the supply, or whose ref lies off the reference where the core must run. Such a run gives no value rather than a figure, and the rows it belongs to stay open.
+A few runs leave the physical solution in ngspice: within one time step some nets jump far outside the rails, or the run stops on a time step too small or on an overflow in the kit's res_xhigh_po expression, most often while the core starts or at a comparator edge. In the broken runs of this version the nodes between the segments of a resistor chain stood at about 13 MV, alternating in sign. Far outside the rails the voltage coefficient of the res_xhigh_po model turns each segment into a source of a bounded current (about 1.4 uA) whatever its voltage, so such a state solves ngspice's equations. With the kit's resistors replaced by linear ones, the failing runs of an earlier version all ran clean. The post scripts refuse a run whose pgood or ref leaves the rails by more than 0.5 V, which no physical excursion reaches (pgood stands at most 0.12 V above vdd on a 30 V/ms fall, and the stop of the recover bench lifts ref 0.12 V above it), that drives more than 1 uA back into the supply, or that draws more than 5 uA (a settled monitor draws 0.24 to 0.35 uA) or finds ref outside 0.6 to 0.8 V while the supply holds at its top, before each fall, before the stop and at the end of each run. The last two catch a run that ends in a wrong state with clean edges, as one with uic did, which drew 1.27 mA to its end. Such a run gives no value rather than a figure, and the rows it belongs to stay open.
 
 The trip bench's structure was chosen on the 150 fixed samples and 5 corners of this version (``signoff sim ... trip --samples 30`` on the extracted layout):
 
@@ -430,7 +510,7 @@ The trip bench's structure was chosen on the 150 fixed samples and 5 corners of 
      - 2 of 155 (tt sample 11, an overflow in the res_xhigh_po expression, and ss_hot sample 10, 1.1 mA into vdd at 3.35 ms)
      - 8.1 s
 
-The slew bench gave a value in all 155 runs. The 1 s ramp of the powerup bench left the physical solution nominally at ff_cold with steps of 1 ms (ref at 1.29 V with the supply at 0.75 V), and at none of the five corners with steps of 2 ms, which the bench uses. Gear integration ran one nominal 1 s ramp for 16 CPU-minutes without ending and left the rails in another, and ngspice's KLU solver made the trip bench slower, so neither is used. An operating point taken at the full supply can land on the core's other equilibria, so every bench starts from 0 V.
+The slew bench gave a value in all 155 runs with its operating point started from the working point; with a power-up of 10 us and 300 us of settling before the fall instead, tt sample 11 stopped on an overflow in the res_xhigh_po expression, as in the trip bench. On 30 fresh samples each at sf_cold and ff_hot (``--seed 7``, samples 70001 to 70030), the trip bench and the slew bench with the power-up gave a value in all 120 runs and met every row. The 1 s ramp of the powerup bench left the physical solution nominally at ff_cold with steps of 1 ms (ref at 1.29 V with the supply at 0.75 V), and at none of the five corners with steps of 2 ms, which the bench uses. Gear integration ran one nominal 1 s ramp for 16 CPU-minutes without ending and left the rails in another, and ngspice's KLU solver made the trip bench slower, so neither is used. An operating point taken at the full supply from ngspice's own first guess can land on the core's other equilibria, so the slew bench gives it the working point at tt as its start, and the other benches start from 0 V.
 
 Layout
 ------
@@ -467,6 +547,7 @@ Known limits
 - On a fall of 30 V/ms the trip lies at 1.28 to 1.32 V, and at ss_cold and ss_hot pgood stays high on its own charge while vdd falls through 1.3 V (stretch rows fast_trip and fast_held_low). A stronger core amplifier, which would cut the droop of ref, made the core oscillate after a restart.
 - The core has a third equilibrium besides the stopped one and the working one, with ref near the rail (1.73 V at tt, pg at 0.44 V, 8.4 uA drawn), which ngspice's operating point at 1.8 V found in a trial of the stall detector. pgood is low there. No bench that starts from 0 V reached it, nor did the stop of the recover bench.
 - The stall detector needs the tap a pfet threshold above the collapsed ref. The stop was run at 1.8 V at every corner and at 1.55 V and 1.65 V at tt and ss_cold (harness runs on the extracted netlist of this version), and each time pgood fell and ref returned within 175 to 297 us. It was not run between the trip and 1.55 V.
+- A power-up in 10 us lifts pgood briefly while the supply passes 0.8 to 1.3 V, most at sf_cold: 68.9 mV nominally on the powerup bench, and on the trip bench's first ramp up to 115.5 mV over the fixed samples at sf_cold and 174.8 mV in one of 30 fresh samples there (``--seed 7``, sample 70010), against the limit of 200 mV. The 36 ms and 1 s ramps keep it below 0.1 mV.
 - 2 of the 155 runs of the trip bench break in ngspice with the kit's res_xhigh_po model, so its mismatch rows stay open (above).
 - The trip bench trips 4 to 13 mV above the prediction because the prediction takes the comparator as ideal.
 - The sizer works on the schematic, and the extracted wiring is not fed back into its predictions.

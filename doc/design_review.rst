@@ -185,7 +185,7 @@ The mend of the neuron at the skewed corners changed its topology (section Topol
 Fourth round
 ------------
 
-After the neuron was mended at the skewed corners and the monitor was built on its schematic, each block was reviewed once more against the requirements, the plan and the block's manual and netlist, with runs of the sized and extracted netlists for each failing case and a hold-out run at points the project had not run (fresh mismatch seeds, temperatures between the ends, passives against skewed transistors, inputs outside the rated range, fast supply ramps). Every finding below was accepted and the plan was changed. The row of the monitor's finding 40 comes with the work that covers it.
+After the neuron was mended at the skewed corners and the monitor was built on its schematic, each block was reviewed once more against the requirements, the plan and the block's manual and netlist, with runs of the sized and extracted netlists for each failing case and a hold-out run at points the project had not run (fresh mismatch seeds, temperatures between the ends, passives against skewed transistors, inputs outside the rated range, fast supply ramps). Every finding below was accepted and the plan was changed.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - On a fast fall the monitor trips too late. At 30 V/ms pgood fell at 1.21 V at tt and ff_hot and stood at 1.43 V while vdd passed 1.3 V, and at 10 V/ms the trip was 1.373 to 1.385 V. About half of the 9 us delay was the tap lagging vdd through R_top and the comparator's gate, half the reference drooping while the amplifier sank pg's capacitance to ground, and the comparator and output added about 2.5 us at ss_cold.
      - high
      - C_top, a MIM capacitor of 12 by 12 um across R_top, matches the tap's capacitance, the comparator pair shrinks from 8/8 to 4/4 and M_o2 from 1/4 to 0.42/2. The trip window and held_low hold on a fall of 10 V/ms at every corner and in every mismatch sample, as rows of the project's own. A stronger amplifier, which would cut the droop, made the core oscillate after a restart and was not kept.
-     - The slew bench's rows slew_trip, slew_held_low and their mismatch rows (1.375 V at worst over 30 samples at each locked corner), and the fast bench's stretch rows at 30 V/ms, which miss (monitor manual, section Supply transients).
+     - The slew bench's rows slew_trip, slew_held_low and their mismatch rows (1.377 V at worst over 30 samples at each locked corner), and the fast bench's stretch rows at 30 V/ms, which miss (monitor manual, section Supply transients).
    * - 31
      - On a fast rise power_up read late. M_o1 charges C_o with about 10 nA, so pgood rose 90 to 110 us after the tap passed the reference, and at 3.6 V/ms power_up read 1.80 V. Safe in sense.
      - medium
@@ -262,7 +262,7 @@ After the neuron was mended at the skewed corners and the monitor was built on i
      - The rest point is a DC sweep, and its mismatch row runs at the five locked corners; the crossings stay in the study outside CI.
      - The CPU time of every whole ``.ci/run``, given in the closing note of each change.
 
-A hold-out run of the monitor's schematic added two findings. Finding 40 comes with the work that covers it.
+A hold-out run of the monitor's schematic added two findings.
 
 .. list-table::
    :header-rows: 1
@@ -278,3 +278,8 @@ A hold-out run of the monitor's schematic added two findings. Finding 40 comes w
      - high
      - M_ol, a pfet_01v8_lvt of 2/20 with its gate, source and its own n-well on o, leaks o to vss as M_o1 leaks it to vdd, so pgood is low by default without the core. A powerup bench ramps from 0 V in 10 us, 36 ms and 1 s at every corner.
      - The powerup bench's rows (power-up point, held_low and extra edges of each ramp) at every corner.
+   * - 40
+     - Mismatch runs that give no value are not cured by bench options. The two fixed samples broke on a false operating point at 0 V supply (divider nets near +10 kV) and on an overflow in the kit's res_xhigh_po expression, and two of 30 fresh samples at sf_cold jumped mid-ramp to ref above the rail or to current into vdd, with no ngspice message. Starting vdd at 1 or 10 mV, .nodeset 0, uic with .ic 0, gear, smaller steps, other rescap files and include orders each left or moved failures.
+     - high
+     - The trip, fast, powerup and recover benches start from 0 V and reach the core's start on a 10 us ramp, with steps of at most 50 us on the trip bench's slow windows, the slew bench starts its operating point from the working point, and the post scripts refuse a run that leaves the rails, drives current into vdd, or draws too much or finds ref off the reference while the supply holds. The structures tried are recorded with their counts of runs without a value; the rest stays open in the pending list with the samples' figures, because no structure tried gave a value in every run.
+     - The trip bench's mismatch rows, open with the runs that give no value (2 of 150); the monitor manual, section Numerical failures, with the structures tried and their counts; tests/test_brownout_post.py and tests/test_brownout_transients.py for the refusals.

@@ -9,7 +9,7 @@ STEP = 20e-6
 CORNERS = ((0.0, 0.0), (36e-3, VDD), (40e-3, VDD), (52e-3, 1.2), (64e-3, VDD), (66e-3, VDD))
 RAMPS = {1: (0, 1), 2: (2, 3), 3: (3, 4)}
 HOLD_CURRENT = -0.3e-6
-OTHER_CURRENT = -5e-6
+OTHER_CURRENT = -2e-6
 
 
 def on_ramp(number, volts):
@@ -206,3 +206,41 @@ def test_run_folder_and_supply_from_the_environment(tmp_path, capsys, monkeypatc
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["brownout", "trip"]) == 0
     assert "fall_v = 1.43\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("where, drawn, failed", [
+    ("hold", 5.0001e-6, True), ("hold", 4.9999e-6, False), ("end", 5.0001e-6, True), ("end", 4.9999e-6, False)])
+def test_a_run_drawing_more_than_the_monitor_while_the_supply_holds_fails(tmp_path, capsys, where, drawn, failed):
+    write_trip(tmp_path / "trip.txt", trip_edges())
+    lines = (tmp_path / "trip.txt").read_text().splitlines()
+    start, stop = (38e-3, 40e-3) if where == "hold" else (66e-3 - 20e-6, 66e-3)
+    for number, line in enumerate(lines[1:], 1):
+        fields = line.split()
+        if start - 1e-9 <= float(fields[0]) <= stop + 1e-9:
+            fields[4] = f"{-drawn:.9e}"
+            lines[number] = " ".join(fields)
+    (tmp_path / "trip.txt").write_text("\n".join(lines) + "\n")
+    code, figures, err = run(tmp_path, capsys)
+    if failed:
+        assert code == 1 and figures == {}
+        assert "more than 5 uA" in err
+    else:
+        assert code == 0, err
+
+
+@pytest.mark.parametrize("ref, failed", [(0.5999, True), (0.6001, False), (0.7999, False), (0.8001, True)])
+def test_a_run_with_ref_off_the_reference_at_the_top_fails(tmp_path, capsys, ref, failed):
+    write_trip(tmp_path / "trip.txt", trip_edges())
+    lines = (tmp_path / "trip.txt").read_text().splitlines()
+    for number, line in enumerate(lines[1:], 1):
+        fields = line.split()
+        if 36e-3 <= float(fields[0]) <= 40e-3:
+            fields[3] = f"{ref:.9e}"
+            lines[number] = " ".join(fields)
+    (tmp_path / "trip.txt").write_text("\n".join(lines) + "\n")
+    code, figures, err = run(tmp_path, capsys)
+    if failed:
+        assert code == 1 and figures == {}
+        assert "off the reference" in err
+    else:
+        assert code == 0, err

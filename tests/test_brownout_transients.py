@@ -33,6 +33,15 @@ def pgood_between(t, supply, intervals):
     return np.where(high, supply, 0.0)
 
 
+def run_fall(tmp_path):
+    """The figures of a fall from the full supply, as the trip bench reads its final fall."""
+    try:
+        figures, _ = monitor.fall_figures(post.read_wrdata(tmp_path / "fall.txt", monitor.COLUMNS), VDD)
+    except post.WaveformError as error:
+        return 1, {}, str(error)
+    return 0, figures, ""
+
+
 def run(bench, tmp_path, capsys):
     code = post.main(["brownout", bench, "--dir", str(tmp_path), "--vdd", str(VDD)])
     captured = capsys.readouterr()
@@ -41,28 +50,37 @@ def run(bench, tmp_path, capsys):
     return code, figures, captured.err
 
 
-# slew: up in 10 us, hold, down to 0 V at 10 V/ms from 300 us
-SLEW = ((0, 0), (10e-6, VDD), (300e-6, VDD), (480e-6, 0), (500e-6, 0))
+# a fall: up in 10 us, hold, down to 0 V at 10 V/ms from 300 us
+FALL = ((0, 0), (10e-6, VDD), (300e-6, VDD), (480e-6, 0), (500e-6, 0))
 
 
-def fall_time(volts, points=SLEW, start=300e-6, rate=1e4):
+def fall_time(volts, points=FALL, start=300e-6, rate=1e4):
     return start + (VDD - volts) / rate
 
 
 @pytest.mark.parametrize("trip", [1.3499, 1.3501, 1.6499, 1.6501])
-def test_slew_trip_is_the_supply_at_the_falling_edge(tmp_path, capsys, trip):
-    t, supply = ramp(SLEW)
-    write(tmp_path / "slew.txt", t, supply, pgood_between(t, supply, [(100e-6, fall_time(trip))]))
-    code, figures, err = run("slew", tmp_path, capsys)
+def test_fall_trip_is_the_supply_at_the_falling_edge(tmp_path, capsys, trip):
+    t, supply = ramp(FALL)
+    write(tmp_path / "fall.txt", t, supply, pgood_between(t, supply, [(100e-6, fall_time(trip))]))
+    code, figures, err = run_fall(tmp_path)
     assert code == 0, err
     # pgood steps from vdd to 0 within one sample, so the edge through VDD / 2 lies within a step of the trip
     assert figures["fall_v"] == pytest.approx(trip, abs=0.011)
 
 
-def test_slew_with_pgood_following_vdd_down_reads_a_failing_trip(tmp_path, capsys):
-    t, supply = ramp(SLEW)
-    write(tmp_path / "slew.txt", t, supply, pgood_between(t, supply, [(100e-6, 600e-6)]))
+def test_slew_bench_reads_its_own_file(tmp_path, capsys):
+    t, supply = ramp(FALL)
+    write(tmp_path / "slew.txt", t, supply, pgood_between(t, supply, [(100e-6, fall_time(1.45))]))
     code, figures, err = run("slew", tmp_path, capsys)
+    assert code == 0, err
+    assert list(figures) == ["fall_v", "low_max_mv"]
+    assert figures["fall_v"] == pytest.approx(1.45, abs=0.011)
+
+
+def test_fall_with_pgood_following_vdd_down_reads_a_failing_trip(tmp_path, capsys):
+    t, supply = ramp(FALL)
+    write(tmp_path / "fall.txt", t, supply, pgood_between(t, supply, [(100e-6, 600e-6)]))
+    code, figures, err = run_fall(tmp_path)
     assert code == 0, err
     # pgood that follows vdd down passes half the full supply with it, a value that fails the row
     assert figures["fall_v"] == pytest.approx(VDD / 2, abs=0.011)
@@ -71,25 +89,25 @@ def test_slew_with_pgood_following_vdd_down_reads_a_failing_trip(tmp_path, capsy
 
 @pytest.mark.parametrize("first, second", [(0.15, 0.25), (0.25, 0.15)])
 def test_held_low_takes_the_highest_pgood_in_the_window(tmp_path, capsys, first, second):
-    t, supply = ramp(SLEW)
+    t, supply = ramp(FALL)
     pgood = pgood_between(t, supply, [(100e-6, fall_time(1.45))])
     for volts, level in ((1.2, first), (0.9, second)):
         pgood[np.argmin(np.abs(t - fall_time(volts)))] = level
     # outside the window, at 1.35 V and 0.7 V, pgood may stand higher
     for volts in (1.35, 0.7):
         pgood[np.argmin(np.abs(t - fall_time(volts)))] = 0.6
-    write(tmp_path / "slew.txt", t, supply, pgood)
-    code, figures, err = run("slew", tmp_path, capsys)
+    write(tmp_path / "fall.txt", t, supply, pgood)
+    code, figures, err = run_fall(tmp_path)
     assert code == 0, err
     assert figures["low_max_mv"] == pytest.approx(250)
 
 
 @pytest.mark.parametrize("ref, failed", [(0.5999, True), (0.6001, False), (0.7999, False), (0.8001, True)])
-def test_slew_with_ref_off_the_reference_fails(tmp_path, capsys, ref, failed):
-    t, supply = ramp(SLEW)
-    write(tmp_path / "slew.txt", t, supply, pgood_between(t, supply, [(100e-6, fall_time(1.45))]),
+def test_fall_with_ref_off_the_reference_fails(tmp_path, capsys, ref, failed):
+    t, supply = ramp(FALL)
+    write(tmp_path / "fall.txt", t, supply, pgood_between(t, supply, [(100e-6, fall_time(1.45))]),
           ref=np.minimum(ref, supply))
-    code, figures, err = run("slew", tmp_path, capsys)
+    code, figures, err = run_fall(tmp_path)
     if failed:
         assert code == 1 and figures == {}
         assert "off the reference" in err
@@ -100,17 +118,30 @@ def test_slew_with_ref_off_the_reference_fails(tmp_path, capsys, ref, failed):
 @pytest.mark.parametrize("column, volts, failed", [
     ("ref", VDD + 0.5001, True), ("ref", VDD + 0.4999, False), ("pgood", -0.5001, True), ("pgood", -0.4999, False),
     ("current", 1.0001e-6, True), ("current", 0.9999e-6, False)])
-def test_slew_outside_the_rails_fails(tmp_path, capsys, column, volts, failed):
-    t, supply = ramp(SLEW)
+def test_fall_outside_the_rails_fails(tmp_path, capsys, column, volts, failed):
+    t, supply = ramp(FALL)
     values = {"pgood": pgood_between(t, supply, [(100e-6, fall_time(1.45))]), "ref": np.full_like(t, REF),
               "current": np.full_like(t, -0.3e-6)}
     values["ref"] = np.minimum(REF, supply)
     values[column][np.argmin(np.abs(t - 200e-6))] = volts
-    write(tmp_path / "slew.txt", t, supply, values["pgood"], values["ref"], values["current"])
-    code, figures, err = run("slew", tmp_path, capsys)
+    write(tmp_path / "fall.txt", t, supply, values["pgood"], values["ref"], values["current"])
+    code, figures, err = run_fall(tmp_path)
     if failed:
         assert code == 1 and figures == {}
         assert "outside the rails" in err or "back into vdd" in err
+    else:
+        assert code == 0, err
+
+
+@pytest.mark.parametrize("drawn, failed", [(5.0001e-6, True), (4.9999e-6, False)])
+def test_fall_drawing_more_than_the_monitor_before_the_fall_fails(tmp_path, capsys, drawn, failed):
+    t, supply = ramp(FALL)
+    current = np.where((t >= 280e-6) & (t <= 300e-6), -drawn, -0.3e-6)
+    write(tmp_path / "fall.txt", t, supply, pgood_between(t, supply, [(100e-6, fall_time(1.45))]), current=current)
+    code, figures, err = run_fall(tmp_path)
+    if failed:
+        assert code == 1 and figures == {}
+        assert "more than 5 uA" in err
     else:
         assert code == 0, err
 
@@ -121,18 +152,26 @@ def test_slew_outside_the_rails_fails(tmp_path, capsys, column, volts, failed):
     ("time v(vdd) v(pgood) v(xdut.ref)\n0 0 0 0\n1e-6 0 0 0\n", "no column i(vdd)"),
     (HEADER + "\n0 0 0 0.74 0 0\n1e-6 1.8 oops 0.74 0 0.9\n", "not a row of numbers"),
 ])
-def test_slew_with_a_missing_or_garbled_file_fails(tmp_path, capsys, text, message):
+def test_fall_with_a_missing_or_garbled_file_fails(tmp_path, capsys, text, message):
     if text is not None:
-        (tmp_path / "slew.txt").write_text(text)
-    code, figures, err = run("slew", tmp_path, capsys)
+        (tmp_path / "fall.txt").write_text(text)
+    code, figures, err = run_fall(tmp_path)
     assert code == 1 and figures == {}
     assert message in err
 
 
-def test_slew_that_never_falls_fails(tmp_path, capsys):
+def test_fall_from_the_first_point_fails_for_want_of_a_settled_supply(tmp_path, capsys):
+    t, supply = ramp(((0, VDD), (180e-6, 0), (200e-6, 0)))
+    write(tmp_path / "fall.txt", t, supply, pgood_between(t, supply, [(0, fall_time(1.45, start=0))]))
+    code, figures, err = run_fall(tmp_path)
+    assert code == 1 and figures == {}
+    assert "holds no time before 0 us" in err
+
+
+def test_fall_that_never_falls_fails(tmp_path, capsys):
     t, supply = ramp(((0, 0), (10e-6, VDD), (500e-6, VDD)))
-    write(tmp_path / "slew.txt", t, supply, pgood_between(t, supply, [(100e-6, 600e-6)]))
-    code, figures, err = run("slew", tmp_path, capsys)
+    write(tmp_path / "fall.txt", t, supply, pgood_between(t, supply, [(100e-6, 600e-6)]))
+    code, figures, err = run_fall(tmp_path)
     assert code == 1 and figures == {}
     assert "never falls" in err
 

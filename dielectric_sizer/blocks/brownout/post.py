@@ -16,6 +16,11 @@ RAMP_MIN_V = 0.1
 # on the ramps, and on a 30 V/ms fall pgood stays up to 0.12 V above vdd on its own charge
 RAIL_MARGIN_V = 0.5
 RETURN_MAX_A = 1e-6
+# a settled monitor draws 0.24 to 0.35 uA; a run that draws more than this while the supply holds, or whose ref
+# lies off the reference there, ended in a wrong state (a stopped or saturated core, or a solution far outside
+# the rails) however clean its edges look
+DRAW_MAX_A = 5e-6
+SETTLED_S = 20e-6
 # ref is read this long before pgood's falling edge, because the output's switching kicks it by about 20 mV
 # within the last 25 us before the edge
 REF_LEAD_S = 100e-6
@@ -107,10 +112,24 @@ def check_rails(run):
                             f"{1e3 * run['time'][first]:.4g} ms")
 
 
+def check_settled(run, start, stop):
+    """The mean supply current from start to stop lies in the monitor's own range, and ref stands at stop."""
+    if not stop > start:
+        raise WaveformError(f"the run holds no time before {1e6 * stop:.4g} us to judge the supply current")
+    drawn = -mean_between(run["time"], run["i(vdd)"], start, stop)
+    if drawn > DRAW_MAX_A:
+        raise WaveformError(f"the monitor draws {1e6 * drawn:.4g} uA from {1e6 * start:.4g} us to {1e6 * stop:.4g} us, "
+                            f"more than {1e6 * DRAW_MAX_A:.4g} uA")
+    check_reference(run, stop)
+    return drawn
+
+
 def trip_figures(run, vdd):
     time, supply = run["time"], run["v(vdd)"]
     check_rails(run)
     span = ramps(time, supply)
+    drawn = check_settled(run, (span.top + span.fall) / 2, span.fall)
+    check_settled(run, max(time[-1] - SETTLED_S, span.rise), time[-1])
     window = (supply >= WINDOW_LOW_V) & (supply <= WINDOW_HIGH_V)
     if not window.any():
         raise WaveformError(f"vdd never lies between {WINDOW_LOW_V} V and {WINDOW_HIGH_V} V")
@@ -133,7 +152,7 @@ def trip_figures(run, vdd):
         "startup_v": startup.vdd if startup is not None else 0.0,
         "low_max_mv": 1e3 * float(run["v(pgood)"][window].max()),
         "extra_edges": len(crossings) - sum(edge is not None for edge in found),
-        "idd_ua": -1e6 * mean_between(time, run["i(vdd)"], (span.top + span.fall) / 2, span.fall),
+        "idd_ua": 1e6 * drawn,
         "ref_fall_v": float(np.interp(fall.time - REF_LEAD_S, time, run["v(xdut.ref)"])) if fall is not None else 0.0,
     }
 
@@ -170,13 +189,13 @@ def fall_span(time, supply):
     return float(time[start]), float(time[bottom])
 
 
-def _fall(run, vdd):
+def fall_figures(run, vdd):
     """Trip and held_low on a fall from the full supply, with ref checked where the fall starts, and the time at
     which the fall reaches its bottom."""
     time, supply = run["time"], run["v(vdd)"]
     check_rails(run)
     start, bottom = fall_span(time, supply)
-    check_reference(run, start)
+    check_settled(run, max(time[0], start - SETTLED_S), start)
     falls = [edge for edge in edges(run, vdd / 2) if start <= edge.time <= bottom and not edge.rising]
 
     # a missing edge reads as a value that fails its row
@@ -185,11 +204,6 @@ def _fall(run, vdd):
         "low_max_mv": held_low_mv(run, start, bottom),
     }
     return figures, bottom
-
-
-def fall_figures(run, vdd):
-    """Trip and held_low on a fall from the full supply."""
-    return _fall(run, vdd)[0]
 
 
 def ready_us(run, vdd, start):
@@ -218,7 +232,7 @@ def ready_us(run, vdd, start):
 
 def fast_figures(run, vdd):
     """Trip and held_low on a fast fall from the full supply, then the ready delay on the rise back."""
-    figures, bottom = _fall(run, vdd)
+    figures, bottom = fall_figures(run, vdd)
     figures["low_max_mv"] = max(figures["low_max_mv"], held_low_mv(run, bottom, run["time"][-1]))
     figures["ready_us"] = ready_us(run, vdd, bottom)
     return figures
@@ -227,7 +241,7 @@ def fast_figures(run, vdd):
 def powerup_figures(run, vdd, ramp):
     """Power-up point, held_low and extra edges on a ramp from 0 V, named after the ramp."""
     check_rails(run)
-    check_reference(run, run["time"][-1])
+    check_settled(run, run["time"][-1] - SETTLED_S, run["time"][-1])
     crossings = edges(run, vdd / 2)
     rises = [edge for edge in crossings if edge.rising]
     return {
@@ -249,6 +263,7 @@ def recover_figures(run, vdd, kick_start, kick_stop):
         raise WaveformError(f"the run from {1e6 * time[0]:.4g} us to {1e6 * time[-1]:.4g} us does not hold the "
                             f"kick from {1e6 * kick_start:.4g} us to {1e6 * kick_stop:.4g} us")
     check_rails(run)
+    check_settled(run, max(time[0], kick_start - SETTLED_S), kick_start)
     before = check_reference(run, kick_start)
     if not np.interp(kick_start, time, pgood) > vdd / 2:
         raise WaveformError(f"pgood is not high when the kick starts at {1e6 * kick_start:.4g} us")
@@ -274,7 +289,7 @@ def _trip(run_dir, vdd):
 
 
 def _slew(run_dir, vdd):
-    return fall_figures(read_wrdata(run_dir / "slew.txt", COLUMNS), vdd)
+    return fall_figures(read_wrdata(run_dir / "slew.txt", COLUMNS), vdd)[0]
 
 
 def _fast(run_dir, vdd):

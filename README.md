@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, two commands are needed:
 | `make` | installs the Python packages, builds every netlist and layout from its spec, and runs `signoff run` on every block |
 | `make test` | runs everything that CI runs: the install, the unit tests beside the builds (on `JOBS` cores, by default all), the sign-off runs of both blocks at once, then prints `signoff/pending` |
 | `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at each skewed and passive crossing and at every process corner at 0 C and 70 C on 0.38 V and 0.42 V rails, with the mismatch rows at 30 samples there, which `signoff run` takes only at the five locked corners |
-| `make crossings-brownout` | sizes the monitor and runs its trip bench on the schematic at its crossings (sf and fs, ss with the passives low, ff with them high, each at 0 C and 70 C) with 30 mismatch samples each, outside CI |
+| `make crossings-brownout` | builds the monitor and runs its trip bench on the extracted layout at its crossings (sf and fs, ss with the passives low, ff with them high, each at 0 C and 70 C) with 30 mismatch samples each, and its slew, fast, powerup and recover benches there, the slew bench with 30 mismatch samples too, outside CI |
 
 `make` installs from PyPI: numpy, scipy, spicelib, jinja2, klayout and pytest. The machine's own tools are used where they lie: ngspice 45, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
 
@@ -29,7 +29,7 @@ The project needs the `signoff` command of the machine. It judges each block fro
 | `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
 | `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
-| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER`, and its idle bench the figures of the rest sweep that ends its run (`leak_pa`, the largest net current into mem from V_sw/2 to the onset of the sodium feedback). The monitor's benches print the trip and held_low of each fall, the ready delay (`ready_us`), the power-up point, held_low and extra edges of each ramp, and of the stop whether pgood falls, the time for ref to return within 1% and pgood at the end; a run that leaves the rails by more than 0.5 V, drives current back into vdd or finds ref off the reference where the core must run fails with a message |
+| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER`, and its idle bench the figures of the rest sweep that ends its run (`leak_pa`, the largest net current into mem from V_sw/2 to the onset of the sodium feedback). The monitor's benches print the trip and held_low of each fall, the ready delay (`ready_us`), the power-up point, held_low and extra edges of each ramp, and of the stop whether pgood falls, the time for ref to return within 1% and pgood at the end; a run that leaves the rails by more than 0.5 V, drives current back into vdd, or draws more than 5 uA or finds ref off the reference while the supply holds at its top fails with a message |
 | `python3 -m dielectric_sizer.capm GDS --report FILE` | the project's check of the kit's rule capm.10, coded as the kit's older KLayout deck codes it: each marker with its layer and place, then the count; exit status 1 on any marker and 2 on a file that can't be read |
 | `python3 -m dielectric_sizer.centroid GDS --pair A=B,C ... --report FILE` | the project's common-centroid check: for each pair of device groups, the area-weighted centroids of their instances (found by the schematic name in GDS property 1) and their offset, then the count of pairs more than 5 nm apart; exit status 1 on any such pair and 2 on a file, device or name that can't be read |
 
@@ -63,13 +63,13 @@ Each block is a package of `dielectric_sizer/blocks/` that bears the block's nam
 | `floorplan.py` | `Floorplan`: the devices that the block's own sections place, those sections, and the orders in which they are stacked with the rows of nfets (`n`) and of vdd pfets (`p`) that the placer fills |
 | `post.py` | `BENCHES`: the figures of each bench, by its name |
 
-The neuron's package also holds its equations (`equations.py`) and the measurement of the capacitances of mem, na and k (`nodecap.py`). The monitor's holds the settled operating point after a power-up ramp (`settle.py`), the spread of its reference and comparator from the kit's matching constants (`matching.py`) and the dropout supply and current of each branch (`dropout.py`). Its sizing and layout are described in the chapter "Brown-out monitor" of the manual.
+The neuron's package also holds its equations (`equations.py`) and the measurement of the capacitances of mem, na and k (`nodecap.py`). The monitor's holds the settled operating point after a power-up ramp (`settle.py`), the spread of its reference and comparator from the kit's matching constants (`matching.py`) and the dropout supply and current of each branch (`dropout.py`). All four run ngspice through `dielectric_sizer/spice.py`, which holds the decks' option line, the single-thread control block and the time-out, and reads the `name = value` lines that ngspice prints; a missing ngspice, a time-out, a non-zero exit, and a printed value that is not a finite number, is missing or appears twice with unequal values each fail with a message. Its sizing and layout are described in the chapter "Brown-out monitor" of the manual.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, sizing helpers, layout generators (MOS, MIM, res_xhigh_po segment, vertical pnp, guard ring, resistor rows), placer and router, post-script plumbing, capm.10 and common-centroid checks, and command line |
+| `dielectric_sizer/` | the package: spec reader, netlist writer, device characterisation and model, sizing helpers, layout generators (MOS, MIM, res_xhigh_po segment, vertical pnp, guard ring, resistor rows), placer and router, the ngspice runner of the sizing steps, post-script plumbing, capm.10 and common-centroid checks, and command line |
 | `dielectric_sizer/blocks/` | one package for each block (section Blocks) |
 | `dielectric_sizer/blocks/lif_neuron/` | the neuron: its spec schema, equations, node capacitances, sizing steps, floorplan, bench figures and netlist template |
 | `dielectric_sizer/blocks/brownout/` | the monitor: its spec schema, sizing steps, operating points, matching and dropout reports, bench figures and netlist template |
