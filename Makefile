@@ -78,7 +78,7 @@ BROWNOUT_CROSSINGS = sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ss_hot_rclow ff
 crossings-brownout: build-brownout
 	signoff sim signoff/brownout_crossings.toml trip --samples 30 \
 		--corner $(subst $(space),$(comma),$(BROWNOUT_CROSSINGS)) --out build/crossings-brownout
-	signoff sim signoff/brownout_crossings.toml slew fast powerup recover \
+	signoff sim signoff/brownout_crossings.toml slew fast powerup powerup_slow recover \
 		--corner $(subst $(space),$(comma),$(BROWNOUT_CROSSINGS)) --out build/crossings-brownout-transients
 
 unit:

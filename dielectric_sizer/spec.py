@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import blocks
 
-MOS_TYPES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+MOS_TYPES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 CAP_TYPES = ("cap_mim_m3_1",)
 RES_TYPES = ("res_xhigh_po",)
 BJT_TYPES = ("pnp_05v5_W0p68L0p68",)

@@ -283,3 +283,19 @@ A hold-out run of the monitor's schematic added two findings.
      - high
      - The trip, fast, powerup and recover benches start from 0 V and reach the core's start on a 10 us ramp, with steps of at most 50 us on the trip bench's slow windows, the slew bench starts its operating point from the working point, and the post scripts refuse a run that leaves the rails, drives current into vdd, or draws too much or finds ref off the reference while the supply holds. The structures tried are recorded with their counts of runs without a value; the rest stays open in the pending list with the samples' figures, because no structure tried gave a value in every run.
      - The trip bench's mismatch rows, open with the runs that give no value (2 of 150); the monitor manual, section Numerical failures, with the structures tried and their counts; tests/test_brownout_post.py and tests/test_brownout_transients.py for the refusals.
+A check of the benches' time steps on the extracted layout added one finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - Benches stepped over pgood's rise on 10 us ramps: held low read 2 to 50 mV, not 166 to 297 mV.
+     - high
+     - held_low read on the ramp alone in steps of at most 25 ns; M_i4 low-V_T.
+     - held_low, held_low_mc, powerup_held_low_10us.

@@ -147,6 +147,8 @@ The refractory period is set by k's decay from the rail. With M_n2 on after the 
 
 The threshold and I_0 of the unit device cancel, which leaves n U_T (from 31 mV at 0 C to 38 mV at 70 C) and the last factor. That factor is where the slow-nfet corners lose margin. At fs and 0 C a stack of three units of 0.42/4 carries about 3 times the 10 pA input with k at the rail, so the decay starts close to its end and follows M_K's mismatch. The tool therefore limits M_K's stack to where M_K, with k at the rail and mem at V_sw, carries at least 4 times the 10 pA input at fs_cold and ss_cold (reset_strength), and sizes the replica for a refractory period of 14 ms at those corners and at the locked ones, which leaves room for three standard deviations of mismatch.
 
+At power-up C_k lifts k with the rail, so the neuron starts as it does after a spike: M_K holds mem until k has decayed, and the first t_int after power-up is longer by up to the refractory period of its input. The figures of t_int and the ratio hold from rest, with mem and k at 0 V.
+
 C_k is the one MOS plate under C_mem, a pfet_01v8 in accumulation whose gate, diffusion and well reach 0.1 um past C_mem's capm on every side. It gives about 0.7 pF at no area beyond C_mem's own, so a replica of 21 units gives the refractory period. The compensator M_C, a copy of M_K's stack from vdd to mem with its gate on mem, returns part of M_K's off current at the hot corners. Its source sits on mem, so the body effect cuts its current as mem rises, and it returns far less than a copy with its source on ground would, but without it the ratio at sf and 70 C rose from 10.8 to 12.0 in the schematic trials.
 
 At rest the chain draws the off current of M_n1, M_yp, M_zn and M_bp, which the tool reports as static_pa at every corner. It is about 0.6 pA at tt, 50 pA at ff_hot and 150 pA at fs and 70 C, where the lvt pfets leak most.
@@ -440,7 +442,7 @@ The area is 364.3 um2 against 400 um2 (317.2 um2 with 14 units of M_ST). Over th
 
 The energy per spike is above its stretch bar at every corner, 22.6 pJ at ff_hot. At tt, ammeters on each supply branch (design review, fourth round, finding 27) put 1092 fJ of the 1181 fJ drawn between the first two spikes at 1 pA in the first inverter's crossover current while mem ramps slowly through V_sw, 118 fJ in the spike buffer and about 100 fJ in the charge of C_k. The crossover is large because the first inverter was widened to carry 4 pA at V_sw at the slow and cold corners. The branches have not been measured at the hot corners, where the static current of the chain (section Topology) adds to the crossover.
 
-The linearity stretch row runs its 0.1 pA case for a fixed 1.5 s and reads 100% where no spike comes in that time. That is the case at ff_hot, its two supply crossings, ff_hot_rchigh and sf_hot, where the net current into mem at rest is about -0.17 pA, larger than the input, so the rest point forbids firing at 0.1 pA. It is met (at most 10%) at tt, ss_cold, ff_cold, fs_cold, fs_cold_038, fs_hot, ss_cold_rclow, ss_cold_042 and ff_cold_rchigh, and fails between 10% and 52% at the other corners, where the leakage shortens or stretches the first spike at 0.1 pA.
+The linearity figure is read from the first spike from rest, I times t_int against its value at 1 pA; the steady firing rate departs further, because the refractory period is not proportional to 1/I. The stretch row runs its 0.1 pA case for a fixed 1.5 s and reads 100% where no spike comes in that time. That is the case at ff_hot, its two supply crossings, ff_hot_rchigh and sf_hot, where the net current into mem at rest is about -0.17 pA, larger than the input, so the rest point forbids firing at 0.1 pA. It is met (at most 10%) at tt, ss_cold, ff_cold, fs_cold, fs_cold_038, fs_hot, ss_cold_rclow, ss_cold_042 and ff_cold_rchigh, and fails between 10% and 52% at the other corners, where the leakage shortens or stretches the first spike at 0.1 pA.
 
 Rest point
 ----------

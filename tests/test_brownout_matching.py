@@ -13,11 +13,12 @@ from dielectric_sizer.sizing import resized
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brownout.limits.toml"
-CONSTANTS = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3, "pfet_01v8_lvt": 1.089e-2,
+CONSTANTS = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3, "nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 1.089e-2,
              "res_xhigh_po": 4.64e-2, "pnp_05v5_W0p68L0p68": 1.662e-2}
 GLOBAL_TEXT = """.param
 + sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
 + sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT
 + sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT
 + sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is = 1.662e-02 ;  PNP IS
 + sw_mm_sky130_fd_pr__res_xhigh_po = 4.640e-02 ;  2K  Ohm-sq Poly resistor

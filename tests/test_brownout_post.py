@@ -18,12 +18,26 @@ def on_ramp(number, volts):
     return round(t0 + (volts - v0) / (v1 - v0) * (t1 - t0), 12)
 
 
+def write_ramp(path, points=((0.0, 0.0, 0.0), (12e-6, 1.62, 0.0)), step=25e-9):
+    """The first ramp alone, as trip_ramp.txt: vdd and pgood through (time, vdd, pgood) points, each corner a
+    sample, with a quiet ref and current."""
+    times, supply, pgood = (np.array(column) for column in zip(*points))
+    t = np.union1d(np.round(np.arange(0, times[-1] + step / 2, step), 12), np.round(times, 12))
+    rows = ["time v(vdd) v(pgood) v(xdut.ref) i(vdd)"]
+    rows += [f"{time:.9e} {np.interp(time, times, supply):.9e} {np.interp(time, times, pgood):.9e} 0 -3e-07"
+             for time in t]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def write_trip(path, edges=(), bumps=(), kicks=(), corners=CORNERS,
-               columns="time v(vdd) v(pgood) v(xdut.ref) i(vdd)"):
-    """A wrdata file whose pgood follows vdd between rising and falling edges, at the edges exactly VDD / 2.
+               columns="time v(vdd) v(pgood) v(xdut.ref) i(vdd)", ramp=True):
+    """A wrdata file whose pgood follows vdd between rising and falling edges, at the edges exactly VDD / 2, and
+    beside it a quiet trip_ramp.txt unless ramp is false.
 
     bumps set pgood and kicks add to ref at single instants, each as (time, volts).
     """
+    if ramp:
+        write_ramp(path.parent / "trip_ramp.txt")
     marks = sorted(edges)
     bumps = {round(time, 12): volts for time, volts in bumps}
     kicks = {round(time, 12): volts for time, volts in kicks}
@@ -138,6 +152,55 @@ def test_pgood_held_low_only_inside_the_window(tmp_path, capsys, ramp, volts, pg
     _, figures, _ = run(tmp_path, capsys)
     assert figures["low_max_mv"] == pytest.approx(expected, abs=1e-6)
     assert figures["extra_edges"] == 0
+
+
+# pgood falls from 0.4 V to 0 V while vdd goes from 0.78 V to 0.82 V, with no sample between
+@pytest.mark.parametrize("top, expected", [(0.399, 199.5), (0.403, 201.5)])
+def test_held_low_on_the_first_ramp_is_read_where_vdd_enters_the_window(tmp_path, capsys, top, expected):
+    write_trip(tmp_path / "trip.txt", trip_edges())
+    write_ramp(tmp_path / "trip_ramp.txt", ((0, 0, 0), (4.8e-6, 0.78, top), (5.6e-6, 0.82, 0.0), (12e-6, 1.62, 0)),
+               step=1e-6)
+    code, figures, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["low_max_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("ramp_mv, trip_mv", [(150.0, 250.0), (250.0, 150.0)])
+def test_held_low_is_the_higher_of_the_first_ramp_and_the_rest_of_the_run(tmp_path, capsys, ramp_mv, trip_mv):
+    write_trip(tmp_path / "trip.txt", trip_edges(), bumps=[(on_ramp(3, 1.25), trip_mv / 1e3)])
+    write_ramp(tmp_path / "trip_ramp.txt", ((0, 0, 0), (8e-6, 1.08, ramp_mv / 1e3), (12e-6, 1.62, 0)))
+    code, figures, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["low_max_mv"] == pytest.approx(max(ramp_mv, trip_mv), abs=1e-6)
+
+
+def test_held_low_of_the_whole_run_within_the_first_ramp_run_is_not_read(tmp_path, capsys):
+    # the whole run's coarse steps within the span of the ramp run give way to the ramp run
+    write_trip(tmp_path / "trip.txt", trip_edges(), bumps=[(10e-6, 0.3)],
+               corners=((0.0, 0.0), (10e-6, 1.0), (36e-3, VDD)) + CORNERS[2:])
+    code, figures, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["low_max_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def garble_ramp(path):
+    write_ramp(path)
+    with open(path, "a") as handle:
+        handle.write("1.3e-05 1.62 low 0 0\n")
+
+
+@pytest.mark.parametrize("write, message", [
+    (lambda path: None, "trip_ramp.txt"),
+    (garble_ramp, "not a row of numbers"),
+    (lambda path: write_ramp(path, ((0, 0, 0), (9e-6, 1.2999, 0))), "below 1.3 V"),
+    (lambda path: write_ramp(path, ((0, 0, 0), (6e-6, 0.81, 1.3102), (12e-6, 1.62, 0))), "outside the rails"),
+])
+def test_bad_first_ramp_fails_without_figures(tmp_path, capsys, write, message):
+    write_trip(tmp_path / "trip.txt", trip_edges(), ramp=False)
+    write(tmp_path / "trip_ramp.txt")
+    code, figures, err = run(tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert message in err
 
 
 @pytest.mark.parametrize("edges, figure, expected", [

@@ -218,28 +218,53 @@ def test_fast_held_low_covers_the_rise_back(tmp_path, capsys):
 
 
 # powerup: one file a ramp, each from 0 V and held
-def write_powerup(tmp_path, edges=None, ramps=monitor.POWERUP_RAMPS, skip=None):
+def write_powerup(tmp_path, edges=None, ramps=monitor.POWERUP_RAMPS, skip=None, lift=None):
+    """A file for each ramp, and the 10 us ramp alone to 12 us; lift, as (vdd, volts), puts a single point of
+    pgood at that level into the run of a ramp (a name of POWERUP_RAMPS, or "10us_ramp")."""
     edges = edges or {}
-    for name, length in zip(monitor.POWERUP_RAMPS, (10e-6, 36e-3, 1.0)):
+    lengths = {"10us": 10e-6, "36ms": 36e-3, "1s": 1.0, "10us_ramp": 10e-6}
+    for name in monitor.POWERUP_RAMPS + (monitor.SLOW_RAMP, "10us_ramp"):
+        length = lengths[name]
         if name == skip:
             continue
-        step = length / 2000
-        t, supply = ramp(((0, 0), (length, VDD), (length * 1.5 + 1e-4, VDD)), step)
+        if name.endswith("_ramp"):
+            t, supply = ramp(((0, 0), (length, VDD), (12e-6, VDD)), 25e-9)
+        else:
+            t, supply = ramp(((0, 0), (length, VDD), (length * 1.5 + 1e-4, VDD)), length / 2000)
         rise_at = edges.get(name, [length * 1.5 / 1.8 * 1.0 if name != "10us" else length + 1e-6 * 50])
         intervals = [(start, stop) for start, stop in zip(rise_at[::2], list(rise_at[1::2]) + [np.inf])]
-        write(tmp_path / f"powerup_{name}.txt", t, supply, pgood_between(t, supply, intervals))
+        if name.endswith("_ramp"):
+            intervals = []
+        pgood = pgood_between(t, supply, intervals)
+        if lift is not None and lift[0] == name:
+            pgood[int(np.argmax(supply >= lift[1]))] = lift[2]
+        write(tmp_path / f"powerup_{name}.txt", t, supply, pgood)
 
 
 def test_powerup_gives_the_point_held_low_and_edges_of_each_ramp(tmp_path, capsys):
     write_powerup(tmp_path, {"36ms": [36e-3 * 1.54 / VDD], "1s": [1.5 / VDD, 1.6 / VDD, 1.7 / VDD]})
     code, figures, err = run("powerup", tmp_path, capsys)
     assert code == 0, err
+    assert list(figures) == ["v_10us", "low_10us_mv", "edges_10us", "v_36ms", "low_36ms_mv", "edges_36ms"]
     assert figures["v_10us"] == pytest.approx(VDD)
     assert figures["v_36ms"] == pytest.approx(1.54, abs=0.002)
-    assert figures["v_1s"] == pytest.approx(1.5, abs=0.002)
     assert figures["edges_10us"] == 0 and figures["edges_36ms"] == 0
+
+    code, figures, err = run("powerup_slow", tmp_path, capsys)
+    assert code == 0, err
+    assert list(figures) == ["v_1s", "low_1s_mv", "edges_1s"]
+    assert figures["v_1s"] == pytest.approx(1.5, abs=0.002)
     assert figures["edges_1s"] == 2
     assert figures["low_1s_mv"] == 0
+
+
+def test_powerup_slow_broken_by_ngspice_fails_and_leaves_the_faster_ramps(tmp_path, capsys):
+    write_powerup(tmp_path, lift=("1s", 0.77, 2.4))
+    code, figures, err = run("powerup_slow", tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert "outside the rails" in err
+    code, figures, err = run("powerup", tmp_path, capsys)
+    assert code == 0, err
 
 
 def test_powerup_without_a_rise_reads_a_failing_point(tmp_path, capsys):
@@ -249,11 +274,28 @@ def test_powerup_without_a_rise_reads_a_failing_point(tmp_path, capsys):
     assert figures["v_36ms"] == 2 * VDD
 
 
-def test_powerup_with_a_ramp_missing_fails(tmp_path, capsys):
-    write_powerup(tmp_path, skip="1s")
+# the 10 us ramp alone runs to 12 us, past the ramp's end, so it stands for the whole run's window
+@pytest.mark.parametrize("lifted, expected", [("10us_ramp", 250.0), ("10us", 0.0)])
+def test_powerup_held_low_of_10us_is_read_on_the_ramp_alone(tmp_path, capsys, lifted, expected):
+    write_powerup(tmp_path, lift=(lifted, 1.0, 0.25))
+    code, figures, err = run("powerup", tmp_path, capsys)
+    assert code == 0, err
+    assert figures["low_10us_mv"] == pytest.approx(expected)
+
+
+def test_powerup_without_the_10us_ramp_alone_fails(tmp_path, capsys):
+    write_powerup(tmp_path, skip="10us_ramp")
     code, figures, err = run("powerup", tmp_path, capsys)
     assert code == 1 and figures == {}
-    assert "powerup_1s.txt" in err
+    assert "powerup_10us_ramp.txt" in err
+
+
+@pytest.mark.parametrize("bench, missing", [("powerup", "36ms"), ("powerup_slow", "1s")])
+def test_powerup_with_a_ramp_missing_fails(tmp_path, capsys, bench, missing):
+    write_powerup(tmp_path, skip=missing)
+    code, figures, err = run(bench, tmp_path, capsys)
+    assert code == 1 and figures == {}
+    assert f"powerup_{missing}.txt" in err
 
 
 # recover: up in 10 us, the core stopped from 500 to 505 us, run to 2 ms

@@ -150,6 +150,14 @@ def test_pfet_without_body_draws_no_well_or_tap(layout):
     assert region(device, "tap").is_empty()
 
 
+def test_nfet_lvt_takes_the_shortest_gate_and_lvtn_over_its_gate(layout):
+    device = devices.mos(layout, "nfet_01v8_lvt", 420, 150)
+    gates = region(device, "poly") & region(device, "diff")
+    assert (gates.sized(rule("lvtn.4b")) - region(device, "lvtn")).is_empty()
+    assert region(device, "nwell").is_empty()
+    assert region(devices.mos(layout, "nfet_01v8", 420, 150), "lvtn").is_empty()
+
+
 def test_lvt_gate_is_covered_by_lvtn_inside_nwell(layout):
     device = devices.mos(layout, "pfet_01v8_lvt", 420, 350, fingers=2)
     lvtn = region(device, "lvtn")

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .rules import GRID, LAYERS, RuleError, check_min, on_grid, rule
 
-MOS_KINDS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+MOS_KINDS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 TAP_KINDS = ("p", "n")
 
 CUT_LAYERS = ("licon", "mcon", "via", "via2", "via3")
@@ -227,7 +227,7 @@ def mos(layout, kind, w, l, fingers=1, stack=1, body=True, compact=False):
     sketch.add("npc", gate_cut.enlarged(rule("licon.15"), rule("licon.15")))
     sketch.pin("g", "li1", gate_cut.enlarged(li_enclosure, li_enclosure))
 
-    if kind == "pfet_01v8_lvt":
+    if kind.endswith("_lvt"):
         grow = rule("lvtn.4b")
         sketch.add("lvtn", db.Box(gate_x[0] - grow, -grow, gate_x[-1] + l + grow, w + grow))
 

@@ -54,7 +54,7 @@ SCHEMA = Schema(
         "M_i1": ("pfet_01v8",),
         "M_i2": ("nfet_01v8",),
         "M_i3": ("pfet_01v8",),
-        "M_i4": ("nfet_01v8",),
+        "M_i4": ("nfet_01v8_lvt",),
     },
     target=("v_trip_v", "hysteresis_mv"),
     replicas=(("M_p2", "M_p1"), ("M_p3", "M_p1"), ("M_a2", "M_a1"), ("M_l2", "M_l1"), ("M_c2", "M_c1"),

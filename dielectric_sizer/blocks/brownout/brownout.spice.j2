@@ -70,7 +70,8 @@
 {{ inst('M_qz', 'o', 'kz', 'vss', 'vss') }}
 {{ inst('C_o', 'vss', 'o', 'vss', 'vss') }}
 
-* inverters to pgood; the first reads o as low until o is near the rail
+* inverters to pgood; the first reads o as low until o is near the rail. M_i4 is a low-V_T nfet, so that it holds
+* pgood low against pgb's rise at a supply of 0.8 V already, where the slow nfets are nearly off
 {{ inst('M_i1', 'pgb', 'o', 'vdd', 'vdd') }}
 {{ inst('M_i2', 'pgb', 'o', 'vss', 'vss') }}
 {{ inst('M_i3', 'pgood', 'pgb', 'vdd', 'vdd') }}

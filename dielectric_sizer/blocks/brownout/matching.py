@@ -14,6 +14,7 @@ from . import settle
 KIT_PARAMETERS = {
     "nfet_01v8": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
     "pfet_01v8": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
+    "nfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt",
     "pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
     "res_xhigh_po": "sw_mm_sky130_fd_pr__res_xhigh_po",
     "pnp_05v5_W0p68L0p68": "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is",

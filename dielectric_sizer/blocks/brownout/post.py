@@ -28,9 +28,13 @@ REF_LEAD_S = 100e-6
 # bring it back to
 REF_RANGE_V = (0.6, 0.8)
 RECOVERY_BAND = 0.01
-# the ramps of the powerup bench, by the file that each run writes, and the stop of the core in the recover
-# bench, as its deck drives the switch on pg
-POWERUP_RAMPS = ("10us", "36ms", "1s")
+# the ramps of the powerup bench and of the powerup_slow bench, by the file that each run writes, and the stop of
+# the core in the recover bench, as its deck drives the switch on pg
+POWERUP_RAMPS = ("10us", "36ms")
+SLOW_RAMP = "1s"
+# the ramp of the powerup bench that it also runs alone in fine steps for held_low, as the trip bench does with
+# its first ramp, into a file of its own that ends in _ramp
+FINE_RAMP = "10us"
 KICK_S = (500e-6, 505e-6)
 
 
@@ -130,9 +134,6 @@ def trip_figures(run, vdd):
     span = ramps(time, supply)
     drawn = check_settled(run, (span.top + span.fall) / 2, span.fall)
     check_settled(run, max(time[-1] - SETTLED_S, span.rise), time[-1])
-    window = (supply >= WINDOW_LOW_V) & (supply <= WINDOW_HIGH_V)
-    if not window.any():
-        raise WaveformError(f"vdd never lies between {WINDOW_LOW_V} V and {WINDOW_HIGH_V} V")
 
     # the first edge of the expected direction on each ramp, every other edge is extra
     expected = ((time[0], span.top, True), (span.fall, span.bottom, False), (span.rise, np.inf, True))
@@ -150,7 +151,7 @@ def trip_figures(run, vdd):
         "rise_v": release.vdd if release is not None else 2 * vdd,
         "hyst_mv": 1e3 * (release.vdd - fall.vdd) if fall is not None and release is not None else 0.0,
         "startup_v": startup.vdd if startup is not None else 0.0,
-        "low_max_mv": 1e3 * float(run["v(pgood)"][window].max()),
+        "low_max_mv": held_low_mv(run, time[0], time[-1]),
         "extra_edges": len(crossings) - sum(edge is not None for edge in found),
         "idd_ua": 1e6 * drawn,
         "ref_fall_v": float(np.interp(fall.time - REF_LEAD_S, time, run["v(xdut.ref)"])) if fall is not None else 0.0,
@@ -166,14 +167,44 @@ def check_reference(run, at):
     return ref
 
 
+def _held_low_values(run, start, stop):
+    time, supply, pgood = run["time"], run["v(vdd)"], run["v(pgood)"]
+    span = (time >= start) & (time <= stop)
+    values = list(pgood[span & (supply >= WINDOW_LOW_V) & (supply <= WINDOW_HIGH_V)])
+    for level in (WINDOW_LOW_V, WINDOW_HIGH_V):
+        below = supply < level
+        for index in np.nonzero(span[:-1] & span[1:] & (below[:-1] != below[1:]))[0]:
+            fraction = (level - supply[index]) / (supply[index + 1] - supply[index])
+            values.append(pgood[index] + fraction * (pgood[index + 1] - pgood[index]))
+    return values
+
+
 def held_low_mv(run, start, stop):
-    """Highest pgood between start and stop while vdd lies in the window of held_low."""
-    time, supply = run["time"], run["v(vdd)"]
-    window = (time >= start) & (time <= stop) & (supply >= WINDOW_LOW_V) & (supply <= WINDOW_HIGH_V)
-    if not window.any():
+    """Highest pgood between start and stop while vdd lies in the window of held_low.
+
+    Besides the points inside the window, pgood is read where vdd passes either end of the window between two
+    points, so that a pgood falling steeply as vdd enters the window reads the same whatever the steps.
+    """
+    values = _held_low_values(run, start, stop)
+    if not values:
         raise WaveformError(f"vdd never lies between {WINDOW_LOW_V} V and {WINDOW_HIGH_V} V from "
                             f"{1e6 * start:.4g} us to {1e6 * stop:.4g} us")
-    return 1e3 * float(run["v(pgood)"][window].max())
+    return 1e3 * float(max(values))
+
+
+def held_low_with_ramp(run, ramp):
+    """held_low of a run whose first ramp was also run alone in finer steps: the ramp run up to its end, where
+    the run's own steps are too coarse for pgood's lift by pgb, and the run itself after that.
+
+    The ramp run must carry vdd through the whole window.
+    """
+    check_rails(ramp)
+    top = float(ramp["v(vdd)"].max())
+    if top < WINDOW_HIGH_V:
+        raise WaveformError(f"the ramp run ends with vdd at {top:.4g} V, below {WINDOW_HIGH_V} V")
+    end = float(ramp["time"][-1])
+    values = _held_low_values(ramp, ramp["time"][0], end) + _held_low_values(run, end, run["time"][-1])
+    return 1e3 * float(max(values))
 
 
 def fall_span(time, supply):
@@ -285,7 +316,10 @@ def recover_figures(run, vdd, kick_start, kick_stop):
 
 
 def _trip(run_dir, vdd):
-    return trip_figures(read_wrdata(run_dir / "trip.txt", COLUMNS), vdd)
+    run = read_wrdata(run_dir / "trip.txt", COLUMNS)
+    figures = trip_figures(run, vdd)
+    figures["low_max_mv"] = held_low_with_ramp(run, read_wrdata(run_dir / "trip_ramp.txt", COLUMNS))
+    return figures
 
 
 def _slew(run_dir, vdd):
@@ -299,8 +333,16 @@ def _fast(run_dir, vdd):
 def _powerup(run_dir, vdd):
     figures = {}
     for ramp in POWERUP_RAMPS:
-        figures.update(powerup_figures(read_wrdata(run_dir / f"powerup_{ramp}.txt", COLUMNS), vdd, ramp))
+        run = read_wrdata(run_dir / f"powerup_{ramp}.txt", COLUMNS)
+        figures.update(powerup_figures(run, vdd, ramp))
+        if ramp == FINE_RAMP:
+            fine = read_wrdata(run_dir / f"powerup_{ramp}_ramp.txt", COLUMNS)
+            figures[f"low_{ramp}_mv"] = held_low_with_ramp(run, fine)
     return figures
+
+
+def _powerup_slow(run_dir, vdd):
+    return powerup_figures(read_wrdata(run_dir / f"powerup_{SLOW_RAMP}.txt", COLUMNS), vdd, SLOW_RAMP)
 
 
 def _recover(run_dir, vdd):
@@ -308,4 +350,4 @@ def _recover(run_dir, vdd):
 
 
 BENCHES = {"trip": Bench(_trip), "slew": Bench(_slew), "fast": Bench(_fast), "powerup": Bench(_powerup),
-           "recover": Bench(_recover)}
+           "powerup_slow": Bench(_powerup_slow), "recover": Bench(_recover)}

@@ -11,13 +11,13 @@ On a fresh machine of the project's kind, two commands are needed:
 | `make` | installs the Python packages, builds every netlist and layout from its spec, and runs `signoff run` on every block |
 | `make test` | runs everything that CI runs: the install, the unit tests beside the builds (on `JOBS` cores, by default all), the sign-off runs of both blocks at once, then prints `signoff/pending` |
 | `make crossings` | builds the neuron and runs its crossings study (outside CI): every row at each skewed and passive crossing and at every process corner at 0 C and 70 C on 0.38 V and 0.42 V rails, with the mismatch rows at 30 samples there, which `signoff run` takes only at the five locked corners |
-| `make crossings-brownout` | builds the monitor and runs its trip bench on the extracted layout at its crossings (sf and fs, ss with the passives low, ff with them high, each at 0 C and 70 C) with 30 mismatch samples each, and its slew, fast, powerup and recover benches there, the slew bench with 30 mismatch samples too, outside CI |
+| `make crossings-brownout` | builds the monitor and runs its trip bench on the extracted layout at its crossings (sf and fs, ss with the passives low, ff with them high, each at 0 C and 70 C) with 30 mismatch samples each, and its slew, fast, powerup, powerup_slow and recover benches there, the slew bench with 30 mismatch samples too, outside CI |
 
 `make` installs from PyPI: numpy, scipy, spicelib, jinja2, klayout and pytest. The machine's own tools are used where they lie: ngspice 45, Magic, Netgen, KLayout and the sky130A kit in `$PDK_ROOT`.
 
 ## Sign-off
 
-The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds the skewed, passive and earlier supply crossings and fs_cold_038 as corners, and `signoff/lif_neuron_crossings.toml` includes it, adds the remaining supply crossings and the study benches range (inputs of 10 to 300 pA) and hold (2 s without input from V_sw/2) for the study's runs outside CI. The monitor's configuration adds rows of the project's own, tighter than the specification, on the benches slew (a fall of 10 V/ms, over mismatch too), fast (a fall of 30 V/ms as stretch rows, and the ready delay), powerup (ramps of 10 us, 36 ms and 1 s) and recover (the core stopped for 5 us while pgood is high). The project's own keys in `signoff/pending` (`study:crossings:CORNER`) list what the crossings studies leave unmet or not yet run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
+The project needs the `signoff` command of the machine. It judges each block from `signoff/NAME.toml`, which includes the locked specification `signoff/NAME.limits.toml` and may add corners to it. The neuron's configuration adds the skewed, passive and earlier supply crossings and fs_cold_038 as corners, and `signoff/lif_neuron_crossings.toml` includes it, adds the remaining supply crossings and the study benches range (inputs of 10 to 300 pA) and hold (2 s without input from V_sw/2) for the study's runs outside CI. The monitor's configuration adds rows of the project's own, tighter than the specification, on the benches slew (a fall of 10 V/ms, over mismatch too), fast (a fall of 30 V/ms as stretch rows, and the ready delay), powerup (ramps of 10 us and 36 ms), powerup_slow (a ramp of 1 s, a bench of its own so that a run that ngspice breaks leaves the other ramps' figures) and recover (the core stopped for 5 us while pgood is high). The project's own keys in `signoff/pending` (`study:crossings:CORNER`) list what the crossings studies leave unmet or not yet run. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each unmet figure and each part not built yet, with its reason.
 
 ## Commands
 
@@ -29,7 +29,7 @@ The project needs the `signoff` command of the machine. It judges each block fro
 | `dielectric-sizer layout build/lif_neuron/sized.toml` | `build/gds/lif_neuron.gds` |
 | `dielectric-sizer predict build/lif_neuron/sized.toml --netlist build/extracted/lif_neuron.spice --corners signoff/lif_neuron_crossings.toml` | `build/lif_neuron/sizing.json`, predicted again from the extracted netlist at every corner of the crossings study |
 | `dielectric-sizer netlist SPEC` | `build/netlist/NAME.spice` from any spec, sized or not |
-| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER`, and its idle bench the figures of the rest sweep that ends its run (`leak_pa`, the largest net current into mem from V_sw/2 to the onset of the sodium feedback). The monitor's benches print the trip and held_low of each fall, the ready delay (`ready_us`), the power-up point, held_low and extra edges of each ramp, and of the stop whether pgood falls, the time for ref to return within 1% and pgood at the end; a run that leaves the rails by more than 0.5 V, drives current back into vdd, or draws more than 5 uA or finds ref off the reference while the supply holds at its top fails with a message |
+| `python3 -m dielectric_sizer.post BLOCK BENCH` | the figures of one bench from its runs in `$SIGNOFF_DIR` at `$SIGNOFF_VDD`, as the `[[bench]]` entries of `signoff/NAME.toml` call it. The neuron's rate bench adds `pred_err_pct`, its error against the prediction in `build/lif_neuron/sizing.json` at `$SIGNOFF_CORNER`, and its idle bench the figures of the rest sweep that ends its run (`leak_pa`, the largest net current into mem from V_sw/2 to the onset of the sodium feedback). The monitor's benches print the trip and held_low of each fall, the ready delay (`ready_us`), the power-up point, held_low and extra edges of each ramp (held_low of a 10 us ramp from a run of that ramp alone in steps of at most 12.5 ns in the trip deck and 25 ns in the powerup deck, which add it, with pgood read where vdd passes 0.8 V and 1.3 V between two points), and of the stop whether pgood falls, the time for ref to return within 1% and pgood at the end; a run that leaves the rails by more than 0.5 V, drives current back into vdd, or draws more than 5 uA or finds ref off the reference while the supply holds at its top fails with a message |
 | `python3 -m dielectric_sizer.capm GDS --report FILE` | the project's check of the kit's rule capm.10, coded as the kit's older KLayout deck codes it: each marker with its layer and place, then the count; exit status 1 on any marker and 2 on a file that can't be read |
 | `python3 -m dielectric_sizer.centroid GDS --pair A=B,C ... --report FILE` | the project's common-centroid check: for each pair of device groups, the area-weighted centroids of their instances (found by the schematic name in GDS property 1) and their offset, then the count of pairs more than 5 nm apart; exit status 1 on any such pair and 2 on a file, device or name that can't be read |
 
