@@ -557,7 +557,7 @@ Known limits
 - On a fall of 30 V/ms the trip lies at 1.28 to 1.32 V, and at ss_cold and ss_hot pgood stays high on its own charge while vdd falls through 1.3 V (stretch rows fast_trip and fast_held_low). A stronger core amplifier, which would cut the droop of ref, made the core oscillate after a restart.
 - The core has a third equilibrium besides the stopped one and the working one, with ref near the rail (1.73 V at tt, pg at 0.44 V, 8.4 uA drawn), which ngspice's operating point at 1.8 V found in a trial of the stall detector. pgood is low there. No bench that starts from 0 V reached it, nor did the stop of the recover bench.
 - The stall detector needs the tap a pfet threshold above the collapsed ref. The stop was run at 1.8 V at every corner and at 1.55 V and 1.65 V at tt and ss_cold (harness runs on the extracted netlist of the previous version, whose M_i4 was a regular nfet; M_i4 only drives pgood), and each time pgood fell and ref returned within 175 to 297 us. It was not run between the trip and 1.55 V.
-- A power-up in 10 us lifts pgood while pgb follows the supply, through the wiring between pgb and pgood and through M_i3, most at the slow-nfet cold corners: held low on the powerup bench reads 51.9 mV at ss_cold and 78.4 mV at sf_cold, and on the trip bench's first ramp up to 59.0 mV over the samples at sf_cold, against the limit of 200 mV. The 36 ms and 1 s ramps keep it below 0.1 mV. Ramps faster than 10 us are not covered: on a 5 us ramp into a logic gate at ss_cold, pgood stood at about 0.35 V with the supply at 0.8 V (harness run on this version's extracted netlist).
+- A power-up in 10 us lifts pgood while pgb follows the supply, through the wiring between pgb and pgood and through M_i3, most at the slow-nfet cold corners: held low on the powerup bench reads 51.9 mV at ss_cold and 78.4 mV at sf_cold nominally, and at most 108 mV over the 29 of 30 mismatch samples that ran at each (sample 1 of each; ``signoff sim signoff/brownout_crossings.toml powerup --samples 30 --corner ss_cold,sf_cold``, outside CI, where ss_cold sample 26 broke in its operating point and sf_cold sample 9 left the rails on the 36 ms ramp), and on the trip bench's first ramp up to 59.0 mV over the samples at sf_cold, against the limit of 200 mV. The 36 ms and 1 s ramps keep it below 0.1 mV. Ramps faster than 10 us are not covered: on a 5 us ramp into a logic gate at ss_cold, pgood stood at about 0.35 V with the supply at 0.8 V (harness run on this version's extracted netlist).
 - 1 of the 155 runs of the trip bench breaks in ngspice with the kit's res_xhigh_po model, so its mismatch rows stay open (above).
 - The trip bench trips 4 to 13 mV above the prediction because the prediction takes the comparator as ideal.
 - The sizer works on the schematic, and the extracted wiring is not fed back into its predictions.
