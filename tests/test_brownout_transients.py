@@ -219,8 +219,9 @@ def test_fast_held_low_covers_the_rise_back(tmp_path, capsys):
 
 # powerup: one file a ramp, each from 0 V and held
 def write_powerup(tmp_path, edges=None, ramps=monitor.POWERUP_RAMPS, skip=None, lift=None):
-    """A file for each ramp, and the 10 us ramp alone to 12 us; lift, as (vdd, volts), puts a single point of
-    pgood at that level into the run of a ramp (a name of POWERUP_RAMPS, or "10us_ramp")."""
+    """A file for each ramp, and the 10 us ramp alone to 12 us; lift, as (name, vdd, volts), sets pgood to volts
+    at the first point where vdd reaches vdd in the run of that name (a ramp of POWERUP_RAMPS, SLOW_RAMP or
+    "10us_ramp")."""
     edges = edges or {}
     lengths = {"10us": 10e-6, "36ms": 36e-3, "1s": 1.0, "10us_ramp": 10e-6}
     for name in monitor.POWERUP_RAMPS + (monitor.SLOW_RAMP, "10us_ramp"):
